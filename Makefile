@@ -1,0 +1,37 @@
+CORNER ?= tt
+PYTHON ?= python3
+CONFIG := signoff/saadrv.toml
+SIM = build/signoff/saadrv.sim.$(1)/spec/$(1)/$(CORNER)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: tb eye ac noise mc stimulus test check
+
+# whole channel at one corner; the laser-current record stays in build/tb/CORNER
+tb:
+	signoff sim $(CONFIG) eye --corner $(CORNER)
+	mkdir -p build/tb/$(CORNER)
+	cp $(call SIM,eye)/eye.dat $(call SIM,eye)/run.log build/tb/$(CORNER)/
+
+eye: tb
+	$(PYTHON) -m eye.measure --dir build/tb/$(CORNER) --bit-rate 2.56e9
+
+ac:
+	signoff sim $(CONFIG) ac --corner $(CORNER)
+
+noise:
+	signoff sim $(CONFIG) noise --corner $(CORNER)
+
+# offset over 50 fixed-seed mismatch samples at tt
+mc:
+	signoff sim $(CONFIG) offset --corner tt --samples 50
+
+stimulus:
+	$(PYTHON) -m eye.prbs --bit-rate 2.56e9 --first one --name prbs7_2g56 --out benches/stim/prbs7_2g56.spice
+	$(PYTHON) -m eye.prbs --bit-rate 2.56e9 --first zero --name prbs7_2g56_zero --out benches/stim/prbs7_2g56_zero.spice
+	$(PYTHON) -m eye.prbs --bit-rate 5.12e9 --first one --name prbs7_5g12 --out benches/stim/prbs7_5g12.spice
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+check: test
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done

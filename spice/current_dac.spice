@@ -1,0 +1,49 @@
+.subckt current_dac out b0 b1 b2 ndac ncasc vdd vss base=1
+
+* BIT SWITCHES
+* Each bit ties its unit gates to ndac or pulls them to vss. Switching the gates, not the
+* drains, keeps a series switch out of the output compliance.
+xinv0 b0n b0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv0p b0n b0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtg0n ndac b0 gate0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtg0p ndac b0n gate0 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xoff0 gate0 b0n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+xinv1 b1n b1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv1p b1n b1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtg1n ndac b1 gate1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtg1p ndac b1n gate1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xoff1 gate1 b1n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+xinv2 b2n b2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv2p b2n b2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtg2n ndac b2 gate2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtg2p ndac b2n gate2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xoff2 gate2 b2n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* UNIT MIRRORS
+* 1 mA each, 10x the bias_gen reference (30 fingers of 12 um, L = 1 for matching).
+* Wide for a low Vov, because ncasc holds the drains near 0.2 V to keep the compliance
+* at 0.3 V, and a few mV of ncasc ripple must not move the current.
+xbase mbase ndac vss vss sky130_fd_pr__nfet_01v8 w=360 l=1 nf=30 ad=52.2 as=55.68 pd=368.7 ps=393.3 m={base}
+xunit0 m0 gate0 vss vss sky130_fd_pr__nfet_01v8 w=360 l=1 nf=30 ad=52.2 as=55.68 pd=368.7 ps=393.3
+xunit1a m1a gate1 vss vss sky130_fd_pr__nfet_01v8 w=360 l=1 nf=30 ad=52.2 as=55.68 pd=368.7 ps=393.3
+xunit1b m1b gate1 vss vss sky130_fd_pr__nfet_01v8 w=360 l=1 nf=30 ad=52.2 as=55.68 pd=368.7 ps=393.3
+xunit2a m2a gate2 vss vss sky130_fd_pr__nfet_01v8 w=360 l=1 nf=30 ad=52.2 as=55.68 pd=368.7 ps=393.3
+xunit2b m2b gate2 vss vss sky130_fd_pr__nfet_01v8 w=360 l=1 nf=30 ad=52.2 as=55.68 pd=368.7 ps=393.3
+xunit2c m2c gate2 vss vss sky130_fd_pr__nfet_01v8 w=360 l=1 nf=30 ad=52.2 as=55.68 pd=368.7 ps=393.3
+xunit2d m2d gate2 vss vss sky130_fd_pr__nfet_01v8 w=360 l=1 nf=30 ad=52.2 as=55.68 pd=368.7 ps=393.3
+
+* UNIT CASCODES
+* Narrow, because the bias DAC output loads the OUT cascode source and sets its recovery
+* after a falling edge. Vdsat near 0.1 V at 1 mA.
+xcbase out ncasc mbase vss sky130_fd_pr__nfet_01v8 w=140 l=0.5 nf=7 ad=23.2 as=23.2 pd=162.3 ps=162.3 m={base}
+xc0 out ncasc m0 vss sky130_fd_pr__nfet_01v8 w=140 l=0.5 nf=7 ad=23.2 as=23.2 pd=162.3 ps=162.3
+xc1a out ncasc m1a vss sky130_fd_pr__nfet_01v8 w=140 l=0.5 nf=7 ad=23.2 as=23.2 pd=162.3 ps=162.3
+xc1b out ncasc m1b vss sky130_fd_pr__nfet_01v8 w=140 l=0.5 nf=7 ad=23.2 as=23.2 pd=162.3 ps=162.3
+xc2a out ncasc m2a vss sky130_fd_pr__nfet_01v8 w=140 l=0.5 nf=7 ad=23.2 as=23.2 pd=162.3 ps=162.3
+xc2b out ncasc m2b vss sky130_fd_pr__nfet_01v8 w=140 l=0.5 nf=7 ad=23.2 as=23.2 pd=162.3 ps=162.3
+xc2c out ncasc m2c vss sky130_fd_pr__nfet_01v8 w=140 l=0.5 nf=7 ad=23.2 as=23.2 pd=162.3 ps=162.3
+xc2d out ncasc m2d vss sky130_fd_pr__nfet_01v8 w=140 l=0.5 nf=7 ad=23.2 as=23.2 pd=162.3 ps=162.3
+
+.ends current_dac

@@ -1,0 +1,25 @@
+* saadrv top level
+.subckt saadrv inp inn out mod0 mod1 mod2 bias0 bias1 bias2 iref vdd vdda vss
+
+* INPUT AND LIMITING AMPLIFIER
+xterm inp inn vcm vdd vss input_term
+xla inp inn gatep gaten pk1p pk1n cm2 pk2p pk2n nbias vdd vss la_core
+
+* PEAKING INDUCTORS
+xl1p vdd pk1p peaking_inductor l=14n
+xl1n vdd pk1n peaking_inductor l=14n
+xl2p cm2 pk2p peaking_inductor l=2.5n
+xl2n cm2 pk2n peaking_inductor l=2.5n
+
+* OUTPUT STAGE AND DACS
+xout gatep gaten out tail ibias vcasc vdda vss output_stage
+xmod tail mod0 mod1 mod2 ndac ncasc vdd vss current_dac base=1
+xbias ibias bias0 bias1 bias2 ndac ncasc vdd vss current_dac base=2
+
+* REFERENCES
+xbias_gen iref nbias ndac ncasc vcasc vdd vdda vss bias_gen
+
+* SUPPLY DECOUPLING
+xcvdd vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=10      $ 18 pF against the LA tail and VDD wire ringing
+xcvdda vdda vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=10    $ 18 pF, holds VDDA while the dummy current moves
+.ends saadrv
