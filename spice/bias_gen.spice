@@ -17,9 +17,12 @@ xcopyp ncascp ncascp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8
 xpushp ncasc ncascp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
 * Replica of a unit cascode at the unit's current density. Its source resistor sets the
-* mirror drains (100 uA x 2 kohm, about 0.2 V) and gives the replica the unit's body effect.
+* mirror drains (100 uA x 0.9 kohm, about 0.1 V) and gives the replica the unit's body effect.
+* Keep the drains this low: with the tail near the DAC's compliance at ss the unit cascodes
+* fall into triode, their gate and mirror capacitance lands on the tail, and the one level
+* follows the tail's ringing.
 xncrep ncasc ncasc ncascs vss sky130_fd_pr__nfet_01v8 w=14 l=0.5 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xncres ncascs vss vss sky130_fd_pr__res_high_po w=1 l=5.2
+xncres ncascs vss vss sky130_fd_pr__res_high_po w=1 l=2
 
 * The bias DAC output swings 0.15 V every bit and couples into ncasc through the
 * cascode overlap, so ncasc gets about 8 pF.
