@@ -13,9 +13,20 @@ save v.xrig.xlaser.vlaser#branch padp padn xrig.xdut.vcm xrig.xdut.gatep xrig.xd
 op
 let value = v(xrig.xdut.vcm)
 set vcm = $&value
+
+* EMF for +/-100 mV at the pads: the termination divides linearly, so one trial sets the scale
 let value = $vcm + 0.1
 set emf_high = $&value
 let value = $vcm - 0.1
+set emf_low = $&value
+alter vsp dc = $emf_high
+alter vsn dc = $emf_low
+op
+let value = 0.1*0.1/v(padp,padn)
+set half = $&value
+let value = $vcm + $half
+set emf_high = $&value
+let value = $vcm - $half
 set emf_low = $&value
 
 * 2 mA setting

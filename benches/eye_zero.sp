@@ -1,0 +1,8 @@
+saadrv eye from a PRBS7 that starts on a zero: 2.56 Gb/s, 200 mVpp at the pads, 6 mA modulation, 4 mA bias
+.param modcode=5 biascode=2
+.csparam tstop=121n
+.include load/board.spice
+.include stim/prbs7_2g56_zero.spice
+xsource srcp srcn 0 prbs7_2g56_zero
+.include load/eye_control.spice
+.end
