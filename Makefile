@@ -35,3 +35,5 @@ test:
 
 check: test
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@echo "== open items (signoff/pending)"
+	@grep -v '^#' signoff/pending
