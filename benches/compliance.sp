@@ -17,6 +17,12 @@ xdac tail b0 b1 b2 ndac ncasc vdd 0 current_dac base=1
 vtail tail 0 dc 0.8
 
 .control
+op
+let value = v(vcasc)
+set vcasc_v = $&value
+let value = v(ncasc)
+set ncasc_v = $&value
+
 dc vtail 0.8 0.05 -0.005
 let idac = -i(vtail)
 
@@ -28,5 +34,7 @@ let settled_ma = 1000*idac[0]
 let rout_kohm = 0.001/slope
 echo "settled_ma = $&settled_ma"
 echo "rout_kohm = $&rout_kohm"
+echo "vcasc_v = $vcasc_v"
+echo "ncasc_v = $ncasc_v"
 .endc
 .end

@@ -9,7 +9,7 @@ rsp srcp inb 50
 rsn srcn inn_b 50
 
 .control
-save v.xrig.xlaser.vlaser#branch padp padn xrig.xdut.vcm xrig.xdut.gatep xrig.xdut.gaten
+save v.xrig.xlaser.vlaser#branch padp padn xrig.xdut.vcm xrig.xdut.gatep xrig.xdut.gaten xrig.xdut.xout.dummys
 op
 let value = v(xrig.xdut.vcm)
 set vcm = $&value
@@ -39,6 +39,8 @@ let value = (v(xrig.xdut.gatep) + v(xrig.xdut.gaten))/2
 set gate_cm = $&value
 let value = i(v.xrig.xlaser.vlaser)
 set laser_plus = $&value
+let value = v(xrig.xdut.xout.dummys)
+set off_drain = $&value
 alter vsp dc = $emf_low
 alter vsn dc = $emf_high
 op
@@ -72,5 +74,6 @@ echo "pad_plus_mv = $pad_plus"
 echo "pad_minus_mv = $pad_minus"
 echo "gate_cm_v = $gate_cm"
 echo "vcm_v = $vcm"
+echo "off_drain_v = $off_drain"
 .endc
 .end

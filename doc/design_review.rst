@@ -58,7 +58,7 @@ The plan was reviewed twice before and during the first transistor cut, by reade
    * - C1
      - One current_dac cell with one cascode bias (VCASC, 2.0 to 2.2 V) could not keep the mod DAC's cascode saturated with its output, the pair's tail, near 0.35 V, so the mirror saw the tail.
      - serious
-     - The DAC cell uses thin-oxide cascodes on their own gate bias ncasc (0.95 to 1.08 V over the corners) from a replica in bias_gen. The bias DAC reaches OUT through the g5v0d10v5 OUT cascode on VCASC, so each compliance is budgeted on its own.
+     - The DAC cell uses thin-oxide cascodes on their own gate bias ncasc (0.91 to 0.96 V over the corners, ``compliance`` bench) from a replica in bias_gen. The bias DAC reaches OUT through the g5v0d10v5 OUT cascode on VCASC, so each compliance is budgeted on its own.
      - ``compliance`` (mod DAC at 6 mA, where the current falls 1 % below its saturated line); ``modulation`` at every corner.
      - Fixed. Compliance is 0.329 V at tt, 0.361 at ss, 0.294 at ss_cold and 0.303 at ff. The worst modulation error is 2.29 % (8 mA, ss).
    * - C2

@@ -46,4 +46,6 @@ xc2b out ncasc m2b vss sky130_fd_pr__nfet_01v8 w=140 l=0.5 nf=7 ad=23.2 as=23.2 
 xc2c out ncasc m2c vss sky130_fd_pr__nfet_01v8 w=140 l=0.5 nf=7 ad=23.2 as=23.2 pd=162.3 ps=162.3
 xc2d out ncasc m2d vss sky130_fd_pr__nfet_01v8 w=140 l=0.5 nf=7 ad=23.2 as=23.2 pd=162.3 ps=162.3
 
+* ESTIMATED WIRE LOAD
+cwout out vss 15f     $ estimated wire load, the common drain line of the units
 .ends current_dac

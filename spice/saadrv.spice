@@ -1,4 +1,3 @@
-* saadrv top level
 .subckt saadrv inp inn out mod0 mod1 mod2 bias0 bias1 bias2 iref vdd vdda vss
 
 * INPUT AND LIMITING AMPLIFIER

@@ -1,9 +1,9 @@
-* board for the whole-channel benches: supplies, the settings pins from modcode and biascode, the channel
 .include channel.spice
 
 vdd vddb 0 {vdd}
 vdda vddab 0 {vdda}
 
+* settings pins from modcode and biascode
 vmod0 mod0 0 {vdd*(modcode - 2*floor(modcode/2))}
 vmod1 mod1 0 {vdd*(floor(modcode/2) - 2*floor(modcode/4))}
 vmod2 mod2 0 {vdd*floor(modcode/4)}

@@ -1,4 +1,3 @@
-* whole-channel board: the IP with a bond wire and pad on every pin, the VCSEL on OUT with its own anode wire, IREF
 .include ../../spice/input_term.spice
 .include ../../spice/la_core.spice
 .include ../../spice/peaking_inductor.spice

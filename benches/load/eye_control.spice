@@ -1,4 +1,4 @@
-* eye run: AC-coupled data source, laser current record, then .noise at the same operating point for RJ
+* AC COUPLING AND NOISE INPUT
 ccoupp srcp inb_ac 100n
 ccoupn srcn inn_b 100n
 vnoise inb_ac inb dc 0 ac 1

@@ -17,6 +17,21 @@ INN --+   NMOS CML            NMOS CML                 g5v0d10v5] --------+ OUT
 
 The bias DAC feeds the source of the OUT-side cascode, so that cascode never turns off between bits. The modulation DAC's cascodes are thin-oxide on their own gate bias (ncasc), which keeps its compliance near 0.3 V at the pair's tail. The LA tails follow a res_high_po replica, so the stage 2 common mode tracks the output pair's Vgs.
 
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| INP, INN | in | CML data, 100 ohm differential termination to an internal VCM of about 1.25 V; AC-couple the source |
+| OUT | out | VCSEL cathode; the anode goes to the board's VDDA |
+| MOD[2:0] | in | Modulation current, (code + 1) mA; static CMOS levels on VDD |
+| BIAS[2:0] | in | Laser bias current, (code + 2) mA; static CMOS levels on VDD |
+| IREF | in | 100 uA reference current into the pin |
+| VDD | supply | 1.71 to 1.89 V, LA and references |
+| VDDA | supply | 3.3 to 3.6 V, the VCSEL anode supply, carries the dummy load and the VCASC replica |
+| VSS | supply | ground |
+
+Settings whose bias plus modulation exceeds 12 mA are outside the guaranteed range.
+
 ## Results
 
 Transistor-level schematic with junction areas and estimated wire loads, no layout yet. Every figure comes from `signoff run signoff/saadrv.toml` at the corners tt (1.8 V, 27 C), ss (1.71 V, 85 C, high R and C), ss_cold (1.71 V, -20 C, high R and C) and ff (1.89 V, -20 C, low R and C), with VDDA at 3.3 V (3.6 V at ff).
