@@ -4,7 +4,7 @@ CONFIG := signoff/saadrv.toml
 SIM = build/signoff/saadrv.sim.$(1)/spec/$(1)/$(CORNER)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: tb eye ac noise mc stimulus test check
+.PHONY: tb eye ac noise mc stimulus plots test check
 
 # whole channel at one corner; the laser-current record stays in build/tb/CORNER
 tb:
@@ -29,6 +29,11 @@ stimulus:
 	$(PYTHON) -m eye.prbs --bit-rate 2.56e9 --first one --name prbs7_2g56 --out benches/stim/prbs7_2g56.spice
 	$(PYTHON) -m eye.prbs --bit-rate 2.56e9 --first zero --name prbs7_2g56_zero --out benches/stim/prbs7_2g56_zero.spice
 	$(PYTHON) -m eye.prbs --bit-rate 5.12e9 --first one --name prbs7_5g12 --out benches/stim/prbs7_5g12.spice
+
+# README eye diagram, from the tt record
+plots:
+	$(MAKE) tb CORNER=tt
+	$(PYTHON) -m eye.plot build/tb/tt/eye.dat --out doc/eye_tt.png --title "PRBS7 at 2.56 Gb/s, 6 mA modulation, 4 mA bias, tt (make plots)"
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -18,19 +18,19 @@ The plan was reviewed twice before and during the first transistor cut, by reade
      - serious
      - Modulation and offset benches are DC-coupled at the corner's VCM. The AC-coupled eye sources hold 0 V differential through the operating point and a 20 ns settle. Every bench prints the amplitude it delivered at the pads.
      - ``modulation`` prints ``pad_plus_mv`` and ``pad_minus_mv`` and the signed ``diff2_ma``; ``eye`` prints ``pad_mvpp``; ``eye_zero`` starts the PRBS on a zero.
-     - Met. The modulation bench scales its EMF from one trial, so the pads sit at +/-100.0 mV at every corner, and I(+) - I(-) is 1.987 mA at tt and 1.989 mA at ss_cold for the 2 mA setting. ``eye`` at tt gives 200.9 mVpp at the pads. The eye height at tt is 80.35 % from a one and 80.53 % from a zero.
+     - Met. The modulation bench scales its EMF from one trial, so the pads sit at +/-100.0 mV at every corner, and I(+) - I(-) is 1.987 mA at tt and 1.989 mA at ss_cold for the 2 mA setting. ``eye`` at tt gives 200.9 mVpp at the pads. The eye height at tt is 80.28 % from a one and 80.45 % from a zero.
    * - R2
      - Cascodes sized for a 0.15 V Vdsat put 0.5 to 2.3 pF on OUT, and the cathode loop then missed the edge rows with 15 to 28 ps of rise and fall asymmetry.
      - serious
      - A 0.6 pF OUT budget sizes the g5v0d10v5 cascodes (400/0.5 um). The bias current joins the OUT cascode's source, so no second device sits on OUT and the OUT cascode never turns off.
      - ``outcap`` at every corner, held by the own row ``out_capacitance``; ``eye`` at ss for the edges.
-     - Partly met. OUT carries 0.555 pF at tt, 0.541 at ss_cold and 0.449 at ff, but 0.687 pF at ss, where the OUT cascode sits at the edge of saturation (listed). Rise and fall at ss are 55.0 and 61.6 ps (bar 110). At tt they are 54.6 and 66.1 ps, 11.5 ps apart against the 10 ps bar (listed).
+     - Partly met. OUT carries 0.556 pF at tt, 0.542 at ss_cold and 0.449 at ff, but 0.688 pF at ss, where the OUT cascode sits at the edge of saturation (listed). Rise and fall at ss are 55.3 and 61.9 ps (bar 110). At tt they are 54.8 and 66.3 ps, 11.5 ps apart against the 10 ps bar (listed).
    * - R3
      - With tails fixed by IREF the stage 2 common mode followed VDD and the resistor corner, the mod DAC dropped out at every crossing at the slow corners, and the LA gain at ss with low resistors fell to about 16.5 dB.
      - serious
      - The LA tails take (VDD - Vgs)/R_ref from a 3.6 kohm res_high_po into a 20/0.5 diode, so I*R follows the loads and the common mode follows Vgs.
      - ``ac`` at ss, 85 C, 1.71 V with low resistors (the ss deck that ``signoff sim`` writes, with the low resistor files swapped in, run once by hand); ``eye`` prints ``tail_min_v``; ``compliance`` sweeps the mod DAC at each corner.
-     - Gain met: 19.6 dB, 4.31 GHz and a 1.232 V gate common mode at ss with low resistors. The tail margin is missed: ``tail_min_v`` is 0.290 V at ss and 0.269 V at ss_cold, against a DAC compliance of 0.361 V and 0.294 V (listed). The eye rows still hold there (79.5 % and 80.0 %).
+     - Gain met: 19.6 dB, 4.31 GHz and a 1.232 V gate common mode at ss with low resistors. The tail margin is missed: ``tail_min_v`` is 0.291 V at ss and 0.268 V at ss_cold, against a DAC compliance of 0.361 V and 0.294 V (listed). The eye rows still hold there (79.3 % and 79.6 %).
    * - R4
      - Folding crossing times into one UI on the bit grid split a cluster that sat on the boundary, so a clean eye read 0.96 UI of DJ.
      - serious
@@ -42,7 +42,7 @@ The plan was reviewed twice before and during the first transistor cut, by reade
      - moderate
      - Every amplitude is stated at the pads. The eye sources carry 400 mV of differential EMF. ``gain_db`` is v(outp,outn)/v(inp,inn) at the pads.
      - ``ac`` prints ``pad_mv``; ``eye`` prints ``pad_mvpp``.
-     - Met. The eye's pad amplitude follows the termination corner: 200.9 mVpp at tt, 213.8 at ss, 211.8 at ss_cold, 187.6 at ff.
+     - Met. The eye's pad amplitude follows the termination corner: 200.9 mVpp at tt, 213.8 at ss, 211.7 at ss_cold, 187.6 at ff.
    * - R6
      - la_core had no node between Rcm and L2, so L2 went to VDD, Rcm carried no current and the gates sat at a 1.55 V common mode.
      - moderate
