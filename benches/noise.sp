@@ -3,31 +3,12 @@ saadrv LA noise: input-referred to the pads, 10 MHz to 3 GHz
 .include load/board.spice
 
 * AC-COUPLED SOURCE, 50 OHM PER SIDE
-vsp srcp 0 dc 0 ac 0.5
+vnoise srcp 0 dc 0 ac 0.5
 vsn srcn 0 dc 0 ac 0.5 180
 rsp srcp coupp 50
 rsn srcn coupn 50
 ccp coupp inb 100n
 ccn coupn inn_b 100n
 
-* KLU breaks .noise
-.options sparse
-
-.control
-save padp padn xrig.xdut.gatep xrig.xdut.gaten
-ac dec 50 10meg 3g
-let pad_gain = mag(v(xrig.xdut.gatep, xrig.xdut.gaten)/v(padp, padn))
-* .noise saves nothing while a node save list is active
-delete all
-noise v(xrig.xdut.gatep, xrig.xdut.gaten) vsp dec 50 10meg 3g
-setplot noise1
-let density = onoise_spectrum/{ac1.pad_gain}
-let points = length(density)
-let upper = density[1,points-1]
-let lower = density[0,points-2]
-let step = frequency[1,points-1] - frequency[0,points-2]
-let area = 0.5*(upper^2 + lower^2)*step
-let vn_in_mv = 1000*sqrt(mean(area)*length(area))
-echo "vn_in_mv = $&vn_in_mv"
-.endc
+.include load/input_noise.spice
 .end

@@ -20,6 +20,6 @@ A 5 nH stage 2 inductor gave a 74 % overshoot of the gate differential at tt whe
 
 ## Bench faults
 - The eye deck's `.noise` stored nothing while the transient's save list was active ("no data saved for Noise analysis"). The list is now cleared with `save all` first.
-- The first RJ took the square root of ngspice's `inoise_total`, which is already rms, and read 8.1 mV of input noise. The fixed deck reads 0.132 mV at tt, against 0.130 mV from the `noise` bench.
+- The first RJ took the square root of ngspice's `inoise_total`, which is already rms, and read 8.1 mV of input noise. The eye decks and the `noise` bench now share one noise section (`benches/load/input_noise.spice`), and both read 0.130 mV at tt.
 - `save @v.x...[i]` does not make `i(v.x...)` available after an operating point. The benches save `v.x...#branch`.
 - A fixed source EMF put 92 to 107 mV at the pads in the DC modulation test, because the termination follows the resistor corner. The bench now scales the EMF from one trial so the pads see +/-100 mV at every corner.
