@@ -2,13 +2,7 @@ saadrv LA ac: pads to the output-pair gates, with the output stage, its DACs and
 .param modcode=5 biascode=2
 .include load/board.spice
 
-* AC-COUPLED SOURCE, 1 V DIFFERENTIAL EMF, 50 OHM PER SIDE
-vsp srcp 0 dc 0 ac 0.5
-vsn srcn 0 dc 0 ac 0.5 180
-rsp srcp coupp 50
-rsn srcn coupn 50
-ccp coupp inb 100n
-ccn coupn inn_b 100n
+.include load/ac_source.spice
 
 .control
 save padp padn xrig.xdut.gatep xrig.xdut.gaten

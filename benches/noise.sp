@@ -1,14 +1,7 @@
 saadrv LA noise: input-referred to the pads, 10 MHz to 3 GHz
 .param modcode=5 biascode=2
 .include load/board.spice
-
-* AC-COUPLED SOURCE, 50 OHM PER SIDE
-vnoise srcp 0 dc 0 ac 0.5
-vsn srcn 0 dc 0 ac 0.5 180
-rsp srcp coupp 50
-rsn srcn coupn 50
-ccp coupp inb 100n
-ccn coupn inn_b 100n
+.include load/ac_source.spice
 
 .include load/input_noise.spice
 .end

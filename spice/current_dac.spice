@@ -23,8 +23,8 @@ xoff2 gate2 b2n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 
 * UNIT MIRRORS
 * 1 mA each, 10x the bias_gen reference (30 fingers of 12 um, L = 1 for matching).
-* Wide for a low Vov, because ncasc holds the drains near 0.2 V to keep the compliance
-* at 0.3 V, and a few mV of ncasc ripple must not move the current.
+* Wide for a low Vov, because ncasc holds the drains near 0.1 V to keep the compliance
+* near 0.3 V, and a few mV of ncasc ripple must not move the current.
 xbase mbase ndac vss vss sky130_fd_pr__nfet_01v8 w=360 l=1 nf=30 ad=52.2 as=55.68 pd=368.7 ps=393.3 m={base}
 xunit0 m0 gate0 vss vss sky130_fd_pr__nfet_01v8 w=360 l=1 nf=30 ad=52.2 as=55.68 pd=368.7 ps=393.3
 xunit1a m1a gate1 vss vss sky130_fd_pr__nfet_01v8 w=360 l=1 nf=30 ad=52.2 as=55.68 pd=368.7 ps=393.3
