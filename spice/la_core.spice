@@ -23,12 +23,6 @@ xmt2 tail2 nbias vss vss sky130_fd_pr__nfet_01v8 w=400 l=0.5 nf=80 ad=58 as=59.4
 xrcm vdd cm2 vss sky130_fd_pr__res_high_po w=12 l=0.65    $ 53 ohm, carries all of I2
 
 * ESTIMATED WIRE LOAD
-cwoutp outp vss 20f    $ estimated wire load, run to the output-pair gates
-cwoutn outn vss 20f    $ estimated wire load
-cwpk1p pk1p vss 15f    $ estimated wire load, run to the spiral
-cwpk1n pk1n vss 15f    $ estimated wire load
-cwpk2p pk2p vss 15f    $ estimated wire load
-cwpk2n pk2n vss 15f    $ estimated wire load
 cws1p s1p vss 10f      $ estimated wire load
 cws1n s1n vss 10f      $ estimated wire load
 .ends la_core

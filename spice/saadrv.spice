@@ -18,6 +18,15 @@ xbias ibias bias0 bias1 bias2 ndac ncasc vdd vss current_dac base=2
 * REFERENCES
 xbias_gen iref nbias ndac ncasc vcasc vdd vdda vss bias_gen
 
+* ESTIMATED WIRE LOADS BETWEEN BLOCKS
+cwgatep gatep vss 20f    $ la_core to the output-pair gates
+cwgaten gaten vss 20f
+cwpk1p pk1p vss 15f      $ la_core to the spirals
+cwpk1n pk1n vss 15f
+cwpk2p pk2p vss 15f
+cwpk2n pk2n vss 15f
+cwcm2 cm2 vss 10f
+
 * SUPPLY DECOUPLING
 xcvdd vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=10      $ 18 pF against the LA tail and VDD wire ringing
 xcvdda vdda vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=10    $ 18 pF, holds VDDA while the dummy current moves
