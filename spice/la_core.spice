@@ -1,13 +1,14 @@
 .subckt la_core inp inn outp outn pk1p pk1n cm2 pk2p pk2n nbias vdd vss
 
 * STAGE 1
-* One instance a side, so each side draws its own mismatch. The width is for gain (gm/Id near 10
-* at 1.25 mA a side) and leaves the offset sigma near 1 mV. L = 0.3 for output resistance.
-xm1p s1n inp tail1 vss sky130_fd_pr__nfet_01v8 w=112 l=0.3 nf=14 ad=16.24 as=18.56 pd=116.06 ps=132.64
-xm1n s1p inn tail1 vss sky130_fd_pr__nfet_01v8 w=112 l=0.3 nf=14 ad=16.24 as=18.56 pd=116.06 ps=132.64
-xr1p pk1p s1p vss sky130_fd_pr__res_high_po w=5.73 l=7.5    $ 500 ohm, wide for matching
-xr1n pk1n s1n vss sky130_fd_pr__res_high_po w=5.73 l=7.5
-xmt1 tail1 nbias vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18    $ 10x the nbias diode, about 2.5 mA
+* One instance a side, so each side draws its own mismatch. 2.5 mA a side into 250 ohm keeps the
+* spiral near 3.5 nH, whose capacitance to substrate resonates well above the band (a 14 nH spiral
+* for a 500 ohm load resonated near 2 GHz). The width holds gm/Id near 10. L = 0.3 for output resistance.
+xm1p s1n inp tail1 vss sky130_fd_pr__nfet_01v8 w=224 l=0.3 nf=28 ad=32.48 as=34.8 pd=232.12 ps=248.7
+xm1n s1p inn tail1 vss sky130_fd_pr__nfet_01v8 w=224 l=0.3 nf=28 ad=32.48 as=34.8 pd=232.12 ps=248.7
+xr1p pk1p s1p vss sky130_fd_pr__res_high_po w=5.73 l=3.1    $ 250 ohm, wide for matching
+xr1n pk1n s1n vss sky130_fd_pr__res_high_po w=5.73 l=3.1
+xmt1 tail1 nbias vss vss sky130_fd_pr__nfet_01v8 w=400 l=0.5 nf=80 ad=58 as=59.45 pd=423.2 ps=433.78    $ 20x the nbias diode, about 5 mA
 
 * STAGE 2
 * Body effect puts Vgs near 0.9 V, and that sets how far stage 1 may swing below VDD
@@ -20,7 +21,8 @@ xmt2 tail2 nbias vss vss sky130_fd_pr__nfet_01v8 w=400 l=0.5 nf=80 ad=58 as=59.4
 * Common-mode shift for the output-pair gates. I2 is (VDD - Vgs)/R_ref scaled by 20, and Rcm + R2/2
 * is about 0.65 of R_ref/20, so the gate common mode follows Vgs of the nbias diode and only weakly
 * VDD (1.21 to 1.27 V over the corners).
-xrcm vdd cm2 vss sky130_fd_pr__res_high_po w=12 l=0.65    $ 53 ohm, carries all of I2
+xrcma vdd cm2 vss sky130_fd_pr__res_high_po w=5.73 l=0.58    $ two 105 ohm segments, 53 ohm, carry all of I2
+xrcmb vdd cm2 vss sky130_fd_pr__res_high_po w=5.73 l=0.58
 
 * ESTIMATED WIRE LOAD
 cws1p s1p vss 10f      $ estimated wire load

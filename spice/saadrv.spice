@@ -5,10 +5,10 @@ xterm inp inn vcm vdd vss input_term
 xla inp inn gatep gaten pk1p pk1n cm2 pk2p pk2n nbias vdd vss la_core
 
 * PEAKING INDUCTORS
-xl1p vdd pk1p peaking_inductor l=14n
-xl1n vdd pk1n peaking_inductor l=14n
-xl2p cm2 pk2p peaking_inductor l=2.5n
-xl2n cm2 pk2n peaking_inductor l=2.5n
+xl1p vdd pk1p vss peaking_inductor turns=3.5 width=18 spacing=2 outer=260    $ 3.50 nH, 4.3 ohm at DC, 0.52 pF to substrate
+xl1n vdd pk1n vss peaking_inductor turns=3.5 width=18 spacing=2 outer=260
+xl2p cm2 pk2p vss peaking_inductor turns=2.5 width=25 spacing=2 outer=258    $ 1.83 nH, 2.2 ohm at DC, 0.45 pF to substrate
+xl2n cm2 pk2n vss peaking_inductor turns=2.5 width=25 spacing=2 outer=258
 
 * OUTPUT STAGE AND DACS
 xout gatep gaten out tail ibias vcasc vdda vss output_stage
