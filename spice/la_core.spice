@@ -6,8 +6,10 @@
 * for a 500 ohm load resonated near 2 GHz). The width holds gm/Id near 10. L = 0.3 for output resistance.
 xm1p s1n inp tail1 vss sky130_fd_pr__nfet_01v8 w=224 l=0.3 nf=28 ad=32.48 as=34.8 pd=232.12 ps=248.7
 xm1n s1p inn tail1 vss sky130_fd_pr__nfet_01v8 w=224 l=0.3 nf=28 ad=32.48 as=34.8 pd=232.12 ps=248.7
-xr1p pk1p s1p vss sky130_fd_pr__res_high_po w=5.73 l=3.1    $ 250 ohm, wide for matching
-xr1n pk1n s1n vss sky130_fd_pr__res_high_po w=5.73 l=3.1
+xr1pa pk1p s1p vss sky130_fd_pr__res_high_po w=5.73 l=7.5    $ two 500 ohm segments a side, 250 ohm, drawn interdigitated
+xr1pb pk1p s1p vss sky130_fd_pr__res_high_po w=5.73 l=7.5
+xr1na pk1n s1n vss sky130_fd_pr__res_high_po w=5.73 l=7.5
+xr1nb pk1n s1n vss sky130_fd_pr__res_high_po w=5.73 l=7.5
 xmt1 tail1 nbias vss vss sky130_fd_pr__nfet_01v8 w=400 l=0.5 nf=80 ad=58 as=59.45 pd=423.2 ps=433.78    $ 20x the nbias diode, about 5 mA
 
 * STAGE 2
