@@ -4,7 +4,7 @@ CONFIG := signoff/saadrv.toml
 SIM = build/signoff/saadrv.sim.$(1)/spec/$(1)/$(CORNER)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: tb eye ac noise mc stimulus plots test check
+.PHONY: tb eye ac noise mc crossings stimulus plots test check
 
 # whole channel at one corner; the laser-current record stays in build/tb/CORNER
 tb:
@@ -24,6 +24,21 @@ noise:
 # offset over 50 fixed-seed mismatch samples at tt
 mc:
 	signoff sim $(CONFIG) offset --corner tt --samples 50
+
+# each block's shortest bench at the crossings of the ranges, outside CI; every run goes
+# ahead and the target fails at the end if any did
+CROSSINGS := benches/crossings/crossings.toml
+crossings:
+	@status=0; \
+	for corner in ss_lowrc ff_hot; do \
+	    for bench in ac modulation compliance eye; do \
+	        signoff sim $(CROSSINGS) $$bench --corner $$corner || status=1; \
+	    done; \
+	done; \
+	for bench in compliance eye_max; do \
+	    signoff sim $(CROSSINGS) $$bench --corner ss_cold_max || status=1; \
+	done; \
+	exit $$status
 
 stimulus:
 	$(PYTHON) -m eye.prbs --bit-rate 2.56e9 --first one --name prbs7_2g56 --out benches/stim/prbs7_2g56.spice
