@@ -23,3 +23,7 @@ A 5 nH stage 2 inductor gave a 74 % overshoot of the gate differential at tt whe
 - The first RJ took the square root of ngspice's `inoise_total`, which is already rms, and read 8.1 mV of input noise. The eye decks and the `noise` bench now share one noise section (`benches/load/input_noise.spice`), and both read 0.130 mV at tt.
 - `save @v.x...[i]` does not make `i(v.x...)` available after an operating point. The benches save `v.x...#branch`.
 - A fixed source EMF put 92 to 107 mV at the pads in the DC modulation test, because the termination follows the resistor corner. The bench now scales the EMF from one trial so the pads see +/-100 mV at every corner.
+
+## Stage 1 spiral resonating in band
+With its capacitance to substrate estimated from a footprint that holds Q = 8 at 2 GHz (6.5 turns of 10 um metal5, 296 um across, 0.81 pF), the 14 nH stage 1 spiral resonated near 2 GHz. The LA bandwidth fell to 2.19 GHz at tt and 2.05 GHz at ss, and the response peaked by 3.0 dB at ff (`ac`, each corner, spirals as pi models, first-cut LA).
+Fix: stage 1 runs 2.5 mA a side into 250 ohm (pair and tail doubled), so its spiral shrinks to 3.5 nH (3.5 turns of 18 um, 0.52 pF) and resonates near 5 GHz. Stage 2's spiral went from 2.5 to 1.83 nH, because 2.5 nH with its own substrate capacitance peaked the response by 2.2 dB at ff. The LA then gave 23.0 dB and 5.0 GHz at tt, 21.8 dB and 3.7 GHz at ss, and VDD power rose from 14.8 to 19.2 mW at tt (`power`).
