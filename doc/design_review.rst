@@ -1,7 +1,59 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first transistor cut, by readers who worked concrete cases through the specification and the architecture. Each finding below held for the plan. The table gives the failing case, its severity, the fix, the test or run that covers it, and where it stands now. Figures name the bench and corner, and come from ``signoff sim signoff/saadrv.toml BENCH --corner C`` or from ``signoff run signoff/saadrv.toml`` unless a scratch deck is named.
+The architecture was reviewed twice, before the first transistor cut and again after it landed, by readers who worked concrete cases through the specification and the architecture. The table gives each failing case, its severity, the fix, the test or run that covers it, and where it stands now. Figures name the bench and corner, and come from ``signoff sim signoff/saadrv.toml BENCH --corner C`` or from ``signoff run`` on a configuration, unless another command is named.
+
+Budgets
+-------
+
+These are the project's own budgets. They are tighter than the specification's limits, so that a miss shows up as lost margin before it becomes a failed row. Where a budget is held by an own row in ``signoff/saadrv.toml`` or ``signoff/la_core.toml``, the row is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Item
+     - Budget
+     - Own row
+   * - LA gain, pads to the output-pair gates
+     - 23 dB at tt, 19 dB at every corner and crossing
+     - ``la_gain`` and ``la_bandwidth`` in ``la_core.toml`` hold the specification's 18 dB and 1.5 GHz on the extracted core
+   * - LA bandwidth and peaking
+     - 3 GHz at tt, 2 GHz at every corner, peaking at most 2 dB
+     -
+   * - Output-pair gate common mode
+     - 1.15 to 1.30 V at every corner and crossing
+     - ``gate_common_mode``
+   * - Mod DAC tail, lowest point of the eye run
+     - at least 50 mV above the mod DAC's compliance at every corner and crossing
+     - ``tail_min`` and ``dac_compliance``, on one boundary
+   * - Off-side pair drain
+     - at most 1.3 V
+     - ``off_drain``
+   * - Laser current rise and fall
+     - within 10 ps of each other at tt, 100 ps worst
+     - ``edge_skew``
+   * - OUT capacitance at 2 GHz
+     - 0.6 pF
+     - ``out_capacitance``
+   * - Eye height, share of the amplitude
+     - 85 % at tt, 75 % worst
+     -
+   * - Total jitter
+     - 0.12 UI at tt, 0.2 UI worst
+     -
+   * - Modulation error at 2 and 8 mA
+     - 5 % worst, and 10 % in every mismatch sample
+     - ``modulation_2ma_mismatch``, ``modulation_8ma_mismatch`` (20 samples at tt)
+   * - Input offset sigma
+     - 3 mV
+     -
+   * - VDD power at 8 mA modulation
+     - 20 mW at tt (stage 1 5 mA, stage 2 4.6 mA, references 1 mA)
+     -
+
+Findings
+--------
 
 .. list-table::
    :header-rows: 1
@@ -29,7 +81,7 @@ The plan was reviewed twice before and during the first transistor cut, by reade
      - With tails fixed by IREF the stage 2 common mode followed VDD and the resistor corner, the mod DAC dropped out at every crossing at the slow corners, and the LA gain at ss with low resistors fell to about 16.5 dB.
      - serious
      - The LA tails take (VDD - Vgs)/R_ref from a 3.6 kohm res_high_po into a 20/0.5 diode, so I*R follows the loads and the common mode follows Vgs.
-     - ``ac`` at ss, 85 C, 1.71 V with low resistors (the ss deck that ``signoff sim`` writes, with the low resistor files swapped in, run once by hand); ``eye`` prints ``tail_min_v``; ``compliance`` sweeps the mod DAC at each corner.
+     - ``ac`` at ss, 85 C, 1.71 V with low resistors (the ss deck that ``signoff sim`` writes, with the low resistor files swapped in, run once outside CI); ``eye`` prints ``tail_min_v``; ``compliance`` sweeps the mod DAC at each corner.
      - Gain met: 19.6 dB, 4.31 GHz and a 1.232 V gate common mode at ss with low resistors. The tail margin is missed: ``tail_min_v`` is 0.291 V at ss and 0.268 V at ss_cold, against a DAC compliance of 0.361 V and 0.294 V (listed). The eye rows still hold there (79.3 % and 79.6 %).
    * - R4
      - Folding crossing times into one UI on the bit grid split a cluster that sat on the boundary, so a clean eye read 0.96 UI of DJ.
