@@ -25,8 +25,4 @@ xmt2 tail2 nbias vss vss sky130_fd_pr__nfet_01v8 w=400 l=0.5 nf=80 ad=58 as=59.4
 * VDD (1.21 to 1.27 V over the corners).
 xrcma vdd cm2 vss sky130_fd_pr__res_high_po w=5.73 l=0.58    $ two 105 ohm segments, 53 ohm, carry all of I2
 xrcmb vdd cm2 vss sky130_fd_pr__res_high_po w=5.73 l=0.58
-
-* ESTIMATED WIRE LOAD
-cws1p s1p vss 10f      $ estimated wire load
-cws1n s1n vss 10f      $ estimated wire load
 .ends la_core
