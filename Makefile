@@ -1,10 +1,13 @@
 CORNER ?= tt
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIG := signoff/saadrv.toml
+CORE := signoff/la_core.toml
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIM = build/signoff/saadrv.sim.$(1)/spec/$(1)/$(CORNER)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: tb eye ac noise mc stimulus plots test check
+.PHONY: tb eye ac noise mc stimulus plots test check layout drc lvs pex
 
 # whole channel at one corner; the laser-current record stays in build/tb/CORNER
 tb:
@@ -30,15 +33,36 @@ stimulus:
 	$(PYTHON) -m eye.prbs --bit-rate 2.56e9 --first zero --name prbs7_2g56_zero --out benches/stim/prbs7_2g56_zero.spice
 	$(PYTHON) -m eye.prbs --bit-rate 5.12e9 --first one --name prbs7_5g12 --out benches/stim/prbs7_5g12.spice
 
-# README eye diagram, from the tt record
-plots:
+# LA core; writes build/layout/la_core.gds and la_core.mag.
+# Magic exits 0 after an error in the script, so the GDS is removed first and a missing one fails.
+layout:
+	rm -f build/layout/la_core.gds build/layout/la_core.mag
+	$(MAGIC) layout/la_core.tcl < /dev/null
+	test -s build/layout/la_core.gds
+
+drc: layout
+	signoff run $(CORE) --only drc
+
+lvs: layout
+	signoff run $(CORE) --only lvs
+
+# extracted core in build/extracted, then ac and eye of the whole channel on it
+pex: layout
+	signoff run $(CORE) --only pex
+	signoff extract $(CORE) la_core
+	signoff sim $(CONFIG) ac --corner $(CORNER)
+	signoff sim $(CONFIG) eye --corner $(CORNER)
+
+# README eye diagram from the tt record, and the core layout (klayout module in PYTHON_EXE)
+plots: layout
 	$(MAKE) tb CORNER=tt
 	$(PYTHON) -m eye.plot build/tb/tt/eye.dat --out doc/eye_tt.png --title "PRBS7 at 2.56 Gb/s, 6 mA modulation, 4 mA bias, tt (make plots)"
+	$(PYTHON_EXE) layout/plot.py build/layout/la_core.gds --out doc/la_core_layout.png
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: test
+check: test layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "== open items (signoff/pending)"
 	@grep -v '^#' signoff/pending

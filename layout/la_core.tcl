@@ -5,6 +5,8 @@ proc place {name x y device args} {
     edit
     box ${x}um ${y}um ${x}um ${y}um
     magic::gencell sky130::$device $name {*}$args
+    select top cell
+    edit
 }
 
 proc draw {layer x1 y1 x2 y2} {
@@ -17,7 +19,7 @@ proc via {kind x1 y1 x2 y2} {
     sky130::${kind}_draw
 }
 
-# tap ring on the box edges, with metal1 over it
+# tap ring centred on the box edges, with metal1 over it
 proc ring {x1 y1 x2 y2} {
     box ${x1}um ${y1}um ${x2}um ${y2}um
     sky130::subconn_guard_draw
@@ -37,29 +39,29 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 
-# S/D strip centres of a group placed at x: first strip, pitch, count
-proc strips {x first pitch count} {
+# centres of the source and drain strips of a device placed at x
+proc strips {x pitch count} {
     set list {}
     for {set j 0} {$j < $count} {incr j} {
-        lappend list [expr {$x + $first + $pitch*$j}]
+        lappend list [expr {$x + 0.145 + $pitch*$j}]
     }
     return $list
 }
 
 # SUPPLY AND BIAS STRAPS
 # vss is a tap row under the whole core; nbias runs under the tails and is their lower gate strap
-draw psd 0.2 0.4 82.3 2.0
-draw li 0.2 0.4 82.3 2.0
-draw psc 0.4 0.6 82.1 1.8
-draw mcon 0.4 0.6 82.1 1.8
-draw m1 0.2 0.4 82.3 2.0
-draw m2 0.0 0.0 82.5 2.3
-via via1 0.4 0.6 82.1 1.8
+draw psd 0.2 0.4 78.3 2.0
+draw li 0.2 0.4 78.3 2.0
+draw psc 0.4 0.6 78.1 1.8
+draw mcon 0.4 0.6 78.1 1.8
+draw m1 0.2 0.4 78.3 2.0
+draw m2 0.0 0.0 78.5 2.3
+via via1 0.4 0.6 78.1 1.8
 draw m1 0.0 2.8 74.5 4.34
 
 # TAILS
-# xmt1 under stage 1, xmt2 under stage 2, each two rows of 40 fingers, all in one orientation.
-# Gates contact at the bottom; even strips to vss, odd strips to the tail.
+# xmt1 under stage 1 and xmt2 under stage 2, two rows of 40 fingers each, all in one orientation.
+# Gates contact at the bottom. Even strips go to vss, odd strips to the tail.
 foreach {name x y} {
     xmt1_a  5.555  4.06
     xmt1_b  5.555 10.56
@@ -67,13 +69,8 @@ foreach {name x y} {
     xmt2_b 40.555 10.56
 } {
     place $name $x $y sky130_fd_pr__nfet_01v8 w 5 l 0.5 nf 40 guard 0 topc 0 botc 1
-}
-select top cell
-edit
-
-foreach {x y} {5.555 4.06  5.555 10.56  40.555 4.06  40.555 10.56} {
     set j 0
-    foreach sx [strips $x 0.145 0.79 41] {
+    foreach sx [strips $x 0.79 41] {
         if {$j % 2 == 0} {
             via via1 [expr {$sx - 0.13}] [expr {$y + 0.74}] [expr {$sx + 0.13}] [expr {$y + 2.59}]
         } else {
@@ -97,13 +94,17 @@ foreach x {4.7 37.8 39.7 72.8} {
 
 # tail spines up to the pair sources
 draw m3 20.9 7.25 22.1 34.6
-draw m3 55.9 7.25 57.1 29.85
-foreach {x y} {20.9 7.35  20.9 13.85  20.9 23.0  20.9 32.5  55.9 7.35  55.9 13.85  55.9 27.75} {
-    via via2 [expr {$x + 0.1}] $y [expr {$x + 1.1}] [expr {$y + 1.9}]
+foreach y {7.35 13.85 23.0 32.5} {
+    via via2 21.0 $y 22.0 [expr {$y + 1.9}]
+}
+draw m3 48.9 7.25 50.1 29.85
+foreach y {7.35 13.85 27.75} {
+    via via2 49.0 $y 50.0 [expr {$y + 1.9}]
 }
 
-# GROUND RAIL AND SPINES
-# The rail is the bottom side of both pair rings; three metal3 spines join it to the tap row
+# GROUND RAIL
+# The rail is the bottom side of both pair rings. Three metal3 spines tie it to the tap row and the
+# tail plates; the outer two go on up to the R1 dummies.
 draw m1 3.4 16.7 74.7 17.3
 foreach x {3.6 38.5 73.5} {
     draw m3 $x 0.5 [expr {$x + 1.0}] 17.4
@@ -116,58 +117,38 @@ draw m3 3.6 17.0 4.6 44.0
 draw m3 38.5 17.0 39.5 44.0
 
 # STAGE 1 PAIR
-# Two-row common centroid, ABBA over BAAB (A xm1p, B xm1n), seven fingers a group, a dummy finger at each
-# row end. Groups that meet across an A-B boundary face each other with sources.
+# Two-row common centroid, ABBA over BAAB (A xm1p, B xm1n), seven fingers a group and a dummy finger at
+# each row end. Groups meet across an A-B boundary with their sources. Each row carries three straps:
+# drain of A on top, the tail, drain of B below.
 ring 9.28 17.0 33.72 40.5
-foreach {name x y} {
-    xm1d_1 10.28 29.37
-    xm1d_2 31.84 29.37
+foreach {name x y contacts} {
+    xm1d_1 10.28 29.37 {topc 1 botc 0}
+    xm1d_2 31.84 29.37 {topc 1 botc 0}
+    xm1d_3 10.28 19.56 {topc 0 botc 1}
+    xm1d_4 31.84 19.56 {topc 0 botc 1}
 } {
-    place $name $x $y sky130_fd_pr__nfet_01v8 w 8 l 0.3 nf 1 guard 0 topc 1 botc 0
+    place $name $x $y sky130_fd_pr__nfet_01v8 w 8 l 0.3 nf 1 guard 0 {*}$contacts
 }
-foreach {name x y} {
-    xm1d_3 10.28 19.56
-    xm1d_4 31.84 19.56
-} {
-    place $name $x $y sky130_fd_pr__nfet_01v8 w 8 l 0.3 nf 1 guard 0 topc 0 botc 1
-}
-foreach {name x row} {
-    xm1p_1 11.76 1
-    xm1n_1 16.78 1
-    xm1n_2 21.80 1
-    xm1p_2 26.82 1
-    xm1n_3 11.76 2
-    xm1p_3 16.78 2
-    xm1p_4 21.80 2
-    xm1n_4 26.82 2
-} {
-    if {$row == 1} {
-        place $name $x 29.37 sky130_fd_pr__nfet_01v8 w 8 l 0.3 nf 7 guard 0 topc 1 botc 0
-    } else {
-        place $name $x 19.56 sky130_fd_pr__nfet_01v8 w 8 l 0.3 nf 7 guard 0 topc 0 botc 1
-    }
-}
-select top cell
-edit
-
-# dummies shorted to the ring
 draw m1 9.08 29.5 11.16 37.89
 draw m1 9.08 19.61 11.16 28.0
 draw m1 31.84 29.5 33.92 37.89
 draw m1 31.84 19.61 33.92 28.0
 
-# straps over each row: drain of A, tail, drain of B
 array set strap {
     1,p {35.0 37.2}  1,s {32.4 34.6}  1,n {29.8 32.0}
     2,p {25.5 27.7}  2,s {22.9 25.1}  2,n {20.3 22.5}
 }
-# gate tracks: row 1 above, row 2 below, inp and inn swap between near and far
+# gate tracks: above row 1 and below row 2, inp and inn swap between near and far
 array set track {
     1,p {39.3 39.9}  1,n {38.4 39.0}
     2,p {18.5 19.1}  2,n {17.6 18.2}
 }
+array set row_y {1 29.37  2 19.56}
 array set gate_strap {1 {37.66 38.1}  2 {19.4 19.84}}
+array set gate_side {1 {topc 1 botc 0}  2 {topc 0 botc 1}}
 
+# Drain metal covers only the 30 % of the finger under its own strap, which keeps it clear of the
+# source strips and of the other side's strap.
 foreach {name x row side drain} {
     xm1p_1 11.76 1 p 0
     xm1n_1 16.78 1 n 1
@@ -178,10 +159,14 @@ foreach {name x row side drain} {
     xm1p_4 21.80 2 p 0
     xm1n_4 26.82 2 n 1
 } {
+    set reach [dict get {p -30 n +30} $side]
+    set metal [lindex {viadrn viasrc} $drain]
+    place $name $x $row_y($row) sky130_fd_pr__nfet_01v8 w 8 l 0.3 nf 7 guard 0 {*}$gate_side($row) $metal $reach
+
     lassign $strap($row,$side) drain_y1 drain_y2
     lassign $strap($row,s) source_y1 source_y2
     set j 0
-    foreach sx [strips $x 0.145 0.59 8] {
+    foreach sx [strips $x 0.59 8] {
         if {$j % 2 == $drain} {
             via via1 [expr {$sx - 0.13}] [expr {$drain_y1 + 0.1}] [expr {$sx + 0.13}] [expr {$drain_y2 - 0.1}]
         } else {
@@ -189,10 +174,11 @@ foreach {name x row side drain} {
         }
         incr j
     }
+
     lassign $gate_strap($row) gate_y1 gate_y2
-    draw m1 [expr {$x + 0.29}] $gate_y1 [expr {$x + 4.13}] $gate_y2
     lassign $track($row,$side) track_y1 track_y2
     set gx [expr {$x + 2.21}]
+    draw m1 [expr {$x + 0.29}] $gate_y1 [expr {$x + 4.13}] $gate_y2
     if {$row == 1} {
         draw m1 [expr {$gx - 0.3}] $gate_y2 [expr {$gx + 0.3}] $track_y2
     } else {
@@ -201,11 +187,12 @@ foreach {name x row side drain} {
     via via1 [expr {$gx - 0.2}] [expr {$track_y1 + 0.1}] [expr {$gx + 0.2}] [expr {$track_y2 - 0.1}]
 }
 
-foreach row {1 2} {
-    draw m2 11.6 [lindex $strap($row,s) 0] 31.4 [lindex $strap($row,s) 1]
-    draw m2 11.6 [lindex $strap($row,p) 0] 35.2 [lindex $strap($row,p) 1]
-    draw m2 11.6 [lindex $strap($row,n) 0] 36.6 [lindex $strap($row,n) 1]
-}
+draw m2 11.6 32.4 31.4 34.6
+draw m2 11.6 22.9 31.4 25.1
+draw m2 11.6 35.0 35.2 37.2
+draw m2 11.6 25.5 35.2 27.7
+draw m2 11.6 29.8 37.6 32.0
+draw m2 11.6 20.3 37.6 22.5
 draw m2 0.0 39.3 29.5 39.9
 draw m2 0.0 38.4 29.5 39.0
 draw m2 0.3 18.5 29.5 19.1
@@ -220,18 +207,19 @@ via via2 1.8 38.5 2.4 38.9
 via via2 1.8 17.7 2.4 18.1
 
 # STAGE 1 DRAINS
-# s1n and s1p rise side by side past the ring to R1 and feed stage 2 to the right
-draw m3 34.4 23.2 35.2 44.0
-draw m3 35.8 20.25 36.6 43.05
-foreach {x y1 y2} {
-    34.4 25.6 27.6  34.4 35.1 37.1  34.4 23.35 23.75  34.4 43.3 43.9
-    35.8 20.4 22.4  35.8 29.9 31.9  35.8 33.75 34.15  35.8 42.3 42.9
-} {
-    via via2 [expr {$x + 0.05}] $y1 [expr {$x + 0.75}] $y2
+# s1n and s1p rise past the ring, 1.6 um apart, to R1 and to the stage 2 gate tracks
+draw m3 34.4 25.4 35.2 43.9
+foreach {y1 y2} {25.6 27.6  35.1 37.1  43.1 43.7} {
+    via via2 34.45 $y1 35.15 $y2
+}
+draw m3 36.8 20.2 37.6 41.7
+foreach {y1 y2} {20.4 22.4  29.9 31.9  33.75 34.15  41.1 41.5} {
+    via via2 36.85 $y1 37.55 $y2
 }
 
 # R1
-# Interdigitated P N N P between dummies (P xr1pa, xr1pb; N xr1na, xr1nb); s1 at the bottom, pk1 at the top
+# Interdigitated P N N P between dummies (P xr1pa and xr1pb, N xr1na and xr1nb). s1n joins the N ends
+# on their pads; s1p and pk1p run just outside the row so the two sides never run side by side.
 foreach {name x} {
     xr1d_1  3.11
     xr1pa   9.32
@@ -242,142 +230,138 @@ foreach {name x} {
 } {
     place $name $x 42.0 sky130_fd_pr__res_high_po_5p73 w 5.73 l 7.5 guard 0
 }
-select top cell
-edit
 draw m1 3.13 42.06 8.82 53.6
 draw m1 34.18 42.06 39.87 53.6
 foreach x {3.6 38.5} {
     via via1 [expr {$x + 0.1}] 42.3 [expr {$x + 0.9}] 43.9
     via via2 [expr {$x + 0.1}] 42.3 [expr {$x + 0.9}] 43.9
 }
-draw m2 9.32 42.2 36.6 43.0
-draw m2 9.32 43.2 35.2 44.0
-draw m2 9.32 51.7 33.68 52.5
-draw m2 9.32 52.7 33.68 53.5
-foreach {x bottom top} {9.32 42.3 51.8  15.53 43.3 52.8  21.74 43.3 52.8  27.95 42.3 51.8} {
-    via via1 [expr {$x + 0.3}] $bottom [expr {$x + 5.43}] [expr {$bottom + 0.6}]
-    via via1 [expr {$x + 0.3}] $top [expr {$x + 5.43}] [expr {$top + 0.6}]
+foreach x {9.32 27.95} {
+    draw m1 [expr {$x + 0.3}] 41.0 [expr {$x + 5.43}] 42.1
+    via via1 [expr {$x + 0.3}] 41.1 [expr {$x + 5.43}] 41.5
+    draw m1 [expr {$x + 0.3}] 53.5 [expr {$x + 5.43}] 54.6
+    via via1 [expr {$x + 0.3}] 54.1 [expr {$x + 5.43}] 54.5
 }
-draw m3 14.0 51.7 15.0 55.0
-via via2 14.05 51.8 14.95 52.4
-draw m3 28.0 52.7 29.0 55.0
-via via2 28.05 52.8 28.95 53.4
+foreach x {15.53 21.74} {
+    via via1 [expr {$x + 0.3}] 43.1 [expr {$x + 5.43}] 43.7
+    via via1 [expr {$x + 0.3}] 52.5 [expr {$x + 5.43}] 53.1
+}
+draw m2 9.32 41.0 37.6 41.6
+draw m2 15.53 43.0 35.2 43.8
+draw m2 9.32 54.0 33.68 54.6
+draw m2 15.53 52.4 27.47 53.2
+draw m3 14.0 54.0 15.0 55.0
+via via2 14.05 54.1 14.95 54.5
+draw m3 21.0 52.4 22.0 55.0
+via via2 21.05 52.5 21.95 53.1
 
 # STAGE 2 PAIR
-# Interdigitated ABBAABBA (A xm2p, B xm2n), two fingers a group with the drain in the middle, dummy groups at the
-# ends. Short gates contact top and bottom in turn, so each group reaches a track on either side.
-ring 47.0 17.0 66.0 35.75
-foreach {name x} {
-    xm2d_1 48.00
-    xm2p_1 49.75
-    xm2n_1 51.50
-    xm2n_2 53.25
-    xm2p_2 55.00
-    xm2p_3 56.75
-    xm2n_3 58.50
-    xm2n_4 60.25
-    xm2p_4 62.00
-    xm2d_2 63.75
-} {
-    place $name $x 24.31 sky130_fd_pr__nfet_01v8 w 8 l 0.15 nf 2 guard 0
-}
-select top cell
-edit
-draw m1 46.8 24.36 49.25 33.14
-draw m1 63.75 24.36 66.2 33.14
+# Interdigitated ABBAABBA (A xm2p, B xm2n), two fingers a group with the drain between them, and dummy
+# groups at the ends. Straps as in stage 1: drain of A (outn) on top, the tail, drain of B (outp) below.
+# The kit alternates the gate contacts of short fingers, so a poly bridge ties each first finger to
+# its neighbour's top contact and all gates are reached from the top. The unused bottom pads are
+# grown to the least metal1 area.
+ring 40.0 17.0 59.0 36.6
+place xm2d_1 41.0 24.31 sky130_fd_pr__nfet_01v8 w 8 l 0.15 nf 2 guard 0
+place xm2d_2 56.75 24.31 sky130_fd_pr__nfet_01v8 w 8 l 0.15 nf 2 guard 0
+draw m1 39.8 24.36 42.25 33.14
+draw m1 56.75 24.36 59.2 33.14
 
-# straps: drain of A (outn), tail, drain of B (outp); A gates on s1p, B gates on s1n
 array set strap2 {p {30.25 32.45}  s {27.65 29.85}  n {25.05 27.25}}
-array set top_track {p {33.65 34.25}  n {34.55 35.15}}
-array set bottom_track {p {22.35 22.95}  n {23.25 23.85}}
-foreach {x side} {49.75 p  51.50 n  53.25 n  55.00 p  56.75 p  58.50 n  60.25 n  62.00 p} {
-    lassign [strips $x 0.145 0.48 3] source_1 drain source_2
+array set top_track {p {33.65 34.25}  n {35.3 35.9}}
+foreach {name x side} {
+    xm2p_1 42.75 p
+    xm2n_1 44.50 n
+    xm2n_2 46.25 n
+    xm2p_2 48.00 p
+    xm2p_3 49.75 p
+    xm2n_3 51.50 n
+    xm2n_4 53.25 n
+    xm2p_4 55.00 p
+} {
+    place $name $x 24.31 sky130_fd_pr__nfet_01v8 w 8 l 0.15 nf 2 guard 0 viasrc [dict get {p -30 n +30} $side]
+
+    lassign [strips $x 0.48 3] source_1 drain source_2
     lassign $strap2($side) y1 y2
     via via1 [expr {$drain - 0.13}] [expr {$y1 + 0.1}] [expr {$drain + 0.13}] [expr {$y2 - 0.1}]
     lassign $strap2(s) y1 y2
     foreach sx [list $source_1 $source_2] {
         via via1 [expr {$sx - 0.13}] [expr {$y1 + 0.1}] [expr {$sx + 0.13}] [expr {$y2 - 0.1}]
     }
+
+    draw poly [expr {$x + 0.31}] 32.825 [expr {$x + 0.94}] 33.19
+    draw m1 [expr {$x + 0.24}] 24.06 [expr {$x + 0.53}] 24.59
     lassign $top_track($side) y1 y2
     draw m1 [expr {$x + 0.72}] 33.14 [expr {$x + 1.01}] $y2
     via via1 [expr {$x + 0.72}] [expr {$y1 + 0.1}] [expr {$x + 1.01}] [expr {$y2 - 0.1}]
-    lassign $bottom_track($side) y1 y2
-    draw m1 [expr {$x + 0.24}] $y1 [expr {$x + 0.53}] 24.36
-    via via1 [expr {$x + 0.24}] [expr {$y1 + 0.1}] [expr {$x + 0.53}] [expr {$y2 - 0.1}]
 }
-draw m2 49.7 27.65 63.3 29.85
-draw m2 49.7 30.25 82.5 32.45
-draw m2 49.7 25.05 82.5 27.25
-draw m2 35.8 33.65 63.1 34.25
-draw m2 35.8 22.35 63.1 22.95
-draw m2 34.4 34.55 63.1 35.15
-draw m2 34.4 23.25 63.1 23.85
+draw m2 42.7 27.65 56.3 29.85
+draw m2 42.7 30.25 58.3 32.45
+draw m2 42.7 25.05 58.3 27.25
+draw m2 36.8 33.65 56.1 34.25
+draw m2 34.4 35.3 56.1 35.9
 
-# outputs rise to R2 beside the ring
-draw m3 66.6 30.2 67.4 44.0
-draw m3 67.8 25.0 68.6 43.05
-via via2 66.65 30.35 67.35 32.35
-via via2 66.65 43.3 67.35 43.9
-via via2 67.85 25.15 68.55 27.15
-via via2 67.85 42.3 68.55 42.9
+# outputs leave on narrow lines to the right edge and rise to R2, 1.2 um apart
+draw m2 58.0 31.0 78.5 31.8
+draw m2 58.0 25.8 78.5 26.6
+draw m3 59.6 30.9 60.4 43.9
+via via2 59.65 31.1 60.35 31.7
+via via2 59.65 43.1 60.35 43.7
+draw m3 61.6 25.7 62.4 41.7
+via via2 61.65 25.9 62.35 26.5
+via via2 61.65 41.1 62.35 41.5
 
 # R2
-# P N between dummies (P xr2p, N xr2n); out at the bottom, pk2 at the top
+# P N between dummies (P xr2p, N xr2n); outp runs just under the row, pk2 leaves from the pads
 foreach {name x} {
-    xr2d_1 44.32
-    xr2p   50.53
-    xr2n   56.74
-    xr2d_2 62.95
+    xr2d_1 40.37
+    xr2p   46.58
+    xr2n   52.79
+    xr2d_2 59.00
 } {
     place $name $x 42.0 sky130_fd_pr__res_high_po_5p73 w 5.73 l 0.92 guard 0
 }
-select top cell
-edit
-draw m1 44.34 42.06 50.03 47.02
-draw m1 62.97 42.06 68.66 47.02
-draw m1 47.2 35.55 49.8 42.06
-draw m1 63.2 35.55 65.8 42.06
-draw m2 50.53 42.2 68.6 43.0
-draw m2 50.53 43.2 67.4 44.0
-draw m2 50.53 45.1 62.47 45.9
-draw m2 50.53 46.1 62.47 46.9
-via via1 50.83 42.3 55.96 42.9
-via via1 57.04 43.3 62.17 43.9
-via via1 50.83 45.2 55.96 45.8
-via via1 57.04 46.2 62.17 46.8
-draw m3 52.5 45.1 53.5 55.0
-via via2 52.55 45.2 53.45 45.8
-draw m3 59.5 46.1 60.5 55.0
-via via2 59.55 46.2 60.45 46.8
+draw m1 40.39 42.06 46.08 47.02
+draw m1 59.02 42.06 64.71 47.02
+draw m1 41.0 36.4 43.0 42.06
+draw m1 58.8 36.4 59.5 42.06
+draw m1 46.88 41.0 52.01 42.1
+via via1 46.88 41.1 52.01 41.5
+via via1 53.09 43.1 58.22 43.7
+draw m2 46.58 41.0 62.4 41.6
+draw m2 52.79 43.0 60.4 43.8
+foreach x {48.95 55.155} {
+    via via1 [expr {$x + 0.05}] 45.4 [expr {$x + 0.95}] 46.6
+    via via2 [expr {$x + 0.05}] 45.4 [expr {$x + 0.95}] 46.6
+    draw m3 $x 45.2 [expr {$x + 1.0}] 55.0
+}
 
 # RCM
-# Two segments in parallel, vdd strap below them, cm2 above
-foreach {name x} {xrcma 69.16  xrcmb 75.37} {
+# Two segments in parallel, the vdd strap below them, cm2 above
+foreach {name x} {xrcma 65.21  xrcmb 71.42} {
     place $name $x 42.0 sky130_fd_pr__res_high_po_5p73 w 5.73 l 0.58 guard 0
 }
-select top cell
-edit
-draw m1 69.0 38.6 82.5 41.6
-draw m2 69.0 38.6 82.5 41.6
-via via1 69.2 38.8 82.3 41.4
-draw m1 69.18 41.6 81.08 44.105
-draw m1 69.18 44.635 81.08 46.68
-via via1 74.73 45.0 75.53 46.3
-draw m3 74.63 44.9 75.63 55.0
-via via2 74.73 45.0 75.53 46.3
+draw m1 65.0 38.6 78.5 41.6
+draw m2 65.0 38.6 78.5 41.6
+via via1 65.2 38.8 78.3 41.4
+draw m1 65.23 41.6 77.13 44.105
+draw m1 65.23 44.635 77.13 46.68
+via via1 70.73 45.0 71.63 46.3
+via via2 70.73 45.0 71.63 46.3
+draw m3 70.68 44.9 71.68 55.0
 
 # PORTS
 pin inp m2 0.0 39.3 0.5 39.9
 pin inn m2 0.0 38.4 0.5 39.0
-pin outp m2 82.0 25.05 82.5 27.25
-pin outn m2 82.0 30.25 82.5 32.45
+pin outp m2 78.0 25.8 78.5 26.6
+pin outn m2 78.0 31.0 78.5 31.8
 pin pk1p m3 14.0 54.5 15.0 55.0
-pin pk1n m3 28.0 54.5 29.0 55.0
-pin pk2p m3 52.5 54.5 53.5 55.0
-pin pk2n m3 59.5 54.5 60.5 55.0
-pin cm2 m3 74.63 54.5 75.63 55.0
+pin pk1n m3 21.0 54.5 22.0 55.0
+pin pk2p m3 48.95 54.5 49.95 55.0
+pin pk2n m3 55.155 54.5 56.155 55.0
+pin cm2 m3 70.68 54.5 71.68 55.0
 pin nbias m1 0.0 2.8 0.5 4.34
-pin vdd m2 82.0 38.6 82.5 41.6
+pin vdd m2 78.0 38.6 78.5 41.6
 pin vss m2 0.0 0.0 0.5 2.3
 
 select top cell
