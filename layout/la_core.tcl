@@ -161,10 +161,10 @@ foreach {name x row side drain} {
 } {
     set reach [dict get {p -30 n +30} $side]
     set metal [lindex {viadrn viasrc} $drain]
-    place $name $x $row_y($row) sky130_fd_pr__nfet_01v8 w 8 l 0.3 nf 7 guard 0 {*}$gate_side($row) $metal $reach
-
     lassign $strap($row,$side) drain_y1 drain_y2
     lassign $strap($row,s) source_y1 source_y2
+    place $name $x $row_y($row) sky130_fd_pr__nfet_01v8 w 8 l 0.3 nf 7 guard 0 {*}$gate_side($row) $metal $reach
+
     set j 0
     foreach sx [strips $x 0.59 8] {
         if {$j % 2 == $drain} {
