@@ -135,8 +135,8 @@ draw m1 31.84 29.5 33.92 37.89
 draw m1 31.84 19.61 33.92 28.0
 
 array set strap {
-    1,p {35.0 37.2}  1,s {32.4 34.6}  1,n {29.8 32.0}
-    2,p {25.5 27.7}  2,s {22.9 25.1}  2,n {20.3 22.5}
+    1,p {35.8 37.1}  1,s {32.4 34.6}  1,n {29.9 31.2}
+    2,p {26.3 27.6}  2,s {22.9 25.1}  2,n {20.4 21.7}
 }
 # gate tracks: above row 1 and below row 2, inp and inn swap between near and far
 array set track {
@@ -147,7 +147,7 @@ array set row_y {1 29.37  2 19.56}
 array set gate_strap {1 {37.66 38.1}  2 {19.4 19.84}}
 array set gate_side {1 {topc 1 botc 0}  2 {topc 0 botc 1}}
 
-# Drain metal covers only the 30 % of the finger under its own strap, which keeps it clear of the
+# Drain metal covers only the 20 % of the finger under its own strap, which keeps it clear of the
 # source strips and of the other side's strap.
 foreach {name x row side drain} {
     xm1p_1 11.76 1 p 0
@@ -159,7 +159,7 @@ foreach {name x row side drain} {
     xm1p_4 21.80 2 p 0
     xm1n_4 26.82 2 n 1
 } {
-    set reach [dict get {p -30 n +30} $side]
+    set reach [dict get {p -20 n +20} $side]
     set metal [lindex {viadrn viasrc} $drain]
     lassign $strap($row,$side) drain_y1 drain_y2
     lassign $strap($row,s) source_y1 source_y2
@@ -189,10 +189,10 @@ foreach {name x row side drain} {
 
 draw m2 11.6 32.4 31.4 34.6
 draw m2 11.6 22.9 31.4 25.1
-draw m2 11.6 35.0 35.2 37.2
-draw m2 11.6 25.5 35.2 27.7
-draw m2 11.6 29.8 37.6 32.0
-draw m2 11.6 20.3 37.6 22.5
+draw m2 11.6 35.8 37.6 37.1
+draw m2 11.6 26.3 37.6 27.6
+draw m2 11.6 29.9 35.2 31.2
+draw m2 11.6 20.4 35.2 21.7
 draw m2 0.0 39.3 29.5 39.9
 draw m2 0.0 38.4 29.5 39.0
 draw m2 0.3 18.5 29.5 19.1
@@ -207,13 +207,14 @@ via via2 1.8 38.5 2.4 38.9
 via via2 1.8 17.7 2.4 18.1
 
 # STAGE 1 DRAINS
-# s1n and s1p rise past the ring, 1.6 um apart, to R1 and to the stage 2 gate tracks
-draw m3 34.4 25.4 35.2 43.9
-foreach {y1 y2} {25.6 27.6  35.1 37.1  43.1 43.7} {
+# s1p and s1n rise past the ring, 1.6 um apart, to R1 and to the stage 2 gate tracks. s1p takes the
+# nearer riser because its R1 feed is the longer one.
+draw m3 34.4 20.3 35.2 41.7
+foreach {y1 y2} {20.5 21.6  30.0 31.1  33.75 34.15  41.1 41.5} {
     via via2 34.45 $y1 35.15 $y2
 }
-draw m3 36.8 20.2 37.6 41.7
-foreach {y1 y2} {20.4 22.4  29.9 31.9  33.75 34.15  41.1 41.5} {
+draw m3 36.8 26.2 37.6 43.9
+foreach {y1 y2} {26.4 27.5  35.4 37.0  43.1 43.7} {
     via via2 36.85 $y1 37.55 $y2
 }
 
@@ -246,8 +247,8 @@ foreach x {15.53 21.74} {
     via via1 [expr {$x + 0.3}] 43.1 [expr {$x + 5.43}] 43.7
     via via1 [expr {$x + 0.3}] 52.5 [expr {$x + 5.43}] 53.1
 }
-draw m2 9.32 41.0 37.6 41.6
-draw m2 15.53 43.0 35.2 43.8
+draw m2 9.32 41.0 35.2 41.6
+draw m2 15.53 43.0 37.6 43.8
 draw m2 9.32 54.0 33.68 54.6
 draw m2 15.53 52.4 27.47 53.2
 draw m3 14.0 54.0 15.0 55.0
@@ -267,7 +268,7 @@ place xm2d_2 56.75 24.31 sky130_fd_pr__nfet_01v8 w 8 l 0.15 nf 2 guard 0
 draw m1 39.8 24.36 42.25 33.14
 draw m1 56.75 24.36 59.2 33.14
 
-array set strap2 {p {30.25 32.45}  s {27.65 29.85}  n {25.05 27.25}}
+array set strap2 {p {31.05 32.35}  s {27.65 29.85}  n {25.15 26.45}}
 array set top_track {p {33.65 34.25}  n {35.3 35.9}}
 foreach {name x side} {
     xm2p_1 42.75 p
@@ -279,7 +280,7 @@ foreach {name x side} {
     xm2n_4 53.25 n
     xm2p_4 55.00 p
 } {
-    place $name $x 24.31 sky130_fd_pr__nfet_01v8 w 8 l 0.15 nf 2 guard 0 viasrc [dict get {p -30 n +30} $side]
+    place $name $x 24.31 sky130_fd_pr__nfet_01v8 w 8 l 0.15 nf 2 guard 0 viasrc [dict get {p -20 n +20} $side]
 
     lassign [strips $x 0.48 3] source_1 drain source_2
     lassign $strap2($side) y1 y2
@@ -296,20 +297,21 @@ foreach {name x side} {
     via via1 [expr {$x + 0.72}] [expr {$y1 + 0.1}] [expr {$x + 1.01}] [expr {$y2 - 0.1}]
 }
 draw m2 42.7 27.65 56.3 29.85
-draw m2 42.7 30.25 58.3 32.45
-draw m2 42.7 25.05 58.3 27.25
-draw m2 36.8 33.65 56.1 34.25
-draw m2 34.4 35.3 56.1 35.9
+draw m2 42.7 31.05 58.3 32.35
+draw m2 42.7 25.15 58.3 26.45
+draw m2 34.4 33.65 56.1 34.25
+draw m2 36.8 35.3 56.1 35.9
 
-# outputs leave on narrow lines to the right edge and rise to R2, 1.2 um apart
+# outputs leave on narrow lines to the right edge and rise to R2, 1.2 um apart, outp on the nearer
+# riser because its R2 feed is the longer one
 draw m2 58.0 31.0 78.5 31.8
 draw m2 58.0 25.8 78.5 26.6
-draw m3 59.6 30.9 60.4 43.9
-via via2 59.65 31.1 60.35 31.7
-via via2 59.65 43.1 60.35 43.7
-draw m3 61.6 25.7 62.4 41.7
-via via2 61.65 25.9 62.35 26.5
-via via2 61.65 41.1 62.35 41.5
+draw m3 59.6 25.7 60.4 41.7
+via via2 59.65 25.9 60.35 26.5
+via via2 59.65 41.1 60.35 41.5
+draw m3 61.6 30.9 62.4 43.9
+via via2 61.65 31.1 62.35 31.7
+via via2 61.65 43.1 62.35 43.7
 
 # R2
 # P N between dummies (P xr2p, N xr2n); outp runs just under the row, pk2 leaves from the pads
@@ -328,8 +330,8 @@ draw m1 58.8 36.4 59.5 42.06
 draw m1 46.88 41.0 52.01 42.1
 via via1 46.88 41.1 52.01 41.5
 via via1 53.09 43.1 58.22 43.7
-draw m2 46.58 41.0 62.4 41.6
-draw m2 52.79 43.0 60.4 43.8
+draw m2 46.58 41.0 60.4 41.6
+draw m2 52.79 43.0 62.4 43.8
 foreach x {48.95 55.155} {
     via via1 [expr {$x + 0.05}] 45.4 [expr {$x + 0.95}] 46.6
     via via2 [expr {$x + 0.05}] 45.4 [expr {$x + 0.95}] 46.6
