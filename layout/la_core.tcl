@@ -104,7 +104,7 @@ foreach y {7.35 13.85 27.75} {
 
 # GROUND RAIL
 # The rail is the bottom side of both pair rings. Three metal3 spines tie it to the tap row and the
-# tail plates; the outer two go on up to the R1 dummies.
+# tail plates, and the left and middle ones go on up to the R1 dummies.
 draw m1 3.4 16.7 74.7 17.3
 foreach x {3.6 38.5 73.5} {
     draw m3 $x 0.5 [expr {$x + 1.0}] 17.4
