@@ -2,8 +2,10 @@
 
 * DAC REFERENCE
 * One tenth of a DAC unit under a cascode on ncasc, so its drain sits at the unit's.
+* Keep this device saturated. Every plain copy of ndac below (xcopyn, xvcn) holds its ratio
+* only then: with the drains at 0.1 V they ran 15 to 18 % high, and VCASC sat 0.11 V high at ss.
 xref nref iref vss vss sky130_fd_pr__nfet_01v8 w=36 l=1 nf=3 ad=6.96 as=6.96 pd=49.16 ps=49.16
-xrefc iref ncasc nref vss sky130_fd_pr__nfet_01v8 w=14 l=0.5 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xrefc iref ncasc nref vss sky130_fd_pr__nfet_01v8 w=16.8 l=0.18 ad=4.872 as=4.872 pd=34.18 ps=34.18
 
 * Strap from the diode node to the DAC gate line (about 100 ohm). Keep it small, because a
 * larger resistor with the unit gates (tens of pF) puts a second pole in the diode loop.
@@ -17,12 +19,10 @@ xcopyp ncascp ncascp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8
 xpushp ncasc ncascp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
 * Replica of a unit cascode at the unit's current density. Its source resistor sets the
-* mirror drains (100 uA x 0.9 kohm, about 0.1 V) and gives the replica the unit's body effect.
-* Keep the drains this low: with the tail near the DAC's compliance at ss the unit cascodes
-* fall into triode, their gate and mirror capacitance lands on the tail, and the one level
-* follows the tail's ringing.
-xncrep ncasc ncasc ncascs vss sky130_fd_pr__nfet_01v8 w=14 l=0.5 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xncres ncascs vss vss sky130_fd_pr__res_high_po w=1 l=2
+* mirror drains (100 uA x 2 kohm, 0.18 to 0.23 V over the corners) and gives the replica the
+* unit's body effect. Lower drains put the unit mirrors in triode and raise the compliance.
+xncrep ncasc ncasc ncascs vss sky130_fd_pr__nfet_01v8 w=16.8 l=0.18 ad=4.872 as=4.872 pd=34.18 ps=34.18
+xncres ncascs vss vss sky130_fd_pr__res_high_po w=1 l=5
 
 * The bias DAC output swings 0.15 V every bit and couples into ncasc through the
 * cascode overlap, so ncasc gets about 8 pF.

@@ -23,8 +23,9 @@ xoff2 gate2 b2n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 
 * UNIT MIRRORS
 * 1 mA each, 10x the bias_gen reference (30 fingers of 12 um, L = 1 for matching).
-* Wide for a low Vov, because ncasc holds the drains near 0.1 V to keep the compliance
-* near 0.3 V, and a few mV of ncasc ripple must not move the current.
+* ncasc holds the drains near 0.2 V, which keeps these saturated. With the drains at 0.1 V
+* they sat in triode (gds near a third of gm), so a few mV on the drains moved the current
+* and the DAC lost 1 % well above the cascodes' own Vdsat.
 xbase mbase ndac vss vss sky130_fd_pr__nfet_01v8 w=360 l=1 nf=30 ad=52.2 as=55.68 pd=368.7 ps=393.3 m={base}
 xunit0 m0 gate0 vss vss sky130_fd_pr__nfet_01v8 w=360 l=1 nf=30 ad=52.2 as=55.68 pd=368.7 ps=393.3
 xunit1a m1a gate1 vss vss sky130_fd_pr__nfet_01v8 w=360 l=1 nf=30 ad=52.2 as=55.68 pd=368.7 ps=393.3
@@ -35,16 +36,17 @@ xunit2c m2c gate2 vss vss sky130_fd_pr__nfet_01v8 w=360 l=1 nf=30 ad=52.2 as=55.
 xunit2d m2d gate2 vss vss sky130_fd_pr__nfet_01v8 w=360 l=1 nf=30 ad=52.2 as=55.68 pd=368.7 ps=393.3
 
 * UNIT CASCODES
-* Narrow, because the bias DAC output loads the OUT cascode source and sets its recovery
-* after a falling edge. Vdsat near 0.1 V at 1 mA.
-xcbase out ncasc mbase vss sky130_fd_pr__nfet_01v8 w=140 l=0.5 nf=7 ad=23.2 as=23.2 pd=162.3 ps=162.3 m={base}
-xc0 out ncasc m0 vss sky130_fd_pr__nfet_01v8 w=140 l=0.5 nf=7 ad=23.2 as=23.2 pd=162.3 ps=162.3
-xc1a out ncasc m1a vss sky130_fd_pr__nfet_01v8 w=140 l=0.5 nf=7 ad=23.2 as=23.2 pd=162.3 ps=162.3
-xc1b out ncasc m1b vss sky130_fd_pr__nfet_01v8 w=140 l=0.5 nf=7 ad=23.2 as=23.2 pd=162.3 ps=162.3
-xc2a out ncasc m2a vss sky130_fd_pr__nfet_01v8 w=140 l=0.5 nf=7 ad=23.2 as=23.2 pd=162.3 ps=162.3
-xc2b out ncasc m2b vss sky130_fd_pr__nfet_01v8 w=140 l=0.5 nf=7 ad=23.2 as=23.2 pd=162.3 ps=162.3
-xc2c out ncasc m2c vss sky130_fd_pr__nfet_01v8 w=140 l=0.5 nf=7 ad=23.2 as=23.2 pd=162.3 ps=162.3
-xc2d out ncasc m2d vss sky130_fd_pr__nfet_01v8 w=140 l=0.5 nf=7 ad=23.2 as=23.2 pd=162.3 ps=162.3
+* L = 0.18 lowers Vdsat at 1 mA without a wide device. Their drains load the pair's tail
+* (mod DAC) and the OUT cascode source (bias DAC), so more width buys little compliance
+* and costs eye height at ss.
+xcbase out ncasc mbase vss sky130_fd_pr__nfet_01v8 w=168 l=0.18 nf=8 ad=24.36 as=30.45 pd=170.3 ps=212.9 m={base}
+xc0 out ncasc m0 vss sky130_fd_pr__nfet_01v8 w=168 l=0.18 nf=8 ad=24.36 as=30.45 pd=170.3 ps=212.9
+xc1a out ncasc m1a vss sky130_fd_pr__nfet_01v8 w=168 l=0.18 nf=8 ad=24.36 as=30.45 pd=170.3 ps=212.9
+xc1b out ncasc m1b vss sky130_fd_pr__nfet_01v8 w=168 l=0.18 nf=8 ad=24.36 as=30.45 pd=170.3 ps=212.9
+xc2a out ncasc m2a vss sky130_fd_pr__nfet_01v8 w=168 l=0.18 nf=8 ad=24.36 as=30.45 pd=170.3 ps=212.9
+xc2b out ncasc m2b vss sky130_fd_pr__nfet_01v8 w=168 l=0.18 nf=8 ad=24.36 as=30.45 pd=170.3 ps=212.9
+xc2c out ncasc m2c vss sky130_fd_pr__nfet_01v8 w=168 l=0.18 nf=8 ad=24.36 as=30.45 pd=170.3 ps=212.9
+xc2d out ncasc m2d vss sky130_fd_pr__nfet_01v8 w=168 l=0.18 nf=8 ad=24.36 as=30.45 pd=170.3 ps=212.9
 
 * ESTIMATED WIRE LOAD
 cwout out vss 15f     $ estimated wire load, the common drain line of the units
