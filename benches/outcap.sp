@@ -25,7 +25,7 @@ vinn inn 0 0.95
 xbias iref nbias ndac ncasc vcasc vdd vdda 0 bias_gen
 xmoddac tail mod0 mod1 mod2 ndac ncasc vdd 0 current_dac base=1
 xbiasdac ibias bias0 bias1 bias2 ndac ncasc vdd 0 current_dac base=2
-xout inp inn out tail ibias vcasc vdda 0 output_stage
+xout inp inn out tail ibias ndac vcasc vdda 0 output_stage
 
 * OUT PAD
 * The pad's 100 fF only. The wire end is left open, so OUT is driven directly.

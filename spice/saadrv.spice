@@ -11,7 +11,7 @@ xl2p cm2 pk2p vss peaking_inductor turns=2.5 width=25 spacing=2 outer=258    $ 1
 xl2n cm2 pk2n vss peaking_inductor turns=2.5 width=25 spacing=2 outer=258
 
 * OUTPUT STAGE AND DACS
-xout gatep gaten out tail ibias vcasc vdda vss output_stage
+xout gatep gaten out tail ibias ndac vcasc vdda vss output_stage
 xmod tail mod0 mod1 mod2 ndac ncasc vdd vss current_dac base=1
 xbias ibias bias0 bias1 bias2 ndac ncasc vdd vss current_dac base=2
 
