@@ -18,7 +18,7 @@ RUN_BITS = 3  # equal bits before and after an edge that rise and fall use
 MIN_CORRELATION = 0.5
 RJ_TO_TJ = 14.07  # Gaussian peak to peak at a BER of 1e-12
 
-FIGURES = ("eye_height_pct", "tj_ui", "dj_ps", "rj_ps", "rise_ps", "fall_ps",
+FIGURES = ("eye_height_pct", "tj_ui", "dj_ps", "rj_ps", "rise_ps", "fall_ps", "edge_skew_ps",
            "amplitude_ma", "pad_mvpp", "tail_min_v")
 
 
@@ -292,6 +292,7 @@ def measure(wave, vn_in, bit_rate, data_start=DEFAULT_DATA_START, first="one", b
         "rj_ps": rj * 1e12,
         "rise_ps": max(rises) * 1e12,
         "fall_ps": max(falls) * 1e12,
+        "edge_skew_ps": abs(max(rises) - max(falls)) * 1e12,
         "amplitude_ma": amplitude * 1e3,
         "pad_mvpp": np.ptp(wave.pad[inside]) * 1e3,
     }

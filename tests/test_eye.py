@@ -137,6 +137,7 @@ def expected(bits=None, rise=100e-12, fall=150e-12, jitter=10e-12, isi=0.6e-3, p
         "rj_ps": rj * 1e12,
         "rise_ps": rise * 0.6 * amplitude / (HIGH - LOW) * 1e12,
         "fall_ps": fall * 0.6 * amplitude / (HIGH - LOW) * 1e12,
+        "edge_skew_ps": abs(rise - fall) * 0.6 * amplitude / (HIGH - LOW) * 1e12,
         "amplitude_ma": amplitude * 1e3,
         "pad_mvpp": pad_emf / 2 * 1e3,
         "tail_min_v": 0.42,
@@ -144,7 +145,7 @@ def expected(bits=None, rise=100e-12, fall=150e-12, jitter=10e-12, isi=0.6e-3, p
 
 
 TOLERANCE = {"eye_height_pct": 0.5, "tj_ui": 0.004, "dj_ps": 1.0, "rj_ps": 0.02, "rise_ps": 1.0,
-             "fall_ps": 1.0, "amplitude_ma": 0.01, "pad_mvpp": 0.5, "tail_min_v": 1e-6}
+             "fall_ps": 1.0, "edge_skew_ps": 1.0, "amplitude_ma": 0.01, "pad_mvpp": 0.5, "tail_min_v": 1e-6}
 
 
 def check(figures, wanted):
@@ -240,6 +241,16 @@ def test_rise_and_fall_are_not_swapped(tmp_path, rise, fall):
     wanted = expected(rise=rise, fall=fall)
     assert figures["rise_ps"] == pytest.approx(wanted["rise_ps"], abs=1.0)
     assert figures["fall_ps"] == pytest.approx(wanted["fall_ps"], abs=1.0)
+
+
+@pytest.mark.parametrize("rise, fall", [(150e-12, 100e-12), (100e-12, 150e-12)])
+def test_edge_skew(tmp_path, rise, fall):
+    write_case(tmp_path, rise=rise, fall=fall)
+    figures = measure.run(tmp_path, RATE)
+    wanted = expected(rise=rise, fall=fall)
+    assert wanted["edge_skew_ps"] > 25
+    assert figures["edge_skew_ps"] == pytest.approx(wanted["edge_skew_ps"], abs=1.0)
+    assert figures["edge_skew_ps"] == pytest.approx(abs(figures["rise_ps"] - figures["fall_ps"]), abs=1e-6)
 
 
 @pytest.mark.parametrize("rising", [True, False])
