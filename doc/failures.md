@@ -9,7 +9,7 @@ Fix: the reference branch in bias_gen was sized with the mirrors (3.6 kohm res_h
 ## One level following the tail at the slow corners
 With the unit mirror drains near 0.2 V, the mod DAC needed about 0.3 V at its output at ss_cold. The tail reaches 0.27 V at each crossing, so the thin unit cascodes dropped into triode, and their gate and mirror capacitance (several pF) landed on the tail. The pair current then followed the tail's ringing as C dV/dt, and the one level spread from 8 to 11 mA (`eye`, ss_cold: eye height 62.8 %; ss: 65.6 %).
 Fix: the ncasc replica resistor in bias_gen was cut from about 2.1 kohm to 0.9 kohm, so the mirror drains sit near 0.1 V and the cascodes stay saturated (`eye`: 80.0 % at ss_cold, 79.5 % at ss). An intermediate 1.2 kohm gave 77.0 % and 71.2 %.
-Side effect, still open: the OUT capacitance at ss rose from 0.588 to 0.687 pF (`outcap`). Lowering VCASC by about 70 mV brought it to 0.603 pF but cost the ss eye 7 points (72.8 %), so that change was not kept.
+Side effect: the OUT capacitance at ss rose from 0.588 to 0.687 pF (`outcap`). Lowering VCASC by about 70 mV brought it to 0.603 pF but cost the ss eye 7 points (72.8 %), so that change was not kept. The next entry shows that the low drains were the wrong cure.
 
 ## Bias current placement
 A separate g5v0d10v5 cascode for the bias current put its own drain on OUT and let the OUT signal cascode turn off between bits. Its source then floated up and slowed the next rising edge: rise and fall were 41.7 and 59.7 ps at tt, 18 ps apart, and OUT carried 0.65 pF at tt and 0.75 pF at ss.
@@ -27,3 +27,28 @@ A 5 nH stage 2 inductor gave a 74 % overshoot of the gate differential at tt whe
 ## Stage 1 spiral resonating in band
 With its capacitance to substrate estimated from a footprint that holds Q = 8 at 2 GHz (6.5 turns of 10 um metal5, 296 um across, 0.81 pF), the 14 nH stage 1 spiral resonated near 2 GHz. The LA bandwidth fell to 2.19 GHz at tt and 2.05 GHz at ss, and the response peaked by 3.0 dB at ff (`ac`, each corner, spirals as pi models, first-cut LA).
 Fix: stage 1 runs 2.5 mA a side into 250 ohm (pair and tail doubled), so its spiral shrinks to 3.5 nH (3.5 turns of 18 um, 0.52 pF) and resonates near 5 GHz. Stage 2's spiral went from 2.5 to 1.83 nH, because 2.5 nH with its own substrate capacitance peaked the response by 2.2 dB at ff. The LA then gave 23.0 dB and 5.0 GHz at tt, 21.8 dB and 3.7 GHz at ss, and VDD power rose from 14.8 to 19.2 mW at tt (`power`).
+
+## DAC mirrors in triode
+With the unit mirror drains at 0.10 to 0.14 V the unit mirrors and the reference device `xref` sat in triode (gds near gm/3 at ss). The mod DAC then lost 1 % of its current at 0.361 V (`compliance`, ss), the plain copies in bias_gen ran 15 to 18 % high, VCASC sat 0.11 V high (2.152 V at ss), and the OUT cascode drifted to the edge of saturation, which is where the 0.688 pF at ss came from (`outcap`).
+Fix: the ncasc replica resistor went to about 2 kohm (mirror drains at 0.18 to 0.23 V) and the thin unit cascodes to 168/0.18. Compliance is 0.292 V at ss, OUT carries 0.591 pF at ss, and the ss eye rose to 86.95 % (`eye`, schematic core).
+Tried first: 280/0.5 cascodes lowered the ss compliance to 0.312 V, but their drain capacitance on the tail and on ibias cut the ss eye from 79.3 to 72.5 % (scratch deck outside CI).
+
+## Tail dip at the gate crossings
+The tail's lowest point comes just after the output-pair gates cross. The falling gate drops faster than the rising one climbs, so the rising side carries the full 6 mA while its gate is only at 1.2 to 1.3 V. On the extracted core the dip reaches 0.273 V at ss and 0.252 V at ss_cold (`eye`), against the 0.35 V of the own row `tail_headroom`. Three attempts, each recorded with its figures:
+1. DAC compliance. Mirror drains raised and cascodes shortened (previous entry): compliance 0.361 to 0.292 V at ss, tail unchanged at 0.27 V. The own row `mod_dac_compliance` (0.30 V) is met.
+2. Wider output pair. At 180 and 240 um the tail rose only 11 to 18 mV at ss_cold, because the falling gate's larger Cgs deepens the dip, and the fall slowed by up to 10 ps at 240 um (scratch deck outside CI). The pair stays at 120 um.
+3. Wider unit cascodes (280/0.5) for a lower compliance cost 7 points of ss eye (previous entry).
+A shift of the gate common mode cannot close it within its own 1.15 to 1.30 V budget, because ff already sits at 1.266 V and ss_cold would need about 1.31 V. Still open, with the best figure 0.252 V at ss_cold. The one level no longer spreads, and the ss eye is 86.6 % on the extracted core.
+
+## Off-side drain and edge skew
+The off side's pair drain floated to 1.48 V at tt and 1.56 V at ss (`modulation`), above the 1.3 V the thin pair is given. A 50 uA mirror from ndac into the dummy side (`xhold` in output_stage) holds it at 1.141 V at ss. A 100 uA hold alone left the tt fall at 56.75 ps, so the hold current does not set the edge skew; the DAC change above moved the rise by +2.4 ps and the fall by -1.6 ps, and the skew is 7.0 ps at tt on the extracted core (`eye`).
+
+## Layout faults met while drawing
+- Magic's `save build/layout/la_core` renamed the cell to its path, so signoff found no cell la_core in the GDS. The script changes into build/layout before `gds write` and `save`.
+- Tcl `expr` turned the coverage value "+30" into 30, so the B-side drain metal was centred instead of anchored, and LVS reported 24 devices against 6. The anchor is now looked up and never passes through `expr`.
+- A loop variable and an array shared a name, the script stopped, and Magic still exited 0. `make layout` now removes the GDS first and fails when no new one is written.
+- The first stage 2 poly bridge stopped 0.04 um short of the second finger and left a poly.2 notch in both DRC decks. The bridge now spans to the far edge of that finger.
+
+## Stage 1 drains loaded by the first drawn wiring
+The first drawn core put 22 fF between s1p and s1n and 42 fF from each drain to tail1. Paired feeds 0.2 to 0.3 um apart, drain metal over the whole finger and stage 2 gate tracks on both sides were the causes, and the extracted bandwidth at ss was 1.81 GHz (`signoff run signoff/la_core.toml`).
+Fix: drain metal only under its own strap, narrower drain straps with 1.2 um gaps, stage 2 gates reached from the top, and the two sides' feeds kept apart. That gave 7 and 24 fF, and 2.24 GHz at ss. The LA response has a shelf between about 1.5 and 4 GHz, so a few fF move `bw_ghz` by whole GHz, and a layout change is judged by the extracted curve rather than the single figure.
