@@ -9,9 +9,11 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: tb eye ac noise mc crossings stimulus plots test check layout drc lvs pex
 
-# whole channel at one corner; the laser-current record stays in build/tb/CORNER
+# whole channel at one corner; the laser-current record stays in build/tb/CORNER.
+# signoff sim exits 1 when a row is missed (printed above) and 2 on an error, so only 1 lets
+# the record through; make check judges the rows.
 tb:
-	signoff sim $(CONFIG) eye --corner $(CORNER)
+	signoff sim $(CONFIG) eye --corner $(CORNER) || [ $$? -eq 1 ]
 	mkdir -p build/tb/$(CORNER)
 	cp $(call SIM,eye)/eye.dat $(call SIM,eye)/run.log build/tb/$(CORNER)/
 

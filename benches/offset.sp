@@ -18,15 +18,16 @@ let value = v(xrig.xdut.vcm)
 set vcm_v = $&value
 alter vcmsrc dc = $vcm_v
 
-* Coarse sweep, then a fine one around its crossing
-dc vdiff -60m 60m 1m
+* Coarse sweep, then a fine one around its crossing. The extracted core has a device a finger,
+* and every point needs gmin stepping, so the sweeps are kept short.
+dc vdiff -60m 60m 5m
 let out = v(xrig.xdut.gatep) - v(xrig.xdut.gaten)
 meas dc coarse when out=0 cross=1
-let start = coarse - 2m
-let stop = coarse + 2m
+let start = coarse - 1m
+let stop = coarse + 1m
 set fine_start = $&start
 set fine_stop = $&stop
-dc vdiff $fine_start $fine_stop 10u
+dc vdiff $fine_start $fine_stop 100u
 let out = v(xrig.xdut.gatep) - v(xrig.xdut.gaten)
 let pad = v(padp) - v(padn)
 meas dc pad_at_zero find pad when out=0 cross=1

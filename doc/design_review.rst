@@ -26,10 +26,10 @@ These are the project's own budgets. They are tighter than the specification's l
      - ``gate_common_mode``
    * - Mod DAC tail, lowest point of the eye run
      - at least 50 mV above the mod DAC's compliance at every corner and crossing
-     - ``tail_min`` and ``dac_compliance``, on one boundary
+     - ``tail_headroom`` (0.35 V) and ``mod_dac_compliance`` (0.30 V), on one boundary
    * - Off-side pair drain
      - at most 1.3 V
-     - ``off_drain``
+     - ``off_side_drain``
    * - Laser current rise and fall
      - within 10 ps of each other at tt, 100 ps worst
      - ``edge_skew``
@@ -49,7 +49,7 @@ These are the project's own budgets. They are tighter than the specification's l
      - 3 mV
      -
    * - VDD power at 8 mA modulation
-     - 20 mW at tt (stage 1 5 mA, stage 2 4.6 mA, references 1 mA)
+     - 20 mW at tt (stage 1 5.0 mA, stage 2 4.8 mA, references and the VCM divider 0.8 mA), against 19.1 mW from ``power``
      -
 
 Findings
@@ -76,13 +76,13 @@ Findings
      - serious
      - A 0.6 pF OUT budget sizes the g5v0d10v5 cascodes (400/0.5 um). The bias current joins the OUT cascode's source, so no second device sits on OUT and the OUT cascode never turns off.
      - ``outcap`` at every corner, held by the own row ``out_capacitance``; ``eye`` at ss for the edges.
-     - Partly met. OUT carries 0.556 pF at tt, 0.542 at ss_cold and 0.449 at ff, but 0.688 pF at ss, where the OUT cascode sits at the edge of saturation (listed). Rise and fall at ss are 55.3 and 61.9 ps (bar 110). At tt they are 54.8 and 66.3 ps, 11.5 ps apart against the 10 ps bar (listed).
+     - Met. OUT carries 0.525 pF at tt, 0.591 at ss, 0.519 at ss_cold and 0.457 at ff, after the DAC mirrors left triode and VCASC came down to 1.90 V at tt and 2.04 V at ss (design failures, DAC mirrors in triode). VCASC now sits at 1.77 to 2.04 V over the corners, below the 2.0 to 2.2 V first planned, with every row met. Rise and fall at ss are 55.1 and 61.1 ps, and at tt they are 7.0 ps apart (own row ``edge_skew``, extracted core).
    * - R3
      - With tails fixed by IREF the stage 2 common mode followed VDD and the resistor corner, the mod DAC dropped out at every crossing at the slow corners, and the LA gain at ss with low resistors fell to about 16.5 dB.
      - serious
      - The LA tails take (VDD - Vgs)/R_ref from a 3.6 kohm res_high_po into a 20/0.5 diode, so I*R follows the loads and the common mode follows Vgs.
      - ``ac`` at ss, 85 C, 1.71 V with low resistors (the ss deck that ``signoff sim`` writes, with the low resistor files swapped in, run once outside CI); ``eye`` prints ``tail_min_v``; ``compliance`` sweeps the mod DAC at each corner.
-     - Gain met: 19.6 dB, 4.31 GHz and a 1.232 V gate common mode at ss with low resistors. The tail margin is missed: ``tail_min_v`` is 0.291 V at ss and 0.268 V at ss_cold, against a DAC compliance of 0.361 V and 0.294 V (listed). The eye rows still hold there (79.3 % and 79.6 %).
+     - Gain met: 19.3 dB, 5.10 GHz and a 1.229 V gate common mode at ss with low resistors (``make crossings``, extracted core). The tail margin is missed after three recorded attempts (design failures, Tail dip at the gate crossings): the own row ``tail_headroom`` (0.35 V) reads 0.315, 0.273, 0.252 and 0.339 V at tt, ss, ss_cold and ff, while ``mod_dac_compliance`` (0.30 V) is met with 0.259, 0.292, 0.240 and 0.236 V (listed). The one level no longer spreads, and the eye is 86.6 % at ss and 89.3 % at ss_cold.
    * - R4
      - Folding crossing times into one UI on the bit grid split a cluster that sat on the boundary, so a clean eye read 0.96 UI of DJ.
      - serious
@@ -106,16 +106,104 @@ Findings
      - moderate
      - The polarity swap is aimed at ``modulation_8ma`` with a signed difference, the always-on unit at half width at ``modulation_2ma``, and the stage 2 load at half value at ``la_gain`` and the model.
      - ``signoff run``'s faults check.
-     - Met for the first two: 198.7 % and 23.8 % at ss_cold, both caught. The stage 2 load fault comes with the model (listed).
+     - Met for the first two, both caught by ``signoff run``. The stage 2 load fault comes with the model (listed).
    * - C1
      - One current_dac cell with one cascode bias (VCASC, 2.0 to 2.2 V) could not keep the mod DAC's cascode saturated with its output, the pair's tail, near 0.35 V, so the mirror saw the tail.
      - serious
      - The DAC cell uses thin-oxide cascodes on their own gate bias ncasc (0.91 to 0.96 V over the corners, ``compliance`` bench) from a replica in bias_gen. The bias DAC reaches OUT through the g5v0d10v5 OUT cascode on VCASC, so each compliance is budgeted on its own.
      - ``compliance`` (mod DAC at 6 mA, where the current falls 1 % below its saturated line); ``modulation`` at every corner.
-     - Fixed. Compliance is 0.329 V at tt, 0.361 at ss, 0.294 at ss_cold and 0.303 at ff. The worst modulation error is 2.29 % (8 mA, ss).
+     - Fixed. Compliance is 0.259 V at tt, 0.292 at ss, 0.240 at ss_cold and 0.236 at ff, with ncasc at 0.96 to 1.05 V. The worst modulation error at the four corners is 1.21 % (8 mA, ff), and 1.95 % over 20 mismatch samples at tt.
    * - C2
      - The LA gain and bandwidth rows bind the extracted core with the output-stage load at every corner, but the models configuration judges schematics, so a layout that lost bandwidth would still pass.
      - serious
      - The LA core's own analog configuration must run the ``ac`` bench on the extracted core with the peaking inductors, the termination and the output stage at all four corners, held to 18 dB and 1.5 GHz.
-     - Not built yet.
-     - Open: the layout and its configuration are on the pending list, and until then the two rows are judged on the schematic only.
+     - ``signoff run signoff/la_core.toml`` (kind analog): la_core alone, drawn and extracted, in the whole-channel ``ac`` deck.
+     - Fixed, see R11.
+   * - R8
+     - The stage 2 load fault written as R2 at half length is not half the resistance, because res_high_po has a fixed head of about 70 ohm at 5.73 um. The LA loses only 1.6 to 2 dB and the fault is not caught.
+     - serious
+     - The fault adds a second, equal R2 segment in parallel on each side, in la_core.spice and in the layout script together, so LVS still matches.
+     - One ``signoff sim ... ac --corner ss`` with the patch applied, then the faults check.
+     - Not built yet. The fault comes with the model (listed as ``fault_stage2_half_load``).
+   * - R9
+     - A model gain that is only the fitted number from the ac block simulation is a transistor figure relabelled, and the stage 2 load fault halves gain and swing together, so the model's laser current hardly moves.
+     - moderate
+     - The model bench prints ``gain_db`` from the model's own response in Icarus to a 10 mVpp differential step, and an own row holds it.
+     - The stage 2 load fault fails the own row on the model's gain at ss.
+     - Not built yet (the model is listed).
+   * - R10
+     - A short repeating record cannot be measured by the eye measurement, and a second rise routine would compare the model after 2-bit runs with a row defined after 3-bit runs.
+     - moderate
+     - The model and the transistor record both run the eye deck's PRBS7 and are both measured by ``eye.measure``.
+     - ``model`` at tt prints ``rise_error_pct`` from two ``eye.measure`` results.
+     - Not built yet (the model is listed).
+   * - R11
+     - signoff labels a row "on the schematic" whenever any cell of its bench is undrawn, so the LA rows in the models configuration can never read as extracted.
+     - moderate
+     - ``signoff/la_core.toml`` lists la_core alone with its layout and runs the whole-channel ``ac`` deck, the other blocks as plain subcircuits, with own rows ``la_gain`` (18 dB) and ``la_bandwidth`` (1.5 GHz) at tt, ss, ss_cold and ff.
+     - ``signoff run signoff/la_core.toml``
+     - Met on the extracted core: 23.0, 21.8, 24.3 and 25.2 dB, and 4.36, 2.24, 2.44 and 5.19 GHz at tt, ss, ss_cold and ff. DRC and LVS pass, and the crossed-finger fault is caught by LVS.
+   * - R12
+     - la_core.spice held the estimated loads of runs outside the core, so they would vanish from every bench once the extracted core replaced the schematic.
+     - moderate
+     - The estimates for the output-pair gates, the spiral ends and cm2 moved to saadrv.spice. la_core lost its own estimates (the stage 1 drains) once it was drawn.
+     - ``ac`` at ss before and after the move.
+     - Met. The move keeps each capacitor on the same node, so ``ac`` at ss read 22.00 dB and 2.173 GHz both before and after it (first-cut LA). The extracted stage 1 drains carry 53 to 55 fF each, where the schematic estimate was 10 fF.
+   * - R13
+     - The spiral model had no capacitance to substrate, so a 14 nH metal5 spiral of several hundred fF would resonate inside the LA's band.
+     - moderate
+     - peaking_inductor is a pi model with a substrate port. Its inductance comes from the modified Wheeler formula and its capacitance to substrate from the footprint, both stated in the instance, with the kit's metal5 area (6.32 aF/um2) and fringe (38.85 aF/um) capacitance. The trace width keeps the DC resistance under the Q = 8 series resistance.
+     - ``ac`` and ``eye`` at every corner with the new model.
+     - Met after a re-size. The 14 nH spiral (0.81 pF) resonated near 2 GHz and peaked the response by 3.0 dB at ff, so stage 1 now runs 2.5 mA a side into 250 ohm with a 3.5 nH spiral, and stage 2 has a 1.83 nH spiral (design failures, Stage 1 spiral resonating in band). On the extracted core ``ac`` gives 4.36, 2.24, 2.44 and 5.19 GHz and ``eye`` 95.0, 86.6, 89.3 and 91.4 % at tt, ss, ss_cold and ff.
+
+Crossings
+---------
+
+``make crossings`` runs the shortest benches of each block at the crossings of the specification's ranges, outside CI, through ``benches/crossings/crossings.toml``. That configuration takes every bench and row of ``signoff/saadrv.toml``, with the extracted core, and adds three corners: ``ss_lowrc`` (ss, 85 C, 1.71 V, low resistors and capacitors), ``ff_hot`` (ff, 85 C, 1.71 V, high resistors and capacitors) and ``ss_cold_max`` (ss, -20 C, 1.71 V and 3.3 V, high resistors and capacitors), where ``eye_max`` runs the eye at 8 mA modulation and 9 mA bias, a setting outside the guaranteed range. The modulation rows run over their 20 mismatch samples at each crossing too.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - ss_lowrc
+     - ff_hot
+     - ss_cold_max (8 + 9 mA)
+   * - LA gain (dB), bandwidth (GHz)
+     - 19.3, 5.10
+     - 22.0, 2.44
+     -
+   * - Gate common mode in ``ac`` (V)
+     - 1.229
+     - 1.179
+     -
+   * - Eye height (%), total jitter (UI)
+     - 84.8, 0.044
+     - 86.1, 0.069
+     - 86.1, 0.052
+   * - Rise, fall (ps)
+     - 61.6, 72.0
+     - 54.6, 62.4
+     - 69.9, 60.6
+   * - Laser current amplitude (mA)
+     - 6.32
+     - 6.16
+     - 7.71
+   * - Lowest tail in the eye run (V)
+     - 0.262
+     - 0.297
+     - 0.193
+   * - Mod DAC compliance at 6 mA (V)
+     - 0.301
+     - 0.287
+     - 0.240
+   * - Modulation error at 2 and 8 mA (%), worst of 20 mismatch samples
+     - 1.11 and 3.91, 2.00 and 5.21
+     - 0.47 and 1.20, 1.52 and 2.23
+     -
+   * - Off-side pair drain (V)
+     - 1.003
+     - 1.168
+     -
+
+Every binding row holds at the crossings. The own rows miss in three places, each listed: ``tail_headroom`` at every crossing, as at the corners; ``mod_dac_compliance`` at ss_lowrc by 1 mV (listed as ``crossing_dac_compliance``); and the rise and fall at ss_lowrc are 10.4 ps apart, where ``edge_skew`` holds only the typical corner. The gate common mode reads 1.158 V at ff_hot in ``modulation``, where the held input tilts stage 2, still inside its 1.15 to 1.30 V budget. At 8 + 9 mA the eye's laser current amplitude is 3.7 % short of its 8 mA, and the tail falls to 0.193 V, well under the DAC's compliance. The tail is the likely cause, but no separate run isolated it. That setting is outside the guaranteed range, and the eye stays open there.

@@ -18,7 +18,7 @@ xm2p outn s1p tail2 vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=8 ad=9.28 as=11.6
 xm2n outp s1n tail2 vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
 xr2p pk2p outp vss sky130_fd_pr__res_high_po w=5.73 l=0.92    $ 125 ohm, about 0.6 Vpp a side
 xr2n pk2n outn vss sky130_fd_pr__res_high_po w=5.73 l=0.92
-xmt2 tail2 nbias vss vss sky130_fd_pr__nfet_01v8 w=400 l=0.5 nf=80 ad=58 as=59.45 pd=423.2 ps=433.78    $ 20x the nbias diode, about 4.5 mA
+xmt2 tail2 nbias vss vss sky130_fd_pr__nfet_01v8 w=400 l=0.5 nf=80 ad=58 as=59.45 pd=423.2 ps=433.78    $ 20x the nbias diode, about 4.8 mA
 
 * Common-mode shift for the output-pair gates. I2 is (VDD - Vgs)/R_ref scaled by 20, and Rcm + R2/2
 * is about 0.65 of R_ref/20, so the gate common mode follows Vgs of the nbias diode and only weakly

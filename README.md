@@ -15,7 +15,7 @@ INN --+   NMOS CML            NMOS CML                 g5v0d10v5] --------+ OUT
            bias_gen: nbias = (VDD - Vgs)/R_ref, ndac and ncasc from IREF, VCASC from VDDA
 ```
 
-The bias DAC feeds the source of the OUT-side cascode, so that cascode never turns off between bits. The modulation DAC's cascodes are thin-oxide on their own gate bias (ncasc), which keeps its compliance near 0.3 V at the pair's tail. The LA tails follow a res_high_po replica, so the stage 2 common mode tracks the output pair's Vgs.
+The bias DAC feeds the source of the OUT-side cascode, so that cascode never turns off between bits, and a 50 uA mirror holds the dummy side's source below 1.3 V while that side is off. The modulation DAC's cascodes are thin-oxide on their own gate bias (ncasc), which keeps its compliance between 0.24 and 0.29 V at the pair's tail. The LA tails follow a res_high_po replica, so the stage 2 common mode tracks the output pair's Vgs. Stage 1 runs 2.5 mA a side into 250 ohm and stage 2 4.8 mA into 125 ohm, with 3.5 nH and 1.83 nH metal5 spirals whose capacitance to substrate is part of their model.
 
 ## Pins
 
@@ -34,27 +34,36 @@ Settings whose bias plus modulation exceeds 12 mA are outside the guaranteed ran
 
 ## Results
 
-Transistor-level schematic with junction areas and estimated wire loads, no layout yet. Every figure comes from `signoff run signoff/saadrv.toml` at the corners tt (1.8 V, 27 C), ss (1.71 V, 85 C, high R and C), ss_cold (1.71 V, -20 C, high R and C) and ff (1.89 V, -20 C, low R and C), with VDDA at 3.3 V (3.6 V at ff).
+The LA core is drawn and extracted, and every whole-channel bench simulates its extracted netlist. The other blocks are transistor-level schematics with junction areas and estimated wire loads, and the peaking inductors, bond wires and VCSEL are lumped models. The LA gain and bandwidth are judged on the extracted core by `signoff run signoff/la_core.toml`; every other figure comes from `signoff run signoff/saadrv.toml`. The corners are tt (1.8 V, 27 C), ss (1.71 V, 85 C, high R and C), ss_cold (1.71 V, -20 C, high R and C) and ff (1.89 V, -20 C, low R and C), with VDDA at 3.3 V (3.6 V at ff).
 
-| Figure | Limit | tt | ss | ss_cold | ff |
-|---|---|---|---|---|---|
-| LA gain, pads to output-pair gates (dB) | >= 18 | 23.2 | 22.0 | 24.5 | 25.5 |
-| LA -3 dB bandwidth (GHz) | >= 1.5 | 3.25 | 2.17 | 2.32 | 4.24 |
-| Eye height, share of the amplitude (%) | >= 70 | 80.3 | 79.3 | 79.6 | 94.1 |
-| Total jitter (UI) | <= 0.25 | 0.046 | 0.073 | 0.043 | 0.040 |
-| Laser current rise, 20-80 % (ps) | <= 120 | 54.8 | 55.3 | 46.1 | 42.7 |
-| Laser current fall, 20-80 % (ps) | <= 120 | 66.3 | 61.9 | 54.0 | 49.5 |
-| Modulation error at 2 mA (%) | <= 10 | 0.64 | 0.72 | 0.55 | 0.75 |
-| Modulation error at 8 mA (%) | <= 10 | 1.55 | 2.29 | 1.27 | 1.42 |
-| Input noise, 10 MHz to 3 GHz, from .noise (mV rms) | <= 0.5 (stretch) | 0.130 | 0.163 | 0.120 | 0.105 |
-| OUT capacitance at 2 GHz (pF), own budget | <= 0.6 | 0.556 | 0.688 | 0.542 | 0.449 |
-| Output-pair gate common mode (V), own budget | 1.15 to 1.30 | 1.241 | 1.208 | 1.207 | 1.271 |
+| Figure | Limit | tt | ss | ss_cold | ff | View |
+|---|---|---|---|---|---|---|
+| LA gain, pads to output-pair gates (dB) | >= 18 | 23.0 | 21.8 | 24.3 | 25.2 | extracted core |
+| LA -3 dB bandwidth (GHz) | >= 1.5 | 4.36 | 2.24 | 2.44 | 5.19 | extracted core |
+| Eye height, share of the amplitude (%) | >= 70 | 95.0 | 86.6 | 89.3 | 91.4 | channel, extracted core |
+| Total jitter (UI) | <= 0.25 | 0.043 | 0.053 | 0.040 | 0.049 | channel, extracted core |
+| Laser current rise, 20-80 % (ps) | <= 120 | 48.7 | 55.1 | 45.8 | 49.6 | channel, extracted core |
+| Laser current fall, 20-80 % (ps) | <= 120 | 55.8 | 61.1 | 52.4 | 53.9 | channel, extracted core |
+| Modulation error at 2 mA (%) | <= 10 | 0.39 | 0.32 | 0.25 | 0.73 | channel, extracted core |
+| Modulation error at 8 mA (%) | <= 10 | 0.90 | 1.18 | 0.58 | 1.21 | channel, extracted core |
+| Input noise, 10 MHz to 3 GHz, from .noise (mV rms) | <= 0.5 (stretch) | 0.097 | 0.121 | 0.090 | 0.079 | channel, extracted core |
+| OUT capacitance at 2 GHz (pF), own row | <= 0.6 | 0.525 | 0.591 | 0.519 | 0.457 | output stage and DACs |
+| Output-pair gate common mode (V), own row | 1.15 to 1.30 | 1.239 | 1.208 | 1.210 | 1.265 | channel, extracted core |
+| Lowest tail in the eye run (V), own row | >= 0.35 | 0.315 | 0.273 | 0.252 | 0.339 | channel, extracted core (missed, listed) |
+| Mod DAC compliance at 6 mA (V), own row | <= 0.30 | 0.259 | 0.292 | 0.240 | 0.236 | DAC and bias_gen |
+| Off-side pair drain (V), own row | <= 1.3 | 1.003 | 1.141 | 0.992 | 0.895 | channel, extracted core |
 
-At tt only: input-referred offset sigma 1.09 mV over 50 fixed-seed mismatch samples (limit 5 mV), VDD power 14.8 mW at 8 mA modulation (limit 30 mW), anode power 40.1 mW (reported), and at 5.12 Gb/s an eye height of 79.1 % with 0.103 UI of total jitter (stretch).
+At tt only: input-referred offset sigma 1.02 mV over 50 fixed-seed mismatch samples with the extracted core's fingers drawn one by one (limit 5 mV), VDD power 19.1 mW at 8 mA modulation (limit 30 mW), anode power 40.5 mW (reported), rise and fall 7.0 ps apart (own row, at most 10 ps), the modulation error at most 1.52 % at 2 mA and 1.95 % at 8 mA over 20 mismatch samples (own rows, 10 % in every sample), and at 5.12 Gb/s an eye height of 81.7 % with 0.134 UI of total jitter (stretch).
 
-![Laser current eye at tt](doc/eye_tt.png) The eye benches run PRBS7 at 6 mA modulation and 4 mA bias from a source of 400 mV differential EMF behind 50 ohm a side, which puts 200.9 mVpp at the pads at tt (213.8 at ss, 211.7 at ss_cold, 187.6 at ff, as the termination follows the resistor corner). Jitter adds 14.07 times the RJ estimated from `.noise` to the measured DJ, because ngspice devices are silent in a transient.
+![Laser current eye at tt](doc/eye_tt.png) The eye benches run PRBS7 at 6 mA modulation and 4 mA bias from a source of 400 mV differential EMF behind 50 ohm a side, which puts 200.8 mVpp at the pads at tt (214.2 at ss, 212.1 at ss_cold, 188.0 at ff, as the termination follows the resistor corner). Jitter adds 14.07 times the RJ estimated from `.noise` to the measured DJ, because ngspice devices are silent in a transient.
 
-The OUT capacitance at ss misses its own 0.6 pF budget, and the model, the LA core layout and the datasheet are not built yet. `signoff/pending` lists each open item.
+The tail of the output pair still dips below its own 0.35 V bar at the gate crossings (doc/failures.md, Tail dip at the gate crossings), and the model and the datasheet are not built yet. `signoff/pending` lists each open item. The crossings of the specification's ranges are recorded in doc/design_review.rst.
+
+## Layout
+
+![LA core layout](doc/la_core_layout.png)
+
+The LA core measures 78.5 x 55.0 um (4318 um2). `layout/la_core.tcl` places the kit's generated devices at explicit coordinates in Magic: the two tails along the bottom over the vss and nbias straps, the stage 1 pair at the input side as a two-row common-centroid array (ABBA over BAAB, seven fingers a group, dummies at the row ends) in its own guard ring, the stage 2 pair interdigitated toward the output side in a second ring, and R1 (interdigitated with end dummies), R2 and Rcm along the top under the spiral ports. The picture shows the conductors only and is written by `layout/plot.py` from `make plots`. The extracted stage 1 drains carry 53 to 55 fF each, and the whole core 471 fF of wiring.
 
 ## Use
 
@@ -65,9 +74,9 @@ make tb          # whole channel at tt, PRBS7 into the VCSEL model; record in bu
 make check       # pytest, then signoff run on each configuration in signoff/
 ```
 
-Other targets: `make eye CORNER=ss` (eye height, jitter and edges of that corner's record), `make ac`, `make noise`, `make mc` (offset over 50 mismatch samples), `make test`, `make stimulus` (regenerates the PRBS sources in `benches/stim/`) and `make plots` (the eye diagram above, which needs matplotlib).
+Other targets: `make eye CORNER=ss` (eye height, jitter and edges of that corner's record), `make ac`, `make noise`, `make mc` (offset over 50 mismatch samples), `make layout` (writes build/layout/la_core.gds), `make drc`, `make lvs`, `make pex` (extraction, then `ac` and `eye` on the extracted core at CORNER), `make crossings` (the crossings of the specification's ranges, outside CI; it fails while any row misses there), `make test`, `make stimulus` (regenerates the PRBS sources in `benches/stim/`) and `make plots` (the eye diagram and the layout picture above, which need matplotlib and KLayout's Python module in `PYTHON_EXE`).
 
-Tools: ngspice, Python 3 with the packages in `requirements.txt`, the SKY130 kit under `PDK_ROOT`, and `signoff`, the sign-off command. `signoff run` ends with one verdict line, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on `signoff/pending`.
+Tools: ngspice, Magic, netgen, KLayout, Python 3 with the packages in `requirements.txt`, the SKY130 kit under `PDK_ROOT`, and `signoff`, the sign-off command. `signoff run` ends with one verdict line, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on `signoff/pending`.
 
 ## Files
 
@@ -75,9 +84,11 @@ Tools: ngspice, Python 3 with the packages in `requirements.txt`, the SKY130 kit
 |---|---|
 | `spice/` | One subcircuit a file: input_term, la_core, peaking_inductor, output_stage, current_dac, bias_gen, and the top level saadrv |
 | `benches/` | ngspice decks: ac, eye, eye5g, eye_zero, modulation, offset, power, noise, outcap, compliance |
+| `benches/crossings/` | The configuration and the extra eye deck for `make crossings` |
 | `benches/load/` | Bench models: bond wire and pad, VCSEL, IREF source, the channel board |
 | `benches/stim/` | PRBS7 sources, generated by `eye.prbs` |
 | `eye/` | PRBS generator, the eye measurement run after each eye bench, and the eye plot |
-| `signoff/` | The sign-off configuration, the locked limits and the pending list |
+| `layout/` | The LA core's Magic script and the script that draws its picture |
+| `signoff/` | The sign-off configurations (the channel, and the drawn LA core), the locked limits and the pending list |
 | `tests/` | pytest cases and the planted faults |
-| `doc/` | Design review table and design failures |
+| `doc/` | Design review with the project's budgets and the crossings, design failures, plots |
