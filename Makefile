@@ -10,8 +10,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .PHONY: tb eye ac noise mc crossings stimulus plots test check layout drc lvs pex
 
 # whole channel at one corner; the laser-current record stays in build/tb/CORNER.
-# signoff sim exits 1 when a row is missed (printed above) and 2 on an error, so only 1 lets
-# the record through; make check judges the rows.
+# signoff sim exits 1 when a row misses (printed above, and make check judges it), so exit 1
+# still copies the record. A missing or truncated record then fails cp or eye.measure.
 tb:
 	signoff sim $(CONFIG) eye --corner $(CORNER) || [ $$? -eq 1 ]
 	mkdir -p build/tb/$(CORNER)

@@ -49,7 +49,7 @@ These are the project's own budgets. They are tighter than the specification's l
      - 3 mV
      -
    * - VDD power at 8 mA modulation
-     - 20 mW at tt (stage 1 5.0 mA, stage 2 4.8 mA, references and the VCM divider 0.8 mA), against 19.1 mW from ``power``
+     - 20 mW at tt (stage 1 5.0 mA, stage 2 4.8 mA, references and the VCM divider 0.8 mA), against 19.1 mW from ``power``. It was 13 mW until stage 1 doubled its current for a smaller spiral (R13)
      -
 
 Findings
