@@ -28,6 +28,12 @@ cwpk2n pk2n vss 15f
 cwcm2 cm2 vss 10f
 
 * SUPPLY DECOUPLING
-xcvdd vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=10      $ 18 pF against the LA tail and VDD wire ringing
-xcvdda vdda vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=10    $ 18 pF, holds VDDA while the dummy current moves
+* Each pin's 1.5 nH wire and a plain MIM bank form a tank near 1 GHz whose only loss is the
+* wire, and the dummy current rings it every bit. Each bank is therefore in series with
+* res_high_po near the tank's characteristic impedance, sqrt(1.5n/108p) = 3.7 ohm. The MIM
+* can sit over the blocks, 20 sections of three 30 x 30 um plates, each with its own resistor.
+xcvdd vdd vdddamp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=60             $ 108 pF
+xrvdd vdddamp vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5 m=20      $ 4.4 ohm at tt
+xcvdda vdda vddadamp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=60          $ 108 pF
+xrvdda vddadamp vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5 m=20    $ 4.4 ohm at tt
 .ends saadrv
