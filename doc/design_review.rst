@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed twice, before the first transistor cut and again after it landed, by readers who worked concrete cases through the specification and the architecture. The table gives each failing case, its severity, the fix, the test or run that covers it, and where it stands now. Figures name the bench and corner, and come from ``signoff sim signoff/saadrv.toml BENCH --corner C`` or from ``signoff run`` on a configuration, unless another command is named.
+The architecture was reviewed three times, before the first transistor cut, after it landed, and once the specification was built and the plan went beyond it, by readers who worked concrete cases through the specification and the architecture. The table gives each failing case, its severity, the fix, the test or run that covers it, and where it stands now. Figures name the bench and corner, and come from ``signoff sim signoff/saadrv.toml BENCH --corner C`` or from ``signoff run`` on a configuration, unless another command is named.
 
 Budgets
 -------
@@ -37,8 +37,14 @@ These are the project's own budgets. They are tighter than the specification's l
      - 0.6 pF
      - ``out_capacitance``
    * - Eye height, share of the amplitude
-     - 85 % at tt, 75 % worst
+     - 88 % at every corner, at 6 mA modulation and 4 mA bias. It was 85 % at tt and 75 % worst until the supplies were damped (R20)
      -
+   * - Eye at 1 mA modulation and 2 mA bias
+     - the specification's 70 % and 0.25 UI at every corner
+     - ``eye_1ma_height``, ``eye_1ma_jitter``
+   * - On-chip supply ripple in the eye run, VDD - VSS and VDDA - VSS
+     - 50 mV peak to peak at every corner
+     - ``vdd_ripple``, ``vdda_ripple``
    * - Total jitter
      - 0.12 UI at tt, 0.2 UI worst
      -
@@ -47,6 +53,9 @@ These are the project's own budgets. They are tighter than the specification's l
      - ``modulation_2ma_mismatch``, ``modulation_8ma_mismatch`` (20 samples at tt)
    * - Input offset sigma
      - 3 mV
+     -
+   * - CI on a clean clone
+     - 30 minutes of wall time and 240 CPU-minutes on 8 cores, with every drawn block extracted. Longer runs are recorded make targets (R15)
      -
    * - VDD power at 8 mA modulation
      - 20 mW at tt (stage 1 5.0 mA, stage 2 4.8 mA, references and the VCM divider 0.8 mA), against 19.1 mW from ``power``. It was 13 mW until stage 1 doubled its current for a smaller spiral (R13)
@@ -155,6 +164,54 @@ Findings
      - peaking_inductor is a pi model with a substrate port. Its inductance comes from the modified Wheeler formula and its capacitance to substrate from the footprint, both stated in the instance, with the kit's metal5 area (6.32 aF/um2) and fringe (38.85 aF/um) capacitance. The trace width keeps the DC resistance under the Q = 8 series resistance.
      - ``ac`` and ``eye`` at every corner with the new model.
      - Met after a re-size. The 14 nH spiral (0.81 pF) resonated near 2 GHz and peaked the response by 3.0 dB at ff, so stage 1 now runs 2.5 mA a side into 250 ohm with a 3.5 nH spiral, and stage 2 has a 1.83 nH spiral (design failures, Stage 1 spiral resonating in band). On the extracted core ``ac`` gives 4.36, 2.24, 2.44 and 5.19 GHz and ``eye`` 88.4, 84.6, 78.5 and 88.1 % at tt, ss, ss_cold and ff, with the opening taken at the eye centre (95.0, 86.6, 89.3 and 91.4 % at the widest opening, as it was measured before).
+   * - R14
+     - A CTLE ahead of stage 1 drives its 0.8 pF a side, so a gain row at every code would fail by design at the top code, the offset through the degenerated DC gain grows toward 4 mV, and a CTLE strong enough for 18 dB at code 3 would put VDD power near 30 mW.
+     - serious
+     - The gain and bandwidth rows hold at code 0. The CTLE current is set from the code-0 gain, VDD power (27 mW at tt and 8 mA) and the offset together, and the offset at code 3 gets its own row.
+     - ``power`` at tt with the CTLE, ``ac`` at ss at code 0, ``offset`` over 50 samples at code 3.
+     - Not built yet. The CTLE is not designed, and its rows are not in the configuration.
+   * - R15
+     - CI took 101 CPU-minutes and 27 minutes on 8 cores, of which the model bench and its fault reruns took about 43 CPU-minutes, because the stage 2 half-load fault reran a whole transistor eye at every corner. Drawing the DAC and the output stage multiplies the device count of every whole-channel run.
+     - serious
+     - @@R15FIX
+     - A clean-clone ``.ci/run``, its time recorded per bench.
+     - @@R15STATUS
+   * - R16
+     - A unit mirror at Vov near 0.15 V loses about 1.3 % of its current per mV of source drop, so a thin metal1 source bus tapped at one end would leave the far units about 27 % low, and capacitance-only extraction would hide it.
+     - serious
+     - A centre-tapped metal3 or metal4 source bus with at most 1 mV of drop at full current, its resistance worked from the drawn geometry with the kit's sheet resistances.
+     - The bus resistance and the worst unit's drop beside the bus in the layout script; ``modulation`` at every corner on the extracted DAC.
+     - Not built yet. The DAC is not drawn.
+   * - R17
+     - The OUT cascode's 20 fingers share 10 drain strips, so a strip carries up to 1.7 mA, more than three mcon carry, and a 20 um strip of local interconnect drops 0.15 to 0.58 V.
+     - serious
+     - At least five mcon per shared strip, and metal1 over the full length of every source and drain strip of the high-current devices, counted in the OUT capacitance budget.
+     - The strip resistance from the drawn metal, ``make transfer`` at ss on the extracted output stage, and ``outcap``.
+     - Not built yet. The output stage is not drawn.
+   * - R18
+     - ``outcap`` built OUT from the block files without the top level, so moving the OUT-to-pad estimate into the top level would take about 23 fF out of a row with 9 fF of margin at ss. The half-width DAC fault patched a line that an instance parameter set, which a drawn DAC cannot keep.
+     - moderate
+     - @@R18FIX
+     - ``outcap`` at ss before and after the move; the faults check catches the DAC fault at ``modulation_2ma``.
+     - @@R18STATUS
+   * - R19
+     - The crossings were recorded before the eye measurement moved to the eye centre, so their eye figures were on the old definition.
+     - moderate
+     - The crossings are run again on the landed measurement, with the damped supplies.
+     - ``make crossings``.
+     - @@R19STATUS
+   * - R20
+     - The supply pins' 1.5 nH wires and 18 pF of plain on-chip decoupling formed tanks near 0.9 GHz with a Q near 90, which the dummy current rang every bit. In the eye run VDD - VSS swung from 1.54 to 1.87 V at ss_cold and VDDA - VSS from 3.11 to 3.48 V, and the one level spread by about 1 mA.
+     - serious
+     - Each supply has 108 pF of cap_mim_m3_1 in series with res_high_po sections, 4.4 ohm on VDD and 2.9 ohm on VDDA at tt, against a characteristic impedance of 3.7 ohm. The eye decks print the on-chip ripple.
+     - ``eye`` at every corner, with the own rows ``vdd_ripple`` and ``vdda_ripple`` (50 mV peak to peak); the eye, jitter and lowest tail before and after (table below).
+     - @@R20STATUS
+   * - R21
+     - Only 6 mA of modulation was run as an eye. At 1 mA with 2 mA of bias the rising edge overshot by 50 to 75 % of the step, and the eye was 57 % open with 0.53 UI of jitter at ss_cold.
+     - serious
+     - @@R21FIX
+     - ``eye_1ma`` at every corner with own rows on its height and jitter; ``make range`` for the other ends of the range.
+     - @@R21STATUS
 
 Crossings
 ---------
