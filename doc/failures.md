@@ -61,3 +61,7 @@ Fix: the output stage step is driven by a linear ramp with the LA's own 20-80 % 
 
 Two causes were left at ss. The pad amplitude follows the termination's resistor corner (213 mVpp at ss, 185 at ff), and the model had been driven with 200 mVpp and an ideal 100 ps ramp. And the eye measurement took its one and zero levels at the phase of widest opening, which in the model's record sat on the ringing peak after each edge. Its amplitude then read 6.77 mA against 6.00 mA for the transistors, and the 20-80 % levels of its edges moved with it.
 Fix: the LA step gives the pad amplitude and edge that drive the model. The limit now follows the peaked response, and the LA's slew is the one that gives its measured 20-80 % edge. The cathode loop and both slews are fitted over the whole output stage step instead of from the first two ringing extrema. `eye.measure` now takes the levels and the opening at the eye centre, half a UI from the mean crossing, as oscilloscopes do. The rise errors are then 3.6 % at tt, 0.6 % at ss, 3.9 % at ss_cold and 6.8 % at ff, and the fall errors 1.0, 8.4, 12.6 and 1.5 % (the model bench of `signoff run signoff/saadrv.toml`). Moving the eye measurement also moved the transistor figures: at tt the eye height went from 95.0 to 88.4 %, the rise from 48.7 to 47.1 ps and the fall from 55.8 to 54.4 ps, and the lowest eye is now 78.5 % at ss_cold.
+
+## Supplies rung by the IP's own data
+Each supply pin's 1.5 nH wire and the 18 pF of plain MIM on VDD and on VDDA formed a tank near 0.9 GHz whose only loss was the wire's 0.1 ohm. The dummy current switches 6 mA on the VDDA pin every bit, because the VCSEL's anode has its own wire, and that rang both tanks. In the eye run at ss_cold the on-chip VDD - VSS moved by 328 mV peak to peak and VDDA - VSS by 375 mV, and the sampled one level spread with it (`eye`, ss_cold, with the supply nodes saved: eye 78.5 %, TJ 0.040 UI, lowest tail 0.252 V).
+Fix: 108 pF of MIM on each supply, in series with res_high_po sections near the tank's 3.7 ohm characteristic impedance. With 4.4 ohm on both, VDD rippled by 25 mV and VDDA by 50 mV at ss_cold, at the edge of the 50 mV own rows, because the dummy current's steps drop across VDDA's resistor. VDDA's resistance went to 2.9 ohm (37 mV; a plain 18 pF in parallel instead gave 34 mV). The ss_cold eye went to 89.7 % with 0.031 UI of jitter and a lowest tail of 0.313 V.
