@@ -17,7 +17,7 @@ INN --+   NMOS CML            NMOS CML                 g5v0d10v5] --------+ OUT
 
 The bias DAC feeds the source of the OUT-side cascode, so that cascode never turns off between bits, and a 50 uA mirror holds the dummy side's source below 1.3 V while that side is off. The modulation DAC's cascodes are thin-oxide on their own gate bias (ncasc), which keeps its compliance between 0.24 and 0.29 V at the pair's tail. The LA tails follow a res_high_po replica, so the stage 2 common mode tracks the output pair's Vgs. Stage 1 runs 2.5 mA a side into 250 ohm and stage 2 4.8 mA into 125 ohm, with 3.5 nH and 1.83 nH metal5 spirals whose capacitance to substrate is part of their model.
 
-VDD and VDDA each carry 108 pF of cap_mim_m3_1 in series with res_high_po sections, 4.4 ohm on VDD and 2.9 ohm on VDDA at tt. Plain decoupling would form a tank near 1 GHz with each pin's 1.5 nH wire, and the dummy current, which switches on the VDDA pin every bit, would ring it. The MIM takes 54,000 um2 a supply (60 plates of 30 x 30 um), 0.108 mm2 for both, which is more than the blocks under it, so it is meant to sit in the MIM layer over the DACs, the output stage and the LA core, clear of the spirals. The resistors are 50 segments of 5.73 x 0.5 um.
+VDD and VDDA each carry 108 pF of cap_mim_m3_1 in series with res_high_po sections, 4.4 ohm on VDD and 2.9 ohm on VDDA at tt. Plain decoupling would form a tank near 1 GHz with each pin's 1.5 nH wire, and the dummy current, which switches on the VDDA pin every bit, would ring it. The MIM takes 54,000 um2 a supply (60 plates of 30 x 30 um), 0.108 mm2 for both. That is far more than the drawn LA core (4318 um2), so the MIM is meant to sit over the blocks, clear of the spirals. The resistors are 50 segments of 5.73 x 0.5 um.
 
 ## Pins
 
