@@ -18,14 +18,14 @@ xcopyn ncascp ndac vss vss sky130_fd_pr__nfet_01v8 w=36 l=1 nf=3 ad=6.96 as=6.96
 xcopyp ncascp ncascp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xpushp ncasc ncascp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
-* Replica of a unit cascode, at 4.7x the unit's current density, on a foot that copies the
+* Replica of a unit cascode at 4.7x the unit's current density, on a foot that copies the
 * unit mirror. The mirror drains sit at the foot's drop plus the replica's extra Vgs, so they
-* follow the mirror's own Vdsat and not the resistor corner. A 2 kohm source resistor left them
-* at 0.18 V at ss with low resistors, 11 mV above Vdsat, and the DAC lost compliance there.
+* follow the mirrors' own Vdsat rather than the resistor corner (0.18 to 0.23 V, `compliance`
+* at the four corners and at ss_lowrc and ff_hot).
 xncrep ncasc ncasc ncascs vss sky130_fd_pr__nfet_01v8 w=3.6 l=0.18 ad=1.044 as=1.044 pd=7.78 ps=7.78
 
-* Foot: 1.25x the reference width on ndac, so the copied 100 uA holds it in triode at about
-* 0.7 Vdsat. Keep the ratio above the copy's error, or the foot saturates and ncasc rails.
+* Foot: 1.25x the reference width on ndac, so the copied 100 uA keeps it in triode. Keep the
+* ratio well above the copy's error, or the foot saturates and ncasc rails.
 xncfoot ncascs ndac vss vss sky130_fd_pr__nfet_01v8 w=45 l=1 nf=3 ad=8.7 as=8.7 pd=61.16 ps=61.16
 
 * The bias DAC output swings 0.15 V every bit and couples into ncasc through the
