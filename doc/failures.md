@@ -65,3 +65,7 @@ Fix: the LA step gives the pad amplitude and edge that drive the model. The limi
 ## Supplies rung by the IP's own data
 Each supply pin's 1.5 nH wire and the 18 pF of plain MIM on VDD and on VDDA formed a tank near 0.9 GHz whose only loss was the wire's 0.1 ohm. The dummy current switches 6 mA on the VDDA pin every bit, because the VCSEL's anode has its own wire, and that rang both tanks. In the eye run at ss_cold the on-chip VDD - VSS moved by 328 mV peak to peak and VDDA - VSS by 375 mV, and the sampled one level spread with it (`eye`, ss_cold, with the supply nodes saved: eye 78.5 %, TJ 0.040 UI, lowest tail 0.252 V).
 Fix: 108 pF of MIM on each supply, in series with res_high_po sections near the tank's 3.7 ohm characteristic impedance. With 4.4 ohm on both, VDD rippled by 25 mV and VDDA by 50 mV at ss_cold, at the edge of the 50 mV own rows, because the dummy current's steps drop across VDDA's resistor. VDDA's resistance went to 2.9 ohm (37 mV; a plain 18 pF in parallel instead gave 34 mV). The ss_cold eye went to 89.7 % with 0.031 UI of jitter and a lowest tail of 0.313 V.
+
+## DAC compliance at the low-resistor crossing
+The ncasc replica in bias_gen set the unit mirror drains with 100 uA through a 2 kohm res_high_po, so the drains followed the resistor corner while the mirrors' Vdsat followed the devices and temperature. At ss_lowrc (ss, 85 C, 1.71 V, low resistors) the drains sat at 0.182 V against a Vdsat of 0.171 V, a unit's gds rose to 1.15 mS (0.46 mS at ss), and the mod DAC lost 1 % of its current at 0.301 V (`compliance` at ss_lowrc in the crossings configuration), over the 0.30 V of `mod_dac_compliance`.
+Fix: the replica is now 3.6/0.18, at 4.7 times the unit cascode's current density, on a 45/1 foot whose gate is on ndac. The copied 100 uA keeps the foot in triode, so the drains follow the mirrors' own Vdsat (0.18 to 0.23 V over the corners) and not the resistors. Compliance is 0.2918 V at ss and at ss_lowrc, 0.2875 V at ff_hot, 0.2590 V at tt, 0.2374 V at ss_cold and 0.2341 V at ff (`compliance`). A scratch sweep with ideal drain voltages found no drain setting below 0.2928 V at ss, so bias_gen is at its limit. Unit cascodes of 224/0.18 would give 0.2841 V at ss but slow each ss edge by about 3 ps (scratch runs outside CI), and they were not taken.
