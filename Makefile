@@ -7,7 +7,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 SIM = build/signoff/saadrv.sim.$(1)/spec/$(1)/$(CORNER)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: tb eye ac noise mc model longeye crossings transfer stimulus plots datasheet test check layout drc lvs pex
+.PHONY: tb eye ac noise mc model longeye crossings range transfer stimulus plots datasheet test check layout drc lvs pex
 
 # whole channel at one corner; the laser-current record stays in build/tb/CORNER.
 # signoff sim exits 1 when a row misses (printed above, and make check judges it), so exit 1
@@ -55,6 +55,18 @@ crossings: layout
 	done; \
 	for bench in compliance eye_max; do \
 	    signoff sim $(CROSSINGS) $$bench --corner ss_cold_max || status=1; \
+	done; \
+	exit $$status
+
+# the eye at the ends of the guaranteed range at the four corners, outside CI; every run
+# goes ahead and the target fails at the end if any did
+RANGE := benches/range/range.toml
+range: layout
+	@status=0; \
+	for corner in tt ss ss_cold ff; do \
+	    for bench in eye_8ma_4ma eye_3ma_9ma eye_1ma_9ma; do \
+	        signoff sim $(RANGE) $$bench --corner $$corner || status=1; \
+	    done; \
 	done; \
 	exit $$status
 

@@ -1,0 +1,8 @@
+saadrv eye at a range end: PRBS7 at 2.56 Gb/s, 200 mVpp at the pads, 3 mA modulation, 9 mA bias
+.param modcode=2 biascode=7
+.csparam tstop=121n
+.include ../load/board.spice
+.include ../stim/prbs7_2g56.spice
+xsource srcp srcn 0 prbs7_2g56
+.include ../load/eye_control.spice
+.end
