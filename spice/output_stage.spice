@@ -17,6 +17,13 @@ xcascdummy dummy vcasc dummys vss sky130_fd_pr__nfet_g5v0d10v5 w=400 l=0.5 nf=20
 * pair drain floats up to about 1.5 V at ss, above the 1.3 V allowed for the thin pair.
 xhold dummys ndac vss vss sky130_fd_pr__nfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
 
+* OUT CASCODE SOURCE FILTER
+* The tail follows the higher gate through each crossing and overshoot, and the on side
+* charges the mod DAC's cascode drains on the way (about 0.75 pF, pulses up to 1.2 mA in a
+* scratch eye run at 1 mA, ss_cold). With the cascode's 1/gm this MIM filters that pulse,
+* most at the lowest currents, where it is as large as the 1 mA step.
+xcibias ibias vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22     $ 1 pF
+
 * DUMMY LOAD
 xrdummy vdda dummy vss sky130_fd_pr__res_high_po w=8 l=1.8     $ about 125 ohm, keeps the dummy cascode saturated at 8 mA
 
