@@ -40,7 +40,7 @@ xvcs vcasp vdd vcasn vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 p
 xvcdiode vcasp vcasp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xvcpush vcasc vcasp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
-* Replica of the output cascodes at their 8 mA current density (5 um against 400 um).
+* Replica of the output cascodes (5 um against their 360 um).
 * The source resistor holds it near the cascode source voltage (about 0.6 V), so Vgs
 * and body effect both track.
 xvcrep vcasc vcasc vcascs vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58

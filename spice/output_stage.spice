@@ -9,8 +9,8 @@ xpairn dummys inn tail vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as
 * The bias current joins at the OUT cascode source, so this cascode never turns off and its
 * source never floats between bits. The width comes from the OUT capacitance budget, not
 * from a small Vdsat, and the cascode may enter triode while OUT dips on a rising edge.
-xcascout out vcasc ibias vss sky130_fd_pr__nfet_g5v0d10v5 w=400 l=0.5 nf=20 ad=58 as=63.8 pd=405.8 ps=446.4
-xcascdummy dummy vcasc dummys vss sky130_fd_pr__nfet_g5v0d10v5 w=400 l=0.5 nf=20 ad=58 as=63.8 pd=405.8 ps=446.4
+xcascout out vcasc ibias vss sky130_fd_pr__nfet_g5v0d10v5 w=360 l=0.5 nf=18 ad=52.2 as=57.42 pd=365.2 ps=401.8
+xcascdummy dummy vcasc dummys vss sky130_fd_pr__nfet_g5v0d10v5 w=360 l=0.5 nf=18 ad=52.2 as=57.42 pd=365.2 ps=401.8
 
 * OFF-SIDE HOLD
 * 50 uA from ndac keeps the dummy cascode on while the dummy side is off. Without it the
@@ -21,7 +21,8 @@ xhold dummys ndac vss vss sky130_fd_pr__nfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36
 * The tail follows the higher gate through each crossing and overshoot, and the on side
 * charges the mod DAC's cascode drains on the way (about 0.75 pF, pulses up to 1.2 mA in a
 * scratch eye run at 1 mA, ss_cold). With the cascode's 1/gm this MIM filters that pulse,
-* most at the lowest currents, where it is as large as the 1 mA step.
+* most at the lowest currents, where it is as large as the 1 mA step. It raised OUT by 22 fF
+* at ss (outcap), so the cascodes went from 400 to 360 um to stay inside 0.6 pF.
 xcibias ibias vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22     $ 1 pF
 
 * DUMMY LOAD
