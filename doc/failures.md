@@ -40,7 +40,9 @@ The tail's lowest point comes just after the output-pair gates cross. The fallin
 1. DAC compliance. Mirror drains raised and cascodes shortened (previous entry): compliance 0.361 to 0.292 V at ss, tail unchanged at 0.27 V. The own row `mod_dac_compliance` (0.30 V) is met.
 2. Wider output pair. At 180 and 240 um the tail rose only 11 to 18 mV at ss_cold, because the falling gate's larger Cgs deepens the dip, and the fall slowed by up to 10 ps at 240 um (scratch deck outside CI). The pair stays at 120 um.
 3. Wider unit cascodes (280/0.5) for a lower compliance cost 7 points of ss eye (previous entry).
-A shift of the gate common mode cannot close it within its own 1.15 to 1.30 V budget, because ff already sits at 1.266 V and ss_cold would need about 1.31 V. Still open, with the best figure 0.252 V at ss_cold. The one level no longer spreads, and the ss eye is 86.6 % on the extracted core.
+4. Tail capacitance, at the crossing itself. A 2 pF MIM from the tail to vss, on top of the cascode source filter of the next entry, raised the lowest tail at 6 mA from 0.319 to 0.339 V at ss_cold, still short, and dropped the 1 mA eye there to 68.6 % (scratch runs outside CI). Not kept.
+
+A shift of the gate common mode cannot close it within its own 1.15 to 1.30 V budget, because ff already sits at 1.266 V and ss_cold would need about 1.31 V. Still open. With the damped supplies and the cascode source filter the tail reaches 0.317 V at ss_cold and 0.330 V at ss (`eye`), the best figure so far. The one level no longer spreads.
 
 ## Off-side drain and edge skew
 The off side's pair drain floated to 1.48 V at tt and 1.56 V at ss (`modulation`), above the 1.3 V the thin pair is given. A 50 uA mirror from ndac into the dummy side (`xhold` in output_stage) holds it at 1.141 V at ss. A 100 uA hold alone left the tt fall at 56.75 ps, so the hold current does not set the edge skew; the DAC change above moved the rise by +2.4 ps and the fall by -1.6 ps, and the skew is 7.0 ps at tt on the extracted core (`eye`).
@@ -69,3 +71,8 @@ Fix: 108 pF of MIM on each supply, in series with res_high_po sections near the 
 ## DAC compliance at the low-resistor crossing
 The ncasc replica in bias_gen set the unit mirror drains with 100 uA through a 2 kohm res_high_po, so the drains followed the resistor corner while the mirrors' Vdsat followed the devices and temperature. At ss_lowrc (ss, 85 C, 1.71 V, low resistors) the drains sat at 0.182 V against a Vdsat of 0.171 V, a unit's gds rose to 1.15 mS (0.46 mS at ss), and the mod DAC lost 1 % of its current at 0.301 V (`compliance` at ss_lowrc in the crossings configuration), over the 0.30 V of `mod_dac_compliance`.
 Fix: the replica is now 3.6/0.18, at 4.7 times the unit cascode's current density, on a 45/1 foot whose gate is on ndac. The copied 100 uA keeps the foot in triode, so the drains follow the mirrors' own Vdsat (0.18 to 0.23 V over the corners) and not the resistors. Compliance is 0.2918 V at ss and at ss_lowrc, 0.2875 V at ff_hot, 0.2590 V at tt, 0.2374 V at ss_cold and 0.2341 V at ff (`compliance`). A scratch sweep with ideal drain voltages found no drain setting below 0.2928 V at ss, so bias_gen is at its limit. Unit cascodes of 224/0.18 would give 0.2841 V at ss but slow each ss edge by about 3 ps (scratch runs outside CI), and they were not taken.
+
+## Ringing at the lowest modulation setting
+At 1 mA of modulation on 2 mA of bias the laser current overshot its rising step by about 70 %, and a lone one dipped through the mid level: 71.1 % with 0.499 UI of jitter at ss_cold, with the supplies already damped (`eye_1ma`). The tail follows the higher output-pair gate through each crossing and through the gate's overshoot (1.466 V settled, 1.560 V peak at ss_cold), and the on side charges the 0.75 pF of mod DAC cascode drains on the tail as it goes. A scratch run at ss_cold showed pulses of up to 1.2 mA, small against a 6 mA step and as large as a 1 mA one. The off DAC units take no part at this setting, because their internal nodes sit near 0.41 V, below the tail.
+Fix: a 1 pF MIM on the OUT cascode source. With the cascode's 1/gm it filters the pulse, and most at the lowest currents. It raised OUT by 22 fF at ss (0.591 to 0.613 pF, `outcap`), over the 0.6 pF budget, so the output cascodes went from 400 to 360 um (0.571 pF). The 1 mA eye is then 75.1 % with 0.018 UI at ss_cold and 85.9 % at tt, and the 6 mA eye 93.1, 92.2, 92.2 and 92.3 % at tt, ss, ss_cold and ff (`eye`). The price is slower edges: 54.5 and 62.7 ps at tt, against 45.5 and 53.1 ps before.
+Tried first: a 75 ohm and 2 pF snubber on the same node left the dip through the mid level (0.525 UI), and 0.7 pF of MIM with the 400 um cascodes reached only 72.5 % at ss_cold while OUT stayed at 0.611 pF at ss (scratch runs).
