@@ -26,8 +26,10 @@ VALUES_HEADER = "row,where,value,unit,netlist"
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 TRANSFER_HEADER = ("mod_code,bias_code,mod_set_ma,bias_set_ma,laser_high_ma,laser_low_ma,modulation_ma,"
                    "modulation_error_pct,bias_error_pct,cascode_vds_v,cascode_margin_v,guaranteed")
-MODEL_FIGURES = ("rise_error_pct", "gain_db", "rise_ps", "fall_ps", "eye_height_pct", "amplitude_ma",
+MODEL_FIGURES = ("rise_error_pct", "rise_ps", "fall_ps", "eye_height_pct", "amplitude_ma",
                  "transistor_rise_ps", "transistor_fall_ps", "transistor_eye_height_pct", "transistor_amplitude_ma")
+MODEL_BENCHES = ("model", "model_gain")     # command benches that run the real-number model
+MODEL_GAIN_ROW = "model_gain"
 LONGEYE_FIGURES = ("eye_height_pct", "dj_ps", "rise_ps", "fall_ps", "amplitude_ma", "bits")
 EYE_CORNERS = ("tt", "ss")
 LONGEYE_CORNERS = ("tt", "ss")
@@ -405,7 +407,7 @@ class Result:
 
 
 def view_of(row, config, root):
-    if row.bench == "model":
+    if row.bench in MODEL_BENCHES:
         return "model"
     if row.bench not in config.benches:
         raise DatasheetError(f"{config.path}: row {row.name} names bench {row.bench}, which is not defined")
@@ -534,21 +536,26 @@ def log_path(build, config, corner):
     return Path(build) / f"signoff/{config.name}/spec/model/{corner}/command.log"
 
 
-def model_table(logs, transistor_gain):
+def model_table(logs):
     corners = list(logs)
     header = ["Figure", *[f"{corner}, {source}" for corner in corners for source in ("model", "transistors")]]
     rows = []
     for words, model, transistor in MODEL_ROWS:
         unit = words.rsplit("(", 1)[1].rstrip(")")
         rows.append([words, *[number(logs[corner][name], unit) for corner in corners for name in (model, transistor)]])
-    gains = []
-    for corner in corners:
-        if corner not in transistor_gain:
-            raise DatasheetError(f"no extracted LA gain at {corner} to set against the model's gain")
-        gains += [number(logs[corner]["gain_db"]), number(transistor_gain[corner][0])]
-    rows.append(["LA gain (dB)", *gains])
     rows.append(["Model rise against the transistors (%)", *[cell for corner in corners for cell in (number(logs[corner]["rise_error_pct"]), "-")]])
     return markdown_table(header, rows)
+
+
+def gain_table(model_gain, transistor_gain):
+    """The model's own LA gain at each of its row's corners, against the extracted core's."""
+    corners = list(model_gain)
+    missing = [corner for corner in corners if corner not in transistor_gain]
+    if missing:
+        raise DatasheetError(f"no extracted LA gain at {', '.join(missing)} to set against the model's gain")
+    rows = [["Model, 10 mVpp differential step", *[number(model_gain[corner][0]) for corner in corners]],
+            ["Transistors, extracted LA core", *[number(transistor_gain[corner][0]) for corner in corners]]]
+    return markdown_table(["LA gain (dB)", *corners], rows)
 
 
 def read_longeye(build):
@@ -834,11 +841,14 @@ def generate(build, doc, root=ROOT):
         shutil.copyfile(build / f"longeye/{corner}/eye.png", doc / f"longeye_{corner}.png")
 
     corners = list(channel.corners)
-    text = document(channel, core, results, pending, corners, logs, core_values, longeye, transfer, size, area, checks, ports, iref)
+    model_gain = channel_values[channel.row(MODEL_GAIN_ROW).name]
+    text = document(channel, core, results, pending, corners, logs, model_gain, core_values, longeye, transfer, size,
+                    area, checks, ports, iref)
     (doc / "datasheet.md").write_text("\n".join(text).rstrip() + "\n")
 
 
-def document(channel, core, results, pending, corners, logs, core_values, longeye, transfer, size, area, checks, ports, iref):
+def document(channel, core, results, pending, corners, logs, model_gain, core_values, longeye, transfer, size, area,
+             checks, ports, iref):
     run_channel = f"`signoff run {channel.path}`"
     run_core = f"`signoff run {core.path}`"
     iref_text = f"{iref * 1e6:g} uA"
@@ -871,7 +881,7 @@ def document(channel, core, results, pending, corners, logs, core_values, longey
         "",
         f"Each figure comes from the last {run_channel} or {run_core}. The LA gain and bandwidth rows are judged on the "
         "extracted LA core in the whole-channel ac deck. The other rows run the channel schematic with the extracted LA "
-        "core inside, or the block schematics that their bench includes, and the model row runs the model. The limits "
+        "core inside, or the block schematics that their bench includes, and the model rows run the model. The limits "
         "are the specification's, and an own row holds one of the project's budgets (Design review, section Budgets). "
         "A stretch row is reported and gates nothing. A dash marks a corner where the row is not held.",
         "",
@@ -924,10 +934,14 @@ def document(channel, core, results, pending, corners, logs, core_values, longey
         "## Model",
         "",
         f"The real-number model is set against the transistors by the model bench of {run_channel} at "
-        f"{series(logs)}, which prints both sets of figures. The LA gain of the transistors is the extracted core's "
-        f"from {run_core}.",
+        f"{series(logs)}, which prints both sets of figures.",
         "",
-        *model_table(logs, core_values["la_gain"]),
+        *model_table(logs),
+        "",
+        f"The model's own LA gain comes from its response to a 10 mVpp differential step, on the model_gain bench of "
+        f"{run_channel} at {series(model_gain)}. The gain of the transistors is the extracted core's from {run_core}.",
+        "",
+        *gain_table(model_gain, core_values["la_gain"]),
         "",
         f"The long eye runs a PRBS15 record (32767 bits) on the model at {series(LONGEYE_CORNERS)}, with the "
         "parameters that the model bench fits at that corner, far longer than the transistor benches can run. Its "

@@ -1,4 +1,3 @@
-import math
 import os
 import subprocess
 import sys
@@ -10,7 +9,6 @@ from model import decks, fit
 
 ROOT = decks.ROOT
 BIT_RATE = 2.56e9
-STEP_MV = 10          # small step for the model's own gain
 LA_RISE_AT, LA_FALL_AT = 4e-9, 8e-9          # edges of benches/model/la_step.sp
 OUTPUT_RISE_AT, OUTPUT_FALL_AT = 2e-9, 6e-9  # edges of benches/model/output_step.sp
 PARAMETERS = ("la_gain", "la_swing_v", "la_pole_hz", "la_q", "la_zero_hz", "la_slew", "switch_scale_v",
@@ -77,37 +75,39 @@ def write_parameters(parameters, path):
     Path(path).write_text("".join(f"{name} = {parameters[name]:.9g}\n" for name in PARAMETERS))
 
 
-def model_gain_db(binary, parameter_file, folder):
-    out = run_model(binary, parameter_file, Path(folder) / "model_step.dat", f"+step_mv={STEP_MV}")
-    time, gate = fit.read_columns(out, ["time", "v(gatep,gaten)"])
-    start = 20e-9
-    before = fit.settled(time, gate, start - 3e-9, start - 1e-9)
-    after = fit.settled(time, gate, time[-1] - 2e-9, time[-1])
-    return 20 * math.log10((after - before) / (STEP_MV * 1e-3))
+def fitted_model(header, netlist, folder):
+    """Block fits at the run's corner, their parameter file and the compiled model."""
+    parameters = block_fits(header, netlist, folder)
+    parameter_file = Path(folder) / "params.txt"
+    write_parameters(parameters, parameter_file)
+    return parameters, parameter_file, compile_model(folder)
+
+
+def signoff_run(program):
+    """Header, netlist and run folder that signoff hands a command bench, or None with the reason printed."""
+    try:
+        return os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], Path(os.environ["SIGNOFF_DIR"])
+    except KeyError as error:
+        print(f"{program}: {error.args[0]} is not set (the bench runs under signoff)", file=sys.stderr)
+        return None
 
 
 def main():
-    try:
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    except KeyError as error:
-        print(f"model.bench: {error.args[0]} is not set (the bench runs under signoff)", file=sys.stderr)
+    run = signoff_run("model.bench")
+    if run is None:
         return 1
+    header, netlist, folder = run
 
     try:
-        parameters = block_fits(header, netlist, folder)
-        parameter_file = folder / "params.txt"
-        write_parameters(parameters, parameter_file)
+        parameters, parameter_file, binary = fitted_model(header, netlist, folder)
 
         # model on the eye bench's PRBS7
-        binary = compile_model(folder)
         bits = folder / "prbs7.txt"
         bits.write_text("".join(f"{bit}\n" for bit in sent_bits()))
         (folder / "model").mkdir(exist_ok=True)
         run_model(binary, parameter_file, folder / "model" / "model.dat", f"+bits={bits}",
                   f"+bit_rate={BIT_RATE}")
         model = eye_measure.measure(eye_measure.read_wave(folder / "model" / "model.dat"), None, BIT_RATE)[0]
-        gain_db = model_gain_db(binary, parameter_file, folder)
 
         # transistors on the eye deck
         work, _ = decks.run("eye", ROOT / "benches" / "eye.sp", header, netlist, folder, outputs=["eye.dat"])
@@ -119,7 +119,6 @@ def main():
     figures = {
         "rise_error_pct": 100 * abs(model["rise_ps"] - transistor["rise_ps"]) / transistor["rise_ps"],
         "fall_error_pct": 100 * abs(model["fall_ps"] - transistor["fall_ps"]) / transistor["fall_ps"],
-        "gain_db": gain_db,
         "rise_ps": model["rise_ps"],
         "fall_ps": model["fall_ps"],
         "eye_height_pct": model["eye_height_pct"],

@@ -98,13 +98,19 @@ def test_mismatch_rows_give_their_statistic(run):
 
 
 def test_model_figures_land_in_their_columns(run):
-    channel, channel_values, core_values, _ = read_both(run)
+    channel, channel_values, _, results = read_both(run)
     logs = datasheet.read_model(run, channel, channel_values)
-    lines = datasheet.model_table(logs, core_values["gain"])
-    rise = table_row(lines, "Laser current rise")
+    rise = table_row(datasheet.model_table(logs), "Laser current rise")
     assert (rise["tt, model"], rise["tt, transistors"]) == ("46.7", "48.7")
-    gain = table_row(lines, "LA gain")
-    assert (gain["tt, model"], gain["tt, transistors"]) == ("22.9", "23.0")
+    assert table_row(datasheet.results_table(results, list(channel.corners)), "Model LA gain")["View"] == "model"
+
+
+def test_model_gain_comes_from_the_values_at_each_corner(run):
+    _, channel_values, core_values, _ = read_both(run)
+    lines = datasheet.gain_table(channel_values["model_gain"], core_values["gain"])
+    model, transistors = table_row(lines, "Model"), table_row(lines, "Transistors")
+    assert (model["tt"], model["ss"]) == ("22.9", "21.4")
+    assert (transistors["tt"], transistors["ss"]) == ("23.0", "21.8")
 
 
 # BROKEN INPUTS

@@ -28,6 +28,10 @@ deck = "benches/modulation.sp"
 name = "compliance"
 deck = "benches/compliance.sp"
 
+[[bench]]
+name = "model_gain"
+command = "python3 -m model.gain"
+
 [[spec]]
 name = "spread"
 figure = "modulation.error2_pct"
@@ -43,3 +47,10 @@ figure = "compliance.compliance_v"
 max = 0.30
 unit = "V"
 about = "Mod DAC compliance"
+
+[[spec]]
+name = "model_gain"
+figure = "model_gain.gain_db"
+min = 18
+unit = "dB"
+about = "Model LA gain"

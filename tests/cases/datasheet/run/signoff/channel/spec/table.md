@@ -7,3 +7,4 @@
 | Input noise | at most 0.5 | 0.5213 | mV | ss | 0.0967 | 0.5213 | missed on the schematic (stretch) |
 | Modulation error over mismatch, every sample | at least 0, at most 10 | 0.029 | % | tt sample 3 | 0.029 | 1.5175 | met on the schematic |
 | Mod DAC compliance | at most 0.3 | 0.31183 | V | ss | 0.25897 | 0.31183 | missed on the schematic |
+| Model LA gain | at least 18 | 21.4 | dB | ss | 21.4 | 22.9 | met on the model |
