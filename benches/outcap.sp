@@ -2,6 +2,7 @@ saadrv outcap: small-signal capacitance at OUT, 6 mA modulation and 4 mA bias, i
 .include ../spice/output_stage.spice
 .include ../spice/current_dac.spice
 .include ../spice/bias_gen.spice
+.include ../spice/wire_loads.spice
 .include load/bondpad.spice
 .include load/iref.spice
 
@@ -26,6 +27,11 @@ xbias iref nbias ndac ncasc vcasc vdd vdda 0 bias_gen
 xmoddac tail mod0 mod1 mod2 ndac ncasc vdd 0 current_dac base=1
 xbiasdac ibias bias0 bias1 bias2 ndac ncasc vdd 0 current_dac base=2
 xout inp inn out tail ibias ndac vcasc vdda 0 output_stage
+
+* RUNS BETWEEN THE BLOCKS
+* The gate runs sit on the held inputs and change nothing here.
+xwout inp inn out tail ibias 0 output_wires
+xwbias nbias ndac ncasc vcasc 0 bias_wires
 
 * OUT PAD
 * The pad's 100 fF only. The wire end is left open, so OUT is driven directly.

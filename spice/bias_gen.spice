@@ -52,8 +52,4 @@ xvcdec2 vcasc vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * (about 0.2 V): the stage 2 tail sits near 0.2 V.
 xrref vdd nbias vss sky130_fd_pr__res_high_po w=0.69 l=6.5    $ 3.6 kohm, about 230 uA at tt
 xmref nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74    $ tails in la_core are 10x and 20x
-
-* ESTIMATED WIRE LOAD
-cwnbias nbias vss 30f    $ estimated wire load, run to the LA tails
-cwndac ndac vss 50f      $ estimated wire load, run to both DACs
 .ends bias_gen

@@ -21,10 +21,8 @@ xhold dummys ndac vss vss sky130_fd_pr__nfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36
 xrdummy vdda dummy vss sky130_fd_pr__res_high_po w=8 l=1.8     $ about 125 ohm, keeps the dummy cascode saturated at 8 mA
 
 * WIRING
-cwireout out vss 100f          $ estimated wire load
-cwireib ibias vss 20f          $ estimated wire load
+cwireout out vss 77f           $ estimated wire load, OUT within the block
 cwireds dummys vss 20f         $ estimated wire load
-cwiretail tail vss 30f         $ estimated wire load
 cwiredummy dummy vss 30f       $ estimated wire load
 
 .ends output_stage

@@ -1,3 +1,5 @@
+.include wire_loads.spice
+
 .subckt saadrv inp inn out mod0 mod1 mod2 bias0 bias1 bias2 iref vdd vdda vss
 
 * INPUT AND LIMITING AMPLIFIER
@@ -19,13 +21,11 @@ xbias ibias bias0 bias1 bias2 ndac ncasc vdd vss current_dac base=2
 xbias_gen iref nbias ndac ncasc vcasc vdd vdda vss bias_gen
 
 * ESTIMATED WIRE LOADS BETWEEN BLOCKS
-cwgatep gatep vss 20f    $ la_core to the output-pair gates
-cwgaten gaten vss 20f
-cwpk1p pk1p vss 15f      $ la_core to the spirals
-cwpk1n pk1n vss 15f
-cwpk2p pk2p vss 15f
-cwpk2n pk2n vss 15f
-cwcm2 cm2 vss 10f
+* The block benches include wire_loads.spice too, so these runs stay in every bench after a
+* drawn block's own estimates give way to its extraction.
+xwla inp inn pk1p pk1n pk2p pk2n cm2 vss la_wires
+xwout gatep gaten out tail ibias vss output_wires
+xwbias nbias ndac ncasc vcasc vss bias_wires
 
 * SUPPLY DECOUPLING
 * Each pin's 1.5 nH wire and a plain MIM bank form a tank near 1 GHz whose only loss is the

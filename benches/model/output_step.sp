@@ -7,16 +7,17 @@ saadrv model output stage: gate ramps through 10 ohm, DACs, bond wires and VCSEL
 .include ../../spice/output_stage.spice
 .include ../../spice/current_dac.spice
 .include ../../spice/bias_gen.spice
+.include ../../spice/wire_loads.spice
 
 * OUTPUT STAGE, DACS AND REFERENCE
 xout gatep gaten out tail ibias ndac vcasc vdda vss output_stage
 xmod tail mod0 mod1 mod2 ndac ncasc vdd vss current_dac base=1
 xbias ibias bias0 bias1 bias2 ndac ncasc vdd vss current_dac base=2
 xbias_gen iref nbias ndac ncasc vcasc vdd vdda vss bias_gen
+xwout gatep gaten out tail ibias vss output_wires
+xwbias nbias ndac ncasc vcasc vss bias_wires
 xdecvdd vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=10
 xdecvdda vdda vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=10
-cgatep gatep vss 20f
-cgaten gaten vss 20f
 
 * SUPPLIES, REFERENCE AND LASER THROUGH BOND WIRES
 vsupply supply 0 {vdd}
