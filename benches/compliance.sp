@@ -13,7 +13,7 @@ xbias_gen iref nbias ndac ncasc vcasc vdd vdda 0 bias_gen
 vb0 b0 0 {vdd}
 vb1 b1 0 0
 vb2 b2 0 {vdd}
-xdac tail b0 b1 b2 ndac ncasc vdd 0 current_dac base=1
+xdac tail b0 b1 b2 0 ndac ncasc vdd 0 current_dac
 vtail tail 0 dc 0.8
 
 .control

@@ -1,4 +1,4 @@
-.subckt current_dac out b0 b1 b2 ndac ncasc vdd vss base=1
+.subckt current_dac out b0 b1 b2 spare ndac ncasc vdd vss
 
 * BIT SWITCHES
 * Each bit ties its unit gates to ndac or pulls them to vss. Switching the gates, not the
@@ -26,7 +26,10 @@ xoff2 gate2 b2n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 * ncasc holds the drains near 0.2 V, which keeps these saturated. With the drains at 0.1 V
 * they sat in triode (gds near a third of gm), so a few mV on the drains moved the current
 * and the DAC lost 1 % well above the cascodes' own Vdsat.
-xbase mbase ndac vss vss sky130_fd_pr__nfet_01v8 w=360 l=1 nf=30 ad=52.2 as=55.68 pd=368.7 ps=393.3 m={base}
+* The spare unit is on with its gate port on ndac (bias DAC, 2 mA at code 0) and off with it
+* on vss (mod DAC, 1 mA), so both DACs are one netlist once the cell is drawn.
+xbase mbase ndac vss vss sky130_fd_pr__nfet_01v8 w=360 l=1 nf=30 ad=52.2 as=55.68 pd=368.7 ps=393.3
+xspare mspare spare vss vss sky130_fd_pr__nfet_01v8 w=360 l=1 nf=30 ad=52.2 as=55.68 pd=368.7 ps=393.3
 xunit0 m0 gate0 vss vss sky130_fd_pr__nfet_01v8 w=360 l=1 nf=30 ad=52.2 as=55.68 pd=368.7 ps=393.3
 xunit1a m1a gate1 vss vss sky130_fd_pr__nfet_01v8 w=360 l=1 nf=30 ad=52.2 as=55.68 pd=368.7 ps=393.3
 xunit1b m1b gate1 vss vss sky130_fd_pr__nfet_01v8 w=360 l=1 nf=30 ad=52.2 as=55.68 pd=368.7 ps=393.3
@@ -39,7 +42,8 @@ xunit2d m2d gate2 vss vss sky130_fd_pr__nfet_01v8 w=360 l=1 nf=30 ad=52.2 as=55.
 * L = 0.18 lowers Vdsat at 1 mA without a wide device. Their drains load the pair's tail
 * (mod DAC) and the OUT cascode source (bias DAC), so more width buys little compliance
 * and costs eye height at ss.
-xcbase out ncasc mbase vss sky130_fd_pr__nfet_01v8 w=168 l=0.18 nf=8 ad=24.36 as=30.45 pd=170.3 ps=212.9 m={base}
+xcbase out ncasc mbase vss sky130_fd_pr__nfet_01v8 w=168 l=0.18 nf=8 ad=24.36 as=30.45 pd=170.3 ps=212.9
+xcspare out ncasc mspare vss sky130_fd_pr__nfet_01v8 w=168 l=0.18 nf=8 ad=24.36 as=30.45 pd=170.3 ps=212.9
 xc0 out ncasc m0 vss sky130_fd_pr__nfet_01v8 w=168 l=0.18 nf=8 ad=24.36 as=30.45 pd=170.3 ps=212.9
 xc1a out ncasc m1a vss sky130_fd_pr__nfet_01v8 w=168 l=0.18 nf=8 ad=24.36 as=30.45 pd=170.3 ps=212.9
 xc1b out ncasc m1b vss sky130_fd_pr__nfet_01v8 w=168 l=0.18 nf=8 ad=24.36 as=30.45 pd=170.3 ps=212.9
