@@ -25,7 +25,7 @@ vinn inn 0 0.95
 * DUT
 xbias iref nbias ndac ncasc vcasc vdd vdda 0 bias_gen
 xmoddac tail mod0 mod1 mod2 0 ndac ncasc vdd 0 current_dac
-xbiasdac ibias bias0 bias1 bias2 ndac ndac ncasc vdd 0 current_dac
+xbiasdac ibias bias0 bias1 bias2 vdd ndac ncasc vdd 0 current_dac
 xout inp inn out tail ibias ndac vcasc vdda 0 output_stage
 
 * RUNS BETWEEN THE BLOCKS

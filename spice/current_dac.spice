@@ -21,15 +21,22 @@ xtg2n ndac b2 gate2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 xtg2p ndac b2n gate2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xoff2 gate2 b2n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* The spare unit is switched like the bits, from a static level on its port: vdd in the bias
+* DAC (2 mA at code 0), vss in the mod DAC (1 mA). With its gate tied straight to vss, the LA
+* step transient at ss_cold made no progress in 10 minutes.
+xinvspare sparen spare vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinvsparep sparen spare vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtgsparen ndac spare gatespare vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtgsparep ndac sparen gatespare vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xoffspare gatespare sparen vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * UNIT MIRRORS
 * 1 mA each, 10x the bias_gen reference (30 fingers of 12 um, L = 1 for matching).
 * ncasc holds the drains near 0.2 V, which keeps these saturated. With the drains at 0.1 V
 * they sat in triode (gds near a third of gm), so a few mV on the drains moved the current
 * and the DAC lost 1 % well above the cascodes' own Vdsat.
-* The spare unit is on with its gate port on ndac (bias DAC, 2 mA at code 0) and off with it
-* on vss (mod DAC, 1 mA), so both DACs are one netlist once the cell is drawn.
 xbase mbase ndac vss vss sky130_fd_pr__nfet_01v8 w=360 l=1 nf=30 ad=52.2 as=55.68 pd=368.7 ps=393.3
-xspare mspare spare vss vss sky130_fd_pr__nfet_01v8 w=360 l=1 nf=30 ad=52.2 as=55.68 pd=368.7 ps=393.3
+xspare mspare gatespare vss vss sky130_fd_pr__nfet_01v8 w=360 l=1 nf=30 ad=52.2 as=55.68 pd=368.7 ps=393.3
 xunit0 m0 gate0 vss vss sky130_fd_pr__nfet_01v8 w=360 l=1 nf=30 ad=52.2 as=55.68 pd=368.7 ps=393.3
 xunit1a m1a gate1 vss vss sky130_fd_pr__nfet_01v8 w=360 l=1 nf=30 ad=52.2 as=55.68 pd=368.7 ps=393.3
 xunit1b m1b gate1 vss vss sky130_fd_pr__nfet_01v8 w=360 l=1 nf=30 ad=52.2 as=55.68 pd=368.7 ps=393.3

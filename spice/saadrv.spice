@@ -15,7 +15,7 @@ xl2n cm2 pk2n vss peaking_inductor turns=2.5 width=25 spacing=2 outer=258
 * OUTPUT STAGE AND DACS
 xout gatep gaten out tail ibias ndac vcasc vdda vss output_stage
 xmod tail mod0 mod1 mod2 vss ndac ncasc vdd vss current_dac          $ spare unit off, 1 mA at code 0
-xbias ibias bias0 bias1 bias2 ndac ndac ncasc vdd vss current_dac    $ spare unit on, 2 mA at code 0
+xbias ibias bias0 bias1 bias2 vdd ndac ncasc vdd vss current_dac     $ spare unit on, 2 mA at code 0
 
 * REFERENCES
 xbias_gen iref nbias ndac ncasc vcasc vdd vdda vss bias_gen
