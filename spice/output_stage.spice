@@ -29,10 +29,8 @@ xcibias ibias vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22     $ 1 pF
 xrdummy vdda dummy vss sky130_fd_pr__res_high_po w=8 l=1.8     $ about 125 ohm, keeps the dummy cascode saturated at 8 mA
 
 * WIRING
-cwireout out vss 100f          $ estimated wire load
-cwireib ibias vss 20f          $ estimated wire load
+cwireout out vss 77f           $ estimated wire load, OUT within the block
 cwireds dummys vss 20f         $ estimated wire load
-cwiretail tail vss 30f         $ estimated wire load
 cwiredummy dummy vss 30f       $ estimated wire load
 
 .ends output_stage
