@@ -191,9 +191,9 @@ Findings
    * - R18
      - ``outcap`` built OUT from the block files without the top level, so moving the OUT-to-pad estimate into the top level would take about 23 fF out of a row with 9 fF of margin at ss. The half-width DAC fault patched a line that an instance parameter set, which a drawn DAC cannot keep.
      - moderate
-     - @@R18FIX
+     - The runs between blocks (pads, spiral ends, cm2, the output-pair gates, OUT to its pad, the tail, ibias, and the nbias, ndac, ncasc and vcasc lines) are subcircuits in ``spice/wire_loads.spice``, which ``saadrv.spice``, ``outcap`` and the model's output step include. OUT keeps 77 fF inside the output stage and 23 fF for the run to its pad (200 um of 2.5 um metal3). current_dac lost its ``base`` parameter: a spare unit with its own switch has its enable on a port, tied high in the bias DAC and low in the mod DAC, and each of the nine units is its own device. The half-width fault patches the DAC cell's always-on unit.
      - ``outcap`` at ss before and after the move; the faults check catches the DAC fault at ``modulation_2ma``.
-     - @@R18STATUS
+     - Met. ``outcap`` at ss read 0.59122 pF before the move and 0.59124 pF after it, and ``ac`` at ss 21.772 dB and 2.245 GHz both times. The mod DAC's off spare unit then took 2 fF off OUT at ss (0.589 pF), through the tail. With the DAC fault patched, ``modulation`` at tt reads 24.9 % at 2 mA, so the fault is caught at ``modulation_2ma``. A spare unit whose gate was tied straight to vss stalled the LA step transient at ss_cold, so it is switched like the bits (design failures, DAC spare unit tied to vss stalled a transient).
    * - R19
      - The crossings were recorded before the eye measurement moved to the eye centre, so their eye figures were on the old definition.
      - moderate
@@ -209,7 +209,7 @@ Findings
    * - R21
      - Only 6 mA of modulation was run as an eye. At 1 mA with 2 mA of bias the rising edge overshot by 50 to 75 % of the step, and the eye was 57 % open with 0.53 UI of jitter at ss_cold.
      - serious
-     - @@R21FIX
+     - The mod DAC's cascode drains (about 0.75 pF) on the tail store the charge: the tail follows the higher gate through each crossing and overshoot, and the on side charges that capacitance through OUT, in pulses of up to 1.2 mA. A 1 pF MIM on the OUT cascode source filters the pulse with the cascode's 1/gm, and most at the lowest currents. The output cascodes went from 400 to 360 um to keep OUT inside 0.6 pF.
      - ``eye_1ma`` at every corner with own rows on its height and jitter; ``make range`` for the other ends of the range.
      - @@R21STATUS
 

@@ -76,3 +76,7 @@ Fix: the replica is now 3.6/0.18, at 4.7 times the unit cascode's current densit
 At 1 mA of modulation on 2 mA of bias the laser current overshot its rising step by about 70 %, and a lone one dipped through the mid level: 71.1 % with 0.499 UI of jitter at ss_cold, with the supplies already damped (`eye_1ma`). The tail follows the higher output-pair gate through each crossing and through the gate's overshoot (1.466 V settled, 1.560 V peak at ss_cold), and the on side charges the 0.75 pF of mod DAC cascode drains on the tail as it goes. A scratch run at ss_cold showed pulses of up to 1.2 mA, small against a 6 mA step and as large as a 1 mA one. The off DAC units take no part at this setting, because their internal nodes sit near 0.41 V, below the tail.
 Fix: a 1 pF MIM on the OUT cascode source. With the cascode's 1/gm it filters the pulse, and most at the lowest currents. It raised OUT by 22 fF at ss (0.591 to 0.613 pF, `outcap`), over the 0.6 pF budget, so the output cascodes went from 400 to 360 um (0.571 pF). The 1 mA eye is then 75.1 % with 0.018 UI at ss_cold and 85.9 % at tt, and the 6 mA eye 93.1, 92.2, 92.2 and 92.3 % at tt, ss, ss_cold and ff (`eye`). The price is slower edges: 54.5 and 62.7 ps at tt, against 45.5 and 53.1 ps before.
 Tried first: a 75 ohm and 2 pF snubber on the same node left the dip through the mid level (0.525 UI), and 0.7 pF of MIM with the 400 um cascodes reached only 72.5 % at ss_cold while OUT stayed at 0.611 pF at ss (scratch runs).
+
+## DAC spare unit tied to vss stalled a transient
+With the spare unit's mirror gate tied straight to vss in the mod DAC, the LA step deck of the model benches made no progress at ss_cold: `signoff sim signoff/saadrv.toml model_gain --corner ss_cold` ran into its 10 minute limit, and the same deck cut to 2 ns did not finish in 75 s. Without the spare unit it ran in 28 s, and on the DAC with its `base` parameter in 27 s. Switched-off bit units have the same topology and simulate normally, and the cause was not found.
+Fix, as a workaround for what was seen: the spare unit has its own switch like the bits, and its port takes a static level (vdd in the bias DAC, vss in the mod DAC). The deck then runs in 34 s, and `model_gain` at ss_cold reads 24.20 dB.
