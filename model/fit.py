@@ -146,6 +146,21 @@ def ringing(time, value, start, final, stop):
     return natural / (2 * math.pi), decay / natural
 
 
+def loop_guess(time, value, edges):
+    """Log-decrement guesses of the edges (start, final, stop) that ring cleanly. An edge whose second
+    extremum outgrows its first (the output stage's fall at tt and ss, with the cascode source filter) gives none,
+    and the least-squares grid about the other edge's guess still fits both."""
+    guesses, reasons = [], []
+    for start, final, stop in edges:
+        try:
+            guesses.append(ringing(time, value, start, final, stop))
+        except FitError as error:
+            reasons.append(f"at {start * 1e9:g} ns: {error}")
+    if not guesses:
+        raise FitError("no edge gives a first guess of the cathode loop (" + "; ".join(reasons) + ")")
+    return guesses
+
+
 def section_response(ramp_s, swing_v, scale_v, slew, loop_hz, loop_zeta, span_s=1.5e-9):
     """Step of the model's output stage and cathode loop, integrated as the model does, for a gate ramp
     from -swing_v to +swing_v over ramp_s. The current is normalised to the modulation and the slew is in
@@ -216,7 +231,7 @@ def fit_output_step(time, laser, rise_at, fall_at, ramp_s, swing_v, scale_v, mod
         edges.append((name, share, measured))
 
     # log decrement for a first guess, then two grids about the best loop
-    guesses = [ringing(time, laser, rise_at, high, fall_at), ringing(time, laser, fall_at, low, time[-1])]
+    guesses = loop_guess(time, laser, [(rise_at, high, fall_at), (fall_at, low, time[-1])])
     centre = np.array([np.log10(np.mean([g[0] for g in guesses])), np.log10(np.mean([g[1] for g in guesses]))])
     span_log = np.array([0.15, 0.3])
     for _ in range(2):

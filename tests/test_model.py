@@ -120,6 +120,31 @@ def test_ringing_gives_frequency_and_damping_of_a_second_order_step():
     assert found_zeta == pytest.approx(0.3, rel=0.02)
 
 
+def second_order_step(natural_hz, zeta, t):
+    natural = 2 * np.pi * natural_hz
+    damped = natural * math.sqrt(1 - zeta ** 2)
+    return 1 - np.exp(-zeta * natural * t) * np.sin(damped * t + math.acos(zeta)) / math.sqrt(1 - zeta ** 2)
+
+
+def test_loop_guess_takes_the_edge_that_rings_cleanly():
+    t = np.arange(0, 3e-9, 1e-13)
+    rise = second_order_step(4.5e9, 0.3, t)
+    # a fall whose second extremum outgrows its first
+    fall = 1 - rise + 0.3 * np.sin(2 * np.pi * 3e9 * t) * np.exp(-t / 1e-9) * (t > 50e-12)
+    time = np.r_[t, t + 3e-9]
+    value = np.r_[rise, fall]
+    with pytest.raises(fit.FitError):
+        fit.ringing(time, value, 3e-9, 0.0, 6e-9)
+    guesses = fit.loop_guess(time, value, [(0, 1.0, 3e-9), (3e-9, 0.0, 6e-9)])
+    assert len(guesses) == 1
+    assert guesses[0][0] == pytest.approx(4.5e9, rel=0.01)
+    assert guesses[0][1] == pytest.approx(0.3, rel=0.02)
+
+    # both edges refused: an error that names each, never an empty guess
+    with pytest.raises(fit.FitError, match="at 3 ns"):
+        fit.loop_guess(time, value, [(3e-9, 0.0, 6e-9), (3e-9, 0.0, 6e-9)])
+
+
 def test_edge_times_of_both_edges_and_a_flat_record():
     time = np.arange(0, 2e-9, 1e-12)
     ramp = np.clip((time - 0.5e-9) / 100e-12, 0, 1)

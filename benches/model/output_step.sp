@@ -8,6 +8,7 @@ saadrv model output stage: gate ramps through 10 ohm, DACs, bond wires and VCSEL
 .include ../../spice/current_dac.spice
 .include ../../spice/bias_gen.spice
 .include ../../spice/wire_loads.spice
+.include ../../spice/supply_decap.spice
 
 * OUTPUT STAGE, DACS AND REFERENCE
 xout gatep gaten out tail ibias ndac vcasc vdda vss output_stage
@@ -16,8 +17,7 @@ xbias ibias bias0 bias1 bias2 vdd ndac ncasc vdd vss current_dac
 xbias_gen iref nbias ndac ncasc vcasc vdd vdda vss bias_gen
 xwout gatep gaten out tail ibias vss output_wires
 xwbias nbias ndac ncasc vcasc vss bias_wires
-xdecvdd vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=10
-xdecvdda vdda vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=10
+xdecap vdd vdda vss supply_decap
 
 * SUPPLIES, REFERENCE AND LASER THROUGH BOND WIRES
 vsupply supply 0 {vdd}
