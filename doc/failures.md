@@ -80,3 +80,11 @@ Tried first: a 75 ohm and 2 pF snubber on the same node left the dip through the
 ## DAC spare unit tied to vss stalled a transient
 With the spare unit's mirror gate tied straight to vss in the mod DAC, the LA step deck of the model benches made no progress at ss_cold: `signoff sim signoff/saadrv.toml model_gain --corner ss_cold` ran into its 10 minute limit, and the same deck cut to 2 ns did not finish in 75 s. Without the spare unit it ran in 28 s, and on the DAC with its `base` parameter in 27 s. Switched-off bit units have the same topology and simulate normally, and the cause was not found.
 Fix, as a workaround for what was seen: the spare unit has its own switch like the bits, and its port takes a static level (vdd in the bias DAC, vss in the mod DAC). The deck then runs in 34 s, and `model_gain` at ss_cold reads 24.20 dB.
+
+## Model fit refused the filtered output stage
+With the cascode source filter, the output stage's fall in the model's block simulation rings with a second extremum larger than its first (undershoot 0.28 mA, then overshoot 0.30 mA at tt). The log-decrement guess of the cathode loop refused it, and the `model` and `model_gain` benches stopped at tt and ss (`signoff run signoff/saadrv.toml`), so `model_rise` and `model_gain` gave no value there. The output stage step also still had the plain 18 pF on each supply, which the channel no longer has.
+Fix: the first guess comes from whichever edge rings cleanly (the rise at tt and ss), and the least-squares grid about it fits both edges as before. The output step now includes the channel's supply decoupling subcircuit. `model_rise` is then 4.7 % at tt, and `model_gain` 22.97 dB at tt and 21.74 dB at ss.
+
+## Transient stall at the largest setting
+The eye at 9 + 8 mA at ss_cold (`eye_max` in `make crossings`, corner ss_cold_max) made no progress: ngspice ran for 23 minutes of CPU without finishing, where an eye takes about 2. A 26 ns trial of the same deck also stalled, and each of three unrelated changes let it finish in 16 to 22 s: the old ncasc replica, the DAC without its spare unit, or the old plain decoupling. It is a numerical fragility of the trapezoidal integration, not a fault of one block. Gear integration (17 s) or a gmin of 1e-10 S (17 s) also cleared it, and trtol=1 did not.
+Fix: the sign-off configuration sets gmin to 1e-10 S, which adds 100 pA/V across each junction and leaves the trapezoidal integration, and so the ringing the eye benches measure, as it was.
