@@ -218,6 +218,8 @@ Crossings
 
 ``make crossings`` runs the shortest benches of each block at the crossings of the specification's ranges, outside CI, through ``benches/crossings/crossings.toml``. That configuration takes every bench and row of ``signoff/saadrv.toml``, with the extracted core, and adds three corners: ``ss_lowrc`` (ss, 85 C, 1.71 V, low resistors and capacitors), ``ff_hot`` (ff, 85 C, 1.71 V, high resistors and capacitors) and ``ss_cold_max`` (ss, -20 C, 1.71 V and 3.3 V, high resistors and capacitors), where ``eye_max`` runs the eye at 8 mA modulation and 9 mA bias, a setting outside the guaranteed range. The modulation rows run over their 20 mismatch samples at each crossing too.
 
+The figures below are from one run of ``make crossings`` on the damped supplies, the cascode source filter, the DAC with its spare unit and the ncasc replica on its triode foot. The eye is measured at the eye centre, as at the corners.
+
 .. list-table::
    :header-rows: 1
    :widths: 34 22 22 22
@@ -227,7 +229,7 @@ Crossings
      - ff_hot
      - ss_cold_max (8 + 9 mA)
    * - LA gain (dB), bandwidth (GHz)
-     - 19.3, 5.10
+     - 19.3, 5.11
      - 22.0, 2.44
      -
    * - Gate common mode in ``ac`` (V)
@@ -235,34 +237,36 @@ Crossings
      - 1.179
      -
    * - Eye height (%), total jitter (UI)
-     - 84.8, 0.044
-     - 86.1, 0.069
-     - 86.1, 0.052
+     - 90.5, 0.026
+     - 94.0, 0.040
+     - 96.3, 0.010
    * - Rise, fall (ps)
-     - 61.6, 72.0
-     - 54.6, 62.4
-     - 69.9, 60.6
-   * - Laser current amplitude (mA)
-     - 6.32
-     - 6.16
-     - 7.71
+     - 61.0, 68.5
+     - 62.7, 71.8
+     - 82.3, 71.6
+   * - Laser current amplitude at the eye centre (mA)
+     - 5.26
+     - 5.62
+     - 7.37
    * - Lowest tail in the eye run (V)
-     - 0.262
-     - 0.297
-     - 0.193
+     - 0.312
+     - 0.360
+     - 0.270
+   * - On-chip VDD and VDDA ripple in the eye run (mV peak to peak)
+     - 25.7, 39.7
+     - 23.4, 40.5
+     - 29.8, 58.7
    * - Mod DAC compliance at 6 mA (V)
-     - 0.301
-     - 0.287
-     - 0.240
+     - 0.292
+     - 0.288
+     - 0.237
    * - Modulation error at 2 and 8 mA (%), worst of 20 mismatch samples
-     - 1.11 and 3.91, 2.00 and 5.21
-     - 0.47 and 1.20, 1.52 and 2.23
+     - 0.53 and 4.65, 1.25 and 5.18
+     - 0.64 and 1.66, 1.40 and 2.32
      -
    * - Off-side pair drain (V)
-     - 1.003
-     - 1.168
+     - 0.975
+     - 1.173
      -
 
-Every binding row holds at the crossings. The own rows miss in three places, each listed: ``tail_headroom`` at every crossing, as at the corners; ``mod_dac_compliance`` at ss_lowrc by 1 mV (listed as ``crossing_dac_compliance``); and the rise and fall at ss_lowrc are 10.4 ps apart, where ``edge_skew`` holds only the typical corner. The gate common mode reads 1.158 V at ff_hot in ``modulation``, where the held input tilts stage 2, still inside its 1.15 to 1.30 V budget. At 8 + 9 mA the eye's laser current amplitude is 3.7 % short of its 8 mA, and the tail falls to 0.193 V, well under the DAC's compliance. The tail is the likely cause, but no separate run isolated it. That setting is outside the guaranteed range, and the eye stays open there.
-
-The crossings were run before ``eye.measure`` moved its levels and its opening from the phase of widest opening to the eye centre (design failures, Model edges against the transistors). The eye heights, edges and amplitudes above are on the earlier definition, and ``make crossings`` has not been run again since.
+Every binding row holds at the crossings, and so do ``mod_dac_compliance`` (0.292 V at ss_lowrc, 0.301 V before the ncasc replica moved onto its foot) and the supply ripple rows. The one own row missed is ``tail_headroom`` at ss_lowrc (0.312 V), as at the slow corners. The gate common mode reads 1.158 V at ff_hot in ``modulation``, where the held input tilts stage 2, inside its 1.15 to 1.30 V budget. At 8 + 9 mA, outside the guaranteed range, the eye is open with 96.3 %, its amplitude at the eye centre is 7.9 % short of 8 mA, the tail falls to 0.270 V, and VDDA ripples by 58.7 mV, over the 50 mV that the supply rows hold at 6 mA. Its first run stalled in the transient until the configuration's gmin was raised (design failures, Transient stall at the largest setting). The run took 5 minutes 16 seconds.
