@@ -6,6 +6,7 @@ import numpy as np
 from eye.measure import edge_time
 
 DT = 1e-12  # the model's integration step
+BENCH_LOOP = (3.9e9, 0.34)  # two 1.5 nH wires, about 0.55 pF at OUT, the VCSEL's 50 ohm
 
 
 class FitError(Exception):
@@ -148,17 +149,16 @@ def ringing(time, value, start, final, stop):
 
 def loop_guess(time, value, edges):
     """Log-decrement guesses of the edges (start, final, stop) that ring cleanly. An edge whose second
-    extremum outgrows its first (the output stage's fall at tt and ss, with the cascode source filter) gives none,
-    and the least-squares grid about the other edge's guess still fits both."""
-    guesses, reasons = [], []
+    extremum outgrows its first (the output stage's fall with the cascode source filter, and both edges
+    with a halved gate swing) gives none. With no clean edge the guess is the loop of the bench's own
+    elements, and the least-squares grid about it still fits both edges."""
+    guesses = []
     for start, final, stop in edges:
         try:
             guesses.append(ringing(time, value, start, final, stop))
-        except FitError as error:
-            reasons.append(f"at {start * 1e9:g} ns: {error}")
-    if not guesses:
-        raise FitError("no edge gives a first guess of the cathode loop (" + "; ".join(reasons) + ")")
-    return guesses
+        except FitError:
+            pass
+    return guesses or [BENCH_LOOP]
 
 
 def section_response(ramp_s, swing_v, scale_v, slew, loop_hz, loop_zeta, span_s=1.5e-9):

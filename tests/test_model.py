@@ -140,9 +140,8 @@ def test_loop_guess_takes_the_edge_that_rings_cleanly():
     assert guesses[0][0] == pytest.approx(4.5e9, rel=0.01)
     assert guesses[0][1] == pytest.approx(0.3, rel=0.02)
 
-    # both edges refused: an error that names each, never an empty guess
-    with pytest.raises(fit.FitError, match="at 3 ns"):
-        fit.loop_guess(time, value, [(3e-9, 0.0, 6e-9), (3e-9, 0.0, 6e-9)])
+    # both edges refused: the loop of the bench's elements, never an empty guess
+    assert fit.loop_guess(time, value, [(3e-9, 0.0, 6e-9), (3e-9, 0.0, 6e-9)]) == [fit.BENCH_LOOP]
 
 
 def test_edge_times_of_both_edges_and_a_flat_record():

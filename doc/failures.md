@@ -84,6 +84,7 @@ Fix, as a workaround for what was seen: the spare unit has its own switch like t
 ## Model fit refused the filtered output stage
 With the cascode source filter, the output stage's fall in the model's block simulation rings with a second extremum larger than its first (undershoot 0.28 mA, then overshoot 0.30 mA at tt). The log-decrement guess of the cathode loop refused it, and the `model` and `model_gain` benches stopped at tt and ss (`signoff run signoff/saadrv.toml`), so `model_rise` and `model_gain` gave no value there. The output stage step also still had the plain 18 pF on each supply, which the channel no longer has.
 Fix: the first guess comes from whichever edge rings cleanly (the rise at tt and ss), and the least-squares grid about it fits both edges as before. The output step now includes the channel's supply decoupling subcircuit. `model_rise` is then 4.7 % at tt, and `model_gain` 22.97 dB at tt and 21.74 dB at ss.
+With the stage 2 half-load fault applied, the halved gate swing left neither edge ringing cleanly at tt and ss, so `model_gain` gave no value there and the faults check could not catch the fault (`signoff run signoff/saadrv.toml`, faults). With no clean edge the guess is now the loop of the bench's own elements (two 1.5 nH wires, about 0.55 pF, 50 ohm: 3.9 GHz, damping 0.34). On a patched copy `model_gain` then reads 17.85 dB at tt and 16.37 dB at ss, both under the 18 dB of the row.
 
 ## Transient stall at the largest setting
 The eye at 9 + 8 mA at ss_cold (`eye_max` in `make crossings`, corner ss_cold_max) made no progress: ngspice ran for 23 minutes of CPU without finishing, where an eye takes about 2. A 26 ns trial of the same deck also stalled, and each of three unrelated changes let it finish in 16 to 22 s: the old ncasc replica, the DAC without its spare unit, or the old plain decoupling. It is a numerical fragility of the trapezoidal integration, not a fault of one block. Gear integration (17 s) or a gmin of 1e-10 S (17 s) also cleared it, and trtol=1 did not.
