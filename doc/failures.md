@@ -89,3 +89,10 @@ With the stage 2 half-load fault applied, the halved gate swing left neither edg
 ## Transient stall at the largest setting
 The eye at 9 + 8 mA at ss_cold (`eye_max` in `make crossings`, corner ss_cold_max) made no progress: ngspice ran for 23 minutes of CPU without finishing, where an eye takes about 2. A 26 ns trial of the same deck also stalled, and each of three unrelated changes let it finish in 16 to 22 s: the old ncasc replica, the DAC without its spare unit, or the old plain decoupling. It is a numerical fragility of the trapezoidal integration, not a fault of one block. Gear integration (17 s) or a gmin of 1e-10 S (17 s) also cleared it, and trtol=1 did not.
 Fix: the sign-off configuration sets gmin to 1e-10 S, which adds 100 pA/V across each junction and leaves the trapezoidal integration, and so the ringing the eye benches measure, as it was.
+
+## Slow rise at 1 mA on 9 mA of bias
+The cascode source filter that opened the 1 mA eye at 2 mA of bias slows the rise at 1 mA on 9 mA. After a fast first 70 % the laser current creeps to its one level over about 200 ps, while the OUT cascode source settles 25 mV lower, and the 20-80 % rise reads 141.1 ps at ss against the 120 ps that `make range` holds at every setting (`eye_1ma_9ma`, ss; 89.3 ps at tt). The cascode stays saturated there (0.19 V of margin at 1 + 9 mA, `make transfer CORNER=ss`). Three sizes of the filter, each at ss for 1 + 9 mA and at ss_cold for the own row at 1 + 2 mA (scratch copies of the tree, `signoff sim`):
+1. 1 pF, kept: rise 141.1 ps, 1 mA eye 73.5 % with 0.019 UI.
+2. 0.7 pF: rise 111.7 ps, 1 mA eye 71.0 %.
+3. 0.5 pF: rise 87.7 ps, 1 mA eye 68.2 %, under the 70 % of `eye_1ma_height`.
+Without the filter the rise is 62.8 ps, and the 1 mA eye at ss_cold had 0.50 UI of jitter. No size holds both with margin, so the filter stays at 1 pF, which holds the own rows of the sign-off run, and the slow rise at 1 + 9 mA is listed with its best figure. A cure would remove the charge at its source, the mod DAC's cascode drains on the tail and the gate overshoot that the tail follows, and none was tried.
