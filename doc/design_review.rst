@@ -173,9 +173,9 @@ Findings
    * - R15
      - CI took 101 CPU-minutes and 27 minutes on 8 cores, of which the model bench and its fault reruns took about 43 CPU-minutes, because the stage 2 half-load fault reran a whole transistor eye at every corner. Drawing the DAC and the output stage multiplies the device count of every whole-channel run.
      - serious
-     - @@R15FIX
+     - The model's own gain moved to a short command bench, ``model_gain``, which runs the block fits and the model's 10 mVpp step and no transistor eye, and the stage 2 half-load model fault reruns only that bench. The ``model`` bench now runs at tt alone, where ``model_rise`` holds it. DAC units with few long fingers wait for the drawn DAC.
      - A clean-clone ``.ci/run``, its time recorded per bench.
-     - @@R15STATUS
+     - Met for the schematic channel. A clean-clone ``.ci/run`` took @@CITIME on 8 cores, against 27 minutes before. In that run the spec check took @@SPECS s and the faults check @@FAULTS s. Summed from the run folders, the offset samples took about 17.5 CPU-minutes, ``model_gain`` at four corners with its block simulations about 9, the two eye benches at four corners about 7 each and ``model`` at tt about 6.5. Before, a ``model`` run at tt took 2 minutes 32 seconds and ran at every corner and again under the fault, about 43 CPU-minutes in all. Now ``model_gain`` takes 45 to 61 seconds a corner. The drawn DAC and output stage are not in this figure yet.
    * - R16
      - A unit mirror at Vov near 0.15 V loses about 1.3 % of its current per mV of source drop, so a thin metal1 source bus tapped at one end would leave the far units about 27 % low, and capacitance-only extraction would hide it.
      - serious
@@ -199,19 +199,164 @@ Findings
      - moderate
      - The crossings are run again on the landed measurement, with the damped supplies.
      - ``make crossings``.
-     - @@R19STATUS
+     - Met. ``make crossings`` ran once more (section Crossings). Every binding row holds there, ``tail_headroom`` misses at ss_lowrc as at the slow corners, and the 9 + 8 mA eye runs after a raise of gmin (design failures, Transient stall at the largest setting).
    * - R20
      - The supply pins' 1.5 nH wires and 18 pF of plain on-chip decoupling formed tanks near 0.9 GHz with a Q near 90, which the dummy current rang every bit. In the eye run VDD - VSS swung from 1.54 to 1.87 V at ss_cold and VDDA - VSS from 3.11 to 3.48 V, and the one level spread by about 1 mA.
      - serious
      - Each supply has 108 pF of cap_mim_m3_1 in series with res_high_po sections, 4.4 ohm on VDD and 2.9 ohm on VDDA at tt, against a characteristic impedance of 3.7 ohm. The eye decks print the on-chip ripple.
      - ``eye`` at every corner, with the own rows ``vdd_ripple`` and ``vdda_ripple`` (50 mV peak to peak); the eye, jitter and lowest tail before and after (table below).
-     - @@R20STATUS
+     - Met. The own rows read 25.2, 23.1, 25.1 and 28.5 mV on VDD and 39.6, 40.8, 40.7 and 37.3 mV on VDDA at tt, ss, ss_cold and ff, against 328 and 375 mV at ss_cold before. The eye, jitter and lowest tail before and after are in section Supplies and range below.
    * - R21
      - Only 6 mA of modulation was run as an eye. At 1 mA with 2 mA of bias the rising edge overshot by 50 to 75 % of the step, and the eye was 57 % open with 0.53 UI of jitter at ss_cold.
      - serious
      - The mod DAC's cascode drains (about 0.75 pF) on the tail store the charge: the tail follows the higher gate through each crossing and overshoot, and the on side charges that capacitance through OUT, in pulses of up to 1.2 mA. A 1 pF MIM on the OUT cascode source filters the pulse with the cascode's 1/gm, and most at the lowest currents. The output cascodes went from 400 to 360 um to keep OUT inside 0.6 pF.
      - ``eye_1ma`` at every corner with own rows on its height and jitter; ``make range`` for the other ends of the range.
-     - @@R21STATUS
+     - Met at 1 + 2 mA: ``eye_1ma`` reads 84.8, 82.8, 73.5 and 91.4 % with 0.047, 0.052, 0.019 and 0.091 UI at tt, ss, ss_cold and ff. The filter slows the rise at 1 + 9 mA to 141.1 ps at ss, over the 120 ps that ``make range`` holds, after three recorded sizes (listed, design failures, Slow rise at 1 mA on 9 mA of bias). The 6 mA eye is 92.8, 91.9, 91.6 and 92.1 %, and OUT carries 0.569 pF at ss.
+
+Supplies and range
+------------------
+
+The eye at 6 mA modulation and 4 mA bias, its total jitter and the lowest tail, before and after the supplies were damped, and with the cascode source filter and 360 um output cascodes as well. "Before" is the landed channel with 18 pF of plain decoupling a supply. "Damped" is ``eye`` with the damped banks alone, with 2.9 ohm on VDDA (at tt 4.4 ohm, the first value, which left 48 mV of VDDA ripple). "Final" is ``signoff run signoff/saadrv.toml`` on a clean clone. All three run the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Eye (%), TJ (UI), lowest tail (V)
+     - tt
+     - ss
+     - ss_cold
+     - ff
+   * - Before
+     - 88.4, 0.043, 0.315
+     - 84.6, 0.053, 0.273
+     - 78.5, 0.040, 0.252
+     - 88.1, 0.049, 0.339
+   * - Damped
+     - 92.9, 0.036, 0.368
+     - 94.8, 0.049, 0.327
+     - 89.7, 0.031, 0.313
+     - 89.8, 0.028, 0.419
+   * - Final
+     - 92.8, 0.030, 0.368
+     - 91.9, 0.036, 0.332
+     - 91.6, 0.029, 0.319
+     - 92.1, 0.024, 0.413
+
+The eye budget of 88 % holds at every corner. The filter costs edge speed: the rise and fall at tt went from 45.5 and 53.1 ps (damped) to 54.1 and 62.5 ps, still under the 70 ps of the next budget, and at ss they are 63.0 and 73.3 ps. The lowest tail still misses its own 0.35 V at ss and ss_cold.
+
+``make range`` runs the eye at the other ends of the guaranteed range at the four corners, outside CI, through ``benches/range/range.toml``. That configuration takes every bench and row of ``signoff/saadrv.toml`` and adds three eye decks and rows at each setting for the eye height (70 %), jitter (0.25 UI), rise and fall (120 ps) and the lowest tail (0.35 V). One run took 20 minutes 27 seconds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 14 12 16 14 10 14
+
+   * - Setting, corner
+     - Eye (%)
+     - TJ (UI)
+     - Rise, fall (ps)
+     - Amplitude (mA)
+     - Lowest tail (V)
+     - VDD, VDDA ripple (mV)
+     - Missed
+   * - 8 + 4 mA, tt
+     - 94.1
+     - 0.018
+     - 59.7, 63.6
+     - 7.46
+     - 0.325
+     - 32.9, 51.6
+     - tail
+   * - 8 + 4 mA, ss
+     - 92.7
+     - 0.026
+     - 71.9, 74.6
+     - 7.38
+     - 0.288
+     - 29.6, 54.4
+     - tail
+   * - 8 + 4 mA, ss_cold
+     - 94.2
+     - 0.026
+     - 57.2, 62.2
+     - 7.65
+     - 0.277
+     - 32.5, 53.4
+     - tail
+   * - 8 + 4 mA, ff
+     - 92.9
+     - 0.018
+     - 51.3, 54.3
+     - 7.39
+     - 0.372
+     - 37.7, 48.3
+     -
+   * - 3 + 9 mA, tt
+     - 90.8
+     - 0.090
+     - 77.8, 64.9
+     - 2.65
+     - 0.415
+     - 13.2, 25.1
+     -
+   * - 3 + 9 mA, ss
+     - 88.7
+     - 0.065
+     - 77.9, 77.9
+     - 2.65
+     - 0.401
+     - 12.1, 24.0
+     -
+   * - 3 + 9 mA, ss_cold
+     - 90.4
+     - 0.050
+     - 53.9, 63.3
+     - 2.79
+     - 0.395
+     - 14.4, 23.0
+     -
+   * - 3 + 9 mA, ff
+     - 90.1
+     - 0.122
+     - 55.5, 55.8
+     - 2.59
+     - 0.428
+     - 15.1, 24.0
+     -
+   * - 1 + 9 mA, tt
+     - 79.4
+     - 0.243
+     - 89.3, 61.9
+     - 0.82
+     - 0.497
+     - 8.8, 12.8
+     -
+   * - 1 + 9 mA, ss
+     - 74.9
+     - 0.155
+     - 141.1, 71.6
+     - 0.84
+     - 0.507
+     - 8.9, 9.1
+     - rise
+   * - 1 + 9 mA, ss_cold
+     - 78.2
+     - 0.081
+     - 42.8, 59.1
+     - 0.89
+     - 0.493
+     - 11.4, 9.0
+     -
+   * - 1 + 9 mA, ff
+     - 75.0
+     - 0.128
+     - 22.8, 52.7
+     - 0.74
+     - 0.488
+     - 9.1, 12.8
+     -
+
+Every eye is open beyond the specification's 70 % and 0.25 UI. Four rows miss, each listed: the tail at 8 + 4 mA at tt, ss and ss_cold, the same dip as at 6 mA, and the rise at 1 + 9 mA at ss, which the cascode source filter slows (design failures, Slow rise at 1 mA on 9 mA of bias). The jitter at 1 + 9 mA at tt, 0.243 UI, is within 0.007 UI of the limit. VDDA ripples by 48 to 54 mV at 8 + 4 mA, above the 50 mV that the supply rows hold at 6 mA, because the dummy current steps by 8 mA there. The amplitude at the eye centre sits 4 to 8 % under the setting at 8 mA and up to 26 % under it at 1 mA on 9 mA at ff, while the settled currents of every guaranteed setting are within 1.4 % of their settings at ss (``make transfer CORNER=ss``). No run separated the cause of that difference.
 
 Crossings
 ---------
