@@ -175,7 +175,7 @@ Findings
      - serious
      - The model's own gain moved to a short command bench, ``model_gain``, which runs the block fits and the model's 10 mVpp step and no transistor eye, and the stage 2 half-load model fault reruns only that bench. The ``model`` bench now runs at tt alone, where ``model_rise`` holds it. DAC units with few long fingers wait for the drawn DAC.
      - A clean-clone ``.ci/run``, its time recorded per bench.
-     - Met for the schematic channel. A clean-clone ``.ci/run`` took @@CITIME on 8 cores, against 27 minutes before. In that run the spec check took @@SPECS s and the faults check @@FAULTS s. Summed from the run folders, the offset samples took about 17.5 CPU-minutes, ``model_gain`` at four corners with its block simulations about 9, the two eye benches at four corners about 7 each and ``model`` at tt about 6.5. Before, a ``model`` run at tt took 2 minutes 32 seconds and ran at every corner and again under the fault, about 43 CPU-minutes in all. Now ``model_gain`` takes 45 to 61 seconds a corner. The drawn DAC and output stage are not in this figure yet.
+     - Met for the schematic channel. A clean-clone ``.ci/run`` took 11 minutes 15 seconds and 57 CPU-minutes on 8 cores, against 27 minutes and 101 CPU-minutes before. In that run the spec check took 396 s and the faults check 165 s. Timed from the files of each run folder, the 50 offset samples took 18.8 CPU-minutes, ``eye`` 9.0 and ``eye_1ma`` 7.0 at four corners, ``model_gain`` 4.7 at four corners and ``model`` 3.1 at tt. Before, ``model`` took 2 minutes 32 seconds a corner and ran at every corner and again at every corner under the fault, about 43 CPU-minutes in all. The drawn DAC and output stage are not in this figure yet.
    * - R16
      - A unit mirror at Vov near 0.15 V loses about 1.3 % of its current per mV of source drop, so a thin metal1 source bus tapped at one end would leave the far units about 27 % low, and capacitance-only extraction would hide it.
      - serious
