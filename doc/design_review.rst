@@ -139,13 +139,13 @@ Findings
      - moderate
      - The model bench prints ``gain_db`` from the model's own response in Icarus to a 10 mVpp differential step, and an own row holds it.
      - The stage 2 load fault fails the own row on the model's gain at ss.
-     - Met. The own row ``model_gain`` (18 dB, every corner) reads 22.97, 21.74, 24.20 and 25.20 dB at tt, ss, ss_cold and ff, against 23.01, 21.77, 24.26 and 25.24 dB from ``ac`` on the extracted core. With the stage 2 load at half value (``signoff sim signoff/saadrv.toml model --corner ss`` on a patched copy) the fit gives 6.6 V/V and the model's step 16.37 dB, so the fault fails the row.
+     - Met. The own row ``model_gain`` (18 dB, every corner) reads 22.97, 21.74, 24.20 and 25.20 dB at tt, ss, ss_cold and ff, against 23.01, 21.77, 24.26 and 25.24 dB from ``ac`` on the extracted core. The row now reads the short bench ``model_gain`` (R15). With the stage 2 load at half value (``signoff sim signoff/saadrv.toml model_gain`` on a patched copy) the fit gives 6.6 V/V at ss and the model's step 17.85 dB at tt and 16.37 dB at ss, so the fault fails the row, and the faults check of ``signoff run`` catches it.
    * - R10
      - A short repeating record cannot be measured by the eye measurement, and a second rise routine would compare the model after 2-bit runs with a row defined after 3-bit runs.
      - moderate
      - The model and the transistor record both run the eye deck's PRBS7 and are both measured by ``eye.measure``.
      - ``model`` at tt prints ``rise_error_pct`` from two ``eye.measure`` results.
-     - Met. Both records are measured by ``eye.measure`` on the same PRBS7, and ``model_rise`` reads 3.6 % at tt (45.4 ps against 47.1 ps). The bench runs at every corner for the gain row, and its rise errors there are 0.6 % at ss, 3.9 % at ss_cold and 6.8 % at ff.
+     - Met. Both records are measured by ``eye.measure`` on the same PRBS7, and ``model_rise`` reads 4.7 % at tt (56.7 ps against 54.1 ps) with the damped supplies and the cascode source filter. Since the gain row moved to ``model_gain``, the bench runs at tt alone. Before, its rise errors were 3.6 % at tt, 0.6 % at ss, 3.9 % at ss_cold and 6.8 % at ff.
    * - R11
      - signoff labels a row "on the schematic" whenever any cell of its bench is undrawn, so the LA rows in the models configuration can never read as extracted.
      - moderate

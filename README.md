@@ -15,7 +15,7 @@ INN --+   NMOS CML            NMOS CML                 g5v0d10v5] --------+ OUT
            bias_gen: nbias = (VDD - Vgs)/R_ref, ndac and ncasc from IREF, VCASC from VDDA
 ```
 
-The bias DAC feeds the source of the OUT-side cascode, so that cascode never turns off between bits, and a 50 uA mirror holds the dummy side's source below 1.3 V while that side is off. The modulation DAC's cascodes are thin-oxide on their own gate bias (ncasc), which keeps its compliance between 0.24 and 0.29 V at the pair's tail. The LA tails follow a res_high_po replica, so the stage 2 common mode tracks the output pair's Vgs. Stage 1 runs 2.5 mA a side into 250 ohm and stage 2 4.8 mA into 125 ohm, with 3.5 nH and 1.83 nH metal5 spirals whose capacitance to substrate is part of their model.
+The bias DAC feeds the source of the OUT-side cascode, so that cascode never turns off between bits, and a 50 uA mirror holds the dummy side's source below 1.3 V while that side is off. A 1 pF MIM on that source filters the charge that the tail's capacitance draws through the on side at each gate crossing, which at 1 mA of modulation was as large as the step. The modulation DAC's cascodes are thin-oxide on their own gate bias (ncasc), set by a replica on a triode copy of a unit mirror, which keeps its compliance between 0.23 and 0.29 V at the pair's tail. Each DAC has nine units, each its own device: the always-on unit, a spare whose enable is a port (on in the bias DAC, off in the modulation DAC), and the binary 1, 2 and 4. The LA tails follow a res_high_po replica, so the stage 2 common mode tracks the output pair's Vgs. Stage 1 runs 2.5 mA a side into 250 ohm and stage 2 4.8 mA into 125 ohm, with 3.5 nH and 1.83 nH metal5 spirals whose capacitance to substrate is part of their model.
 
 VDD and VDDA each carry 108 pF of cap_mim_m3_1 in series with res_high_po sections, 4.4 ohm on VDD and 2.9 ohm on VDDA at tt. Plain decoupling would form a tank near 1 GHz with each pin's 1.5 nH wire, and the dummy current, which switches on the VDDA pin every bit, would ring it. The MIM takes 54,000 um2 a supply (60 plates of 30 x 30 um), 0.108 mm2 for both. That is far more than the drawn LA core (4318 um2), so the MIM is meant to sit over the blocks, clear of the spirals. The resistors are 50 segments of 5.73 x 0.5 um.
 
@@ -36,30 +36,34 @@ Settings whose bias plus modulation exceeds 12 mA are outside the guaranteed ran
 
 ## Results
 
-The LA core is drawn and extracted, and every whole-channel bench simulates its extracted netlist. The other blocks are transistor-level schematics with junction areas and estimated wire loads, and the peaking inductors, bond wires and VCSEL are lumped models. The LA gain and bandwidth are judged on the extracted core by `signoff run signoff/la_core.toml`; every other figure comes from `signoff run signoff/saadrv.toml`. The corners are tt (1.8 V, 27 C), ss (1.71 V, 85 C, high R and C), ss_cold (1.71 V, -20 C, high R and C) and ff (1.89 V, -20 C, low R and C), with VDDA at 3.3 V (3.6 V at ff).
+The LA core is drawn and extracted, and every whole-channel bench simulates its extracted netlist. The other blocks are transistor-level schematics with junction areas and estimated wire loads, and the peaking inductors, bond wires and VCSEL are lumped models. The LA gain and bandwidth are judged on the extracted core by `signoff run signoff/la_core.toml`; every other figure comes from `signoff run signoff/saadrv.toml`. The figures come from one `signoff run` of each configuration on a clean clone. The corners are tt (1.8 V, 27 C), ss (1.71 V, 85 C, high R and C), ss_cold (1.71 V, -20 C, high R and C) and ff (1.89 V, -20 C, low R and C), with VDDA at 3.3 V (3.6 V at ff).
 
 | Figure | Limit | tt | ss | ss_cold | ff | View |
 |---|---|---|---|---|---|---|
 | LA gain, pads to output-pair gates (dB) | >= 18 | 23.0 | 21.8 | 24.3 | 25.2 | extracted core |
-| LA -3 dB bandwidth (GHz) | >= 1.5 | 4.36 | 2.24 | 2.44 | 5.19 | extracted core |
-| Eye height at the eye centre, share of the amplitude (%) | >= 70 | 88.4 | 84.6 | 78.5 | 88.1 | channel, extracted core |
-| Total jitter (UI) | <= 0.25 | 0.043 | 0.053 | 0.040 | 0.049 | channel, extracted core |
-| Laser current rise, 20-80 % (ps) | <= 120 | 47.1 | 53.3 | 43.3 | 43.4 | channel, extracted core |
-| Laser current fall, 20-80 % (ps) | <= 120 | 54.4 | 59.8 | 49.9 | 47.4 | channel, extracted core |
-| Modulation error at 2 mA (%) | <= 10 | 0.39 | 0.32 | 0.25 | 0.73 | channel, extracted core |
-| Modulation error at 8 mA (%) | <= 10 | 0.90 | 1.18 | 0.58 | 1.21 | channel, extracted core |
-| Input noise, 10 MHz to 3 GHz, from .noise (mV rms) | <= 0.5 (stretch) | 0.097 | 0.121 | 0.090 | 0.079 | channel, extracted core |
-| OUT capacitance at 2 GHz (pF), own row | <= 0.6 | 0.525 | 0.591 | 0.519 | 0.457 | output stage and DACs |
+| LA -3 dB bandwidth (GHz) | >= 1.5 | 4.37 | 2.25 | 2.44 | 5.19 | extracted core |
+| Eye height at the eye centre, share of the amplitude (%) | >= 70 | 92.8 | 91.9 | 91.6 | 92.1 | channel, extracted core |
+| Total jitter (UI) | <= 0.25 | 0.030 | 0.036 | 0.029 | 0.024 | channel, extracted core |
+| Laser current rise, 20-80 % (ps) | <= 120 | 54.1 | 63.0 | 50.1 | 50.4 | channel, extracted core |
+| Laser current fall, 20-80 % (ps) | <= 120 | 62.4 | 73.3 | 60.4 | 53.9 | channel, extracted core |
+| Modulation error at 2 mA (%) | <= 10 | 0.41 | 0.36 | 0.45 | 0.72 | channel, extracted core |
+| Modulation error at 8 mA (%) | <= 10 | 0.98 | 1.40 | 0.92 | 1.20 | channel, extracted core |
+| Input noise, 10 MHz to 3 GHz, from .noise (mV rms) | <= 0.5 (stretch) | 0.097 | 0.120 | 0.090 | 0.079 | channel, extracted core |
+| Eye height at 1 mA modulation, 2 mA bias (%), own row | >= 70 | 84.8 | 82.8 | 73.5 | 91.4 | channel, extracted core |
+| Total jitter at 1 mA modulation, 2 mA bias (UI), own row | <= 0.25 | 0.047 | 0.052 | 0.019 | 0.091 | channel, extracted core |
+| On-chip VDD ripple in the eye run (mV peak to peak), own row | <= 50 | 25.2 | 23.1 | 25.1 | 28.5 | channel, extracted core |
+| On-chip VDDA ripple in the eye run (mV peak to peak), own row | <= 50 | 39.6 | 40.8 | 40.7 | 37.3 | channel, extracted core |
+| OUT capacitance at 2 GHz (pF), own row | <= 0.6 | 0.515 | 0.569 | 0.529 | 0.452 | output stage and DACs |
 | Output-pair gate common mode (V), own row | 1.15 to 1.30 | 1.239 | 1.208 | 1.210 | 1.265 | channel, extracted core |
-| Lowest tail in the eye run (V), own row | >= 0.35 | 0.315 | 0.273 | 0.252 | 0.339 | channel, extracted core (missed, listed) |
-| Mod DAC compliance at 6 mA (V), own row | <= 0.30 | 0.259 | 0.292 | 0.240 | 0.236 | DAC and bias_gen |
-| Off-side pair drain (V), own row | <= 1.3 | 1.003 | 1.141 | 0.992 | 0.895 | channel, extracted core |
+| Lowest tail in the eye run (V), own row | >= 0.35 | 0.368 | 0.332 | 0.319 | 0.413 | channel, extracted core (missed, listed) |
+| Mod DAC compliance at 6 mA (V), own row | <= 0.30 | 0.259 | 0.292 | 0.237 | 0.234 | DAC and bias_gen |
+| Off-side pair drain (V), own row | <= 1.3 | 0.998 | 1.136 | 0.997 | 0.889 | channel, extracted core |
 | Model gain from a 10 mVpp step (dB), own row | >= 18 | 22.97 | 21.74 | 24.20 | 25.20 | model |
-| Model rise against the transistors (%) | <= 15 at tt | 3.6 | 0.6 | 3.9 | 6.8 | model and channel |
+| Model rise against the transistors (%) | <= 15 at tt | 4.7 | - | - | - | model and channel |
 
-At tt only: input-referred offset sigma 1.02 mV over 50 fixed-seed mismatch samples with the extracted core's fingers drawn one by one (limit 5 mV), VDD power 19.1 mW at 8 mA modulation (limit 30 mW), anode power 40.5 mW (reported), rise and fall 7.3 ps apart (own row, at most 10 ps), the modulation error at most 1.52 % at 2 mA and 1.95 % at 8 mA over 20 mismatch samples (own rows, 10 % in every sample), and at 5.12 Gb/s an eye height of 82.2 % with 0.134 UI of total jitter (stretch). The model's rise is compared with the transistors at tt alone (`model_rise`); the other corners' errors are printed by the same bench.
+At tt only: input-referred offset sigma 1.02 mV over 50 fixed-seed mismatch samples with the extracted core's fingers drawn one by one (limit 5 mV), VDD power 19.2 mW at 8 mA modulation (limit 30 mW), anode power 40.4 mW (reported), rise and fall 8.3 ps apart (own row, at most 10 ps), the modulation error at most 1.23 % at 2 mA and 1.70 % at 8 mA over 20 mismatch samples with every DAC unit drawn on its own (own rows, 10 % in every sample), and at 5.12 Gb/s an eye height of 95.9 % with 0.122 UI of total jitter (stretch). The model's rise is compared with the transistors at tt alone (`model_rise`), so the `model` bench runs at tt only.
 
-![Laser current eye at tt](doc/eye_tt.png) The eye benches run PRBS7 at 6 mA modulation and 4 mA bias from a source of 400 mV differential EMF behind 50 ohm a side, which puts 200.8 mVpp at the pads at tt (214.2 at ss, 212.1 at ss_cold, 188.0 at ff, as the termination follows the resistor corner). Jitter adds 14.07 times the RJ estimated from `.noise` to the measured DJ, because ngspice devices are silent in a transient. The one and zero levels are the means over the central 20 % of the eye, half a UI from the mean crossing, and the eye height is the opening at that centre. The laser current rings at about 4 GHz after each edge, and levels taken at the phase of widest opening sat on that ringing (design failures, Model edges against the transistors).
+![Laser current eye at tt](doc/eye_tt.png) The eye benches run PRBS7 at 6 mA modulation and 4 mA bias from a source of 400 mV differential EMF behind 50 ohm a side, which puts 200.5 mVpp at the pads at tt (213.9 at ss, 211.7 at ss_cold, 187.5 at ff, as the termination follows the resistor corner). Jitter adds 14.07 times the RJ estimated from `.noise` to the measured DJ, because ngspice devices are silent in a transient. The one and zero levels are the means over the central 20 % of the eye, half a UI from the mean crossing, and the eye height is the opening at that centre. The laser current rings at about 4 GHz after each edge, and levels taken at the phase of widest opening sat on that ringing (design failures, Model edges against the transistors).
 
 ### Transfer over all settings
 
@@ -74,7 +78,11 @@ At tt only: input-referred offset sigma 1.02 mV over 50 fixed-seed mismatch samp
 
 The margin depends almost only on the total current, and inside the range it is smallest at 12 mA. Outside it at ss, the cascode leaves saturation from 15 mA of total current, and at 8 + 9 mA the modulation is 4.7 % short (2.4 % at tt).
 
-The tail of the output pair still dips below its own 0.35 V bar at the gate crossings (doc/failures.md, Tail dip at the gate crossings). `signoff/pending` lists each open item. The crossings of the specification's ranges are recorded in doc/design_review.rst.
+### The range of settings
+
+`make range` runs the eye at the other ends of the guaranteed range (8 + 4, 3 + 9 and 1 + 9 mA of modulation and bias) at the four corners, outside CI, and holds each to the specification's 70 % and 0.25 UI, to 120 ps edges and to the 0.35 V tail. Every eye is open, from 74.9 % (1 + 9 mA at ss) to 94.2 %, with at most 0.243 UI of jitter (1 + 9 mA at tt). The rise at 1 + 9 mA reads 141.1 ps at ss, because the same source filter that opens the 1 mA eye at 2 mA of bias slows it there, and at 8 + 4 mA the tail dips to 0.277 V at ss_cold. VDDA ripples by up to 54 mV at 8 + 4 mA. The whole table is in doc/design_review.rst (section Supplies and range).
+
+The tail of the output pair still dips below its own 0.35 V bar at the gate crossings at ss and ss_cold (doc/failures.md, Tail dip at the gate crossings). `signoff/pending` lists each open item. The crossings of the specification's ranges are recorded in doc/design_review.rst.
 
 ## Layout
 
@@ -101,17 +109,11 @@ Every parameter comes from block simulations at the corner being judged:
 
 `model/tb_saadrv_model.sv` drives bits from a file (or a small step) at the pads and writes the laser current, the pad voltage and the gate voltage. It stops with an error on a missing, unknown or unparsed parameter, and on any output that is not finite.
 
-The bench `model` in `signoff/saadrv.toml` (`python3 -m model.bench`) runs the `ac` deck and the two decks in `benches/model` through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so they simulate the extracted core, fits the parameters, and runs the model on the eye deck's PRBS7 and on a 10 mVpp differential step for its own gain. It then runs the eye deck itself on the transistors, and both records are measured by `eye.measure`. `signoff run signoff/saadrv.toml` gives:
+The bench `model` in `signoff/saadrv.toml` (`python3 -m model.bench`) runs the `ac` deck and the two decks in `benches/model` through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so they simulate the extracted core, fits the parameters, and runs the model on the eye deck's PRBS7. It then runs the eye deck itself on the transistors, and both records are measured by `eye.measure`. It runs at tt, where `model_rise` holds it. The bench `model_gain` (`python3 -m model.gain`) runs the same block simulations and fits and then only the model's response to a 10 mVpp differential step, at every corner, so the stage 2 half-load fault aimed at its row reruns no transistor eye. Where neither edge of the output stage step rings cleanly enough for a log-decrement guess of the cathode loop, the fit starts from the loop of the bench's own elements (3.9 GHz, damping 0.34).
 
-| Figure | tt | ss | ss_cold | ff |
-|---|---|---|---|---|
-| Rise, model and transistors (ps) | 45.4, 47.1 | 53.0, 53.3 | 45.0, 43.3 | 40.5, 43.4 |
-| Fall, model and transistors (ps) | 55.0, 54.4 | 64.8, 59.8 | 56.1, 49.9 | 46.7, 47.4 |
-| Rise error (%) | 3.6 | 0.6 | 3.9 | 6.8 |
-| Model gain from the 10 mVpp step (dB) | 22.97 | 21.74 | 24.20 | 25.20 |
-| Eye height, model and transistors (%) | 95.2, 88.4 | 97.6, 84.6 | 95.2, 78.5 | 90.9, 88.1 |
+`signoff run signoff/saadrv.toml` gives, at tt, a model rise of 56.7 ps against 54.1 ps on the transistors (4.7 %, `model_rise`), a fall of 65.4 against 62.4 ps (4.7 %), and an eye of 99.4 against 92.8 %. The model's gain from the 10 mVpp step is 22.97, 21.74, 24.20 and 25.20 dB at tt, ss, ss_cold and ff (`model_gain`), against 23.01, 21.77, 24.26 and 25.24 dB from `ac` on the extracted core.
 
-The model holds the edges, the gain and the ringing, but its eye is more open than the transistors', by 17 points at ss_cold. It has no pattern memory beyond its own filters, and the transistors have the tail dip at the gate crossings and slow bias nodes, the likely causes, though no run has isolated them. The model is meant for edges, gain and long records, not for eye closure.
+The model holds the edges, the gain and the ringing, but its eye is more open than the transistors'. It has no pattern memory beyond its own filters, and the transistors have the tail dip at the gate crossings and slow bias nodes, the likely causes, though no run has isolated them. The model is meant for edges, gain and long records, not for eye closure.
 
 `make model CORNER=ss` runs the bench at one corner and keeps its parameters in build/model/CORNER. `make longeye CORNER=tt` then runs a PRBS15 (32767 bits) on the model at that corner's parameters and writes the record, its figures and an eye plot to build/longeye/CORNER. At tt the PRBS15 eye on the model is 95.1 % open with 16.9 ps of DJ and 45.5 and 55.1 ps edges, and at ss 97.6 % with 18.1 ps, 53.1 and 64.9 ps (`make longeye CORNER=tt` and `CORNER=ss`). A run takes about four minutes, most of it in Icarus.
 
