@@ -115,7 +115,7 @@ Findings
      - moderate
      - The polarity swap is aimed at ``modulation_8ma`` with a signed difference, the always-on unit at half width at ``modulation_2ma``, and the stage 2 load at half value at ``la_gain`` and the model.
      - ``signoff run``'s faults check.
-     - Met. ``signoff run signoff/saadrv.toml`` catches the polarity swap at ``modulation_8ma`` (199.4 %), the half-width unit at ``modulation_2ma`` (25.0 %), and the stage 2 load at ``la_gain`` (16.4 dB at ss) and at the model's own ``model_gain`` (16.4 dB at ss).
+     - Met. ``signoff run signoff/saadrv.toml`` catches the polarity swap at ``modulation_8ma`` (199.1 % at ss_cold), the half-width always-on unit of the nine-unit DAC at ``modulation_2ma`` (25.1 % at ff), and the stage 2 load at ``la_gain`` (16.41 dB at ss) and at the model's own ``model_gain`` on its short bench (16.37 dB at ss).
    * - C1
      - One current_dac cell with one cascode bias (VCASC, 2.0 to 2.2 V) could not keep the mod DAC's cascode saturated with its output, the pair's tail, near 0.35 V, so the mirror saw the tail.
      - serious
