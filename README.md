@@ -71,12 +71,12 @@ At tt only: input-referred offset sigma 1.02 mV over 50 fixed-seed mismatch samp
 
 | Figure, `make transfer` | tt | ss |
 |---|---|---|
-| Worst modulation error, guaranteed settings (%) | 0.90 (MOD 7, BIAS 2) | 1.18 (MOD 7, BIAS 2) |
-| Worst bias error, guaranteed settings (%) | 0.22 (MOD 2, BIAS 7) | 0.48 (MOD 7, BIAS 0) |
-| Lowest cascode margin, guaranteed settings (V) | 0.221 (MOD 2, BIAS 7) | 0.102 (MOD 2, BIAS 7) |
-| Lowest cascode margin, outside the range (V) | 0.036 (MOD 7, BIAS 7) | -0.060 (MOD 7, BIAS 7) |
+| Worst modulation error, guaranteed settings (%) | 0.98 (MOD 7, BIAS 2) | 1.40 (MOD 7, BIAS 2) |
+| Worst bias error, guaranteed settings (%) | 0.25 (MOD 2, BIAS 7) | 0.49 (MOD 7, BIAS 0) |
+| Lowest cascode margin, guaranteed settings (V) | 0.234 (MOD 2, BIAS 7) | 0.115 (MOD 2, BIAS 7) |
+| Lowest cascode margin, outside the range (V) | 0.056 (MOD 7, BIAS 7) | -0.038 (MOD 7, BIAS 7) |
 
-The margin depends almost only on the total current, and inside the range it is smallest at 12 mA. Outside it at ss, the cascode leaves saturation from 15 mA of total current, and at 8 + 9 mA the modulation is 4.7 % short (2.4 % at tt).
+The margin depends almost only on the total current, and inside the range it is smallest at 12 mA. At ss it rose from 0.102 to 0.115 V with the 360 um cascodes, the ncasc replica on its foot and the spare DAC unit, and no run separated those causes. Outside the range at ss, the cascode leaves saturation from 15 mA of total current, and at 8 + 9 mA the modulation is 6.5 % short (3.4 % at tt).
 
 ### The range of settings
 
