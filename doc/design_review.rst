@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed three times, before the first transistor cut, after it landed, and once the specification was built and the plan went beyond it, by readers who worked concrete cases through the specification and the architecture. The table gives each failing case, its severity, the fix, the test or run that covers it, and where it stands now. Figures name the bench and corner, and come from ``signoff sim signoff/saadrv.toml BENCH --corner C`` or from ``signoff run`` on a configuration, unless another command is named.
+The architecture was reviewed three times, before the first transistor cut, after it landed, and once the specification was built and the architecture went beyond it, by readers who worked concrete cases through the specification and the architecture. The table gives each failing case, its severity, the fix, the test or run that covers it, and where it stands now. Figures name the bench and corner, and come from ``signoff sim signoff/saadrv.toml BENCH --corner C`` or from ``signoff run`` on a configuration, unless another command is named.
 
 Budgets
 -------
