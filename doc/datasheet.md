@@ -43,43 +43,47 @@ Both sign-off configurations use the corners below.
 
 ## Results
 
-Each figure comes from the last `signoff run signoff/saadrv.toml` or `signoff run signoff/la_core.toml`. The LA gain and bandwidth rows are judged on the extracted LA core in the whole-channel ac deck. The other rows run the channel schematic with the extracted LA core inside, or the block schematics that their bench includes, and the model row runs the model. The limits are the specification's, and an own row holds one of the project's budgets (Design review, section Budgets). A stretch row is reported and gates nothing. A dash marks a corner where the row is not held.
+Each figure comes from the last `signoff run signoff/saadrv.toml` or `signoff run signoff/la_core.toml`. The LA gain and bandwidth rows are judged on the extracted LA core in the whole-channel ac deck. The other rows run the channel schematic with the extracted LA core inside, or the block schematics that their bench includes, and the model rows run the model. The limits are the specification's, and an own row holds one of the project's budgets (Design review, section Budgets). A stretch row is reported and gates nothing. A dash marks a corner where the row is not held.
 
 | Figure | Unit | Limit | tt | ss | ss_cold | ff | Status | Run | View |
 |---|---|---|---|---|---|---|---|---|---|
 | LA differential gain with the output-stage load, on the extracted core | dB | >= 18 | 23.0 | 21.8 | 24.3 | 25.2 | met | `signoff run signoff/la_core.toml` | extracted LA core, other blocks as schematics |
-| LA -3 dB bandwidth with the output-stage load, on the extracted core | GHz | >= 1.5 | 4.36 | 2.24 | 2.44 | 5.19 | met | `signoff run signoff/la_core.toml` | extracted LA core, other blocks as schematics |
-| Eye vertical opening, share of the modulation amplitude, typical | % | >= 70 | 88.4 | - | - | - | met | `signoff run signoff/saadrv.toml` | channel schematic, extracted LA core |
-| Total jitter peak to peak, typical | UI | 0 to 0.25 | 0.0434 | - | - | - | met | `signoff run signoff/saadrv.toml` | channel schematic, extracted LA core |
-| Eye vertical opening, share of the modulation amplitude | % | >= 70 | 88.4 | 84.6 | 78.5 | 88.1 | met | `signoff run signoff/saadrv.toml` | channel schematic, extracted LA core |
-| Total jitter peak to peak | UI | 0 to 0.25 | 0.0434 | 0.0525 | 0.0402 | 0.0493 | met | `signoff run signoff/saadrv.toml` | channel schematic, extracted LA core |
-| Laser current rise time, 20 to 80 % | ps | 0 to 120 | 47.1 | 53.3 | 43.3 | 43.4 | met | `signoff run signoff/saadrv.toml` | channel schematic, extracted LA core |
-| Laser current fall time, 20 to 80 % | ps | 0 to 120 | 54.4 | 59.8 | 49.9 | 47.4 | met | `signoff run signoff/saadrv.toml` | channel schematic, extracted LA core |
-| Settled modulation current error at the 2 mA setting, 4 mA bias | % | 0 to 10 | 0.392 | 0.319 | 0.248 | 0.729 | met | `signoff run signoff/saadrv.toml` | channel schematic, extracted LA core |
-| Settled modulation current error at the 8 mA setting, 4 mA bias | % | 0 to 10 | 0.896 | 1.18 | 0.581 | 1.21 | met | `signoff run signoff/saadrv.toml` | channel schematic, extracted LA core |
-| VDD power at 8 mA modulation, 4 mA bias | mW | 0 to 30 | 19.1 | - | - | - | met | `signoff run signoff/saadrv.toml` | channel schematic, extracted LA core |
-| VCSEL anode supply power at 8 mA modulation, 4 mA bias (reported) | mW | none | 40.5 | - | - | - | reported | `signoff run signoff/saadrv.toml` | channel schematic, extracted LA core |
-| Model 20-80 % rise time against the transistors | % | 0 to 15 | 3.57 | - | - | - | met | `signoff run signoff/saadrv.toml` | model |
-| Input-referred rms noise, 10 MHz to 3 GHz, estimated from .noise | mV | <= 0.5 | 0.0967 | 0.121 | 0.0898 | 0.0789 | reported (stretch, met) | `signoff run signoff/saadrv.toml` | channel schematic, extracted LA core |
-| Eye vertical opening at 5.12 Gb/s, typical | % | >= 70 | 82.2 | - | - | - | reported (stretch, met) | `signoff run signoff/saadrv.toml` | channel schematic, extracted LA core |
-| Total jitter at 5.12 Gb/s, typical | UI | 0 to 0.25 | 0.134 | - | - | - | reported (stretch, met) | `signoff run signoff/saadrv.toml` | channel schematic, extracted LA core |
-| OUT capacitance at 2 GHz, the budget that sizes the output cascodes (own row) | pF | <= 0.6 | 0.525 | 0.591 | 0.519 | 0.457 | met | `signoff run signoff/saadrv.toml` | schematic: output_stage, current_dac, bias_gen |
+| LA -3 dB bandwidth with the output-stage load, on the extracted core | GHz | >= 1.5 | 4.37 | 2.25 | 2.44 | 5.19 | met | `signoff run signoff/la_core.toml` | extracted LA core, other blocks as schematics |
+| Eye vertical opening, share of the modulation amplitude, typical | % | >= 70 | 92.8 | - | - | - | met | `signoff run signoff/saadrv.toml` | channel schematic, extracted LA core |
+| Total jitter peak to peak, typical | UI | 0 to 0.25 | 0.0299 | - | - | - | met | `signoff run signoff/saadrv.toml` | channel schematic, extracted LA core |
+| Eye vertical opening, share of the modulation amplitude | % | >= 70 | 92.8 | 91.9 | 91.6 | 92.1 | met | `signoff run signoff/saadrv.toml` | channel schematic, extracted LA core |
+| Total jitter peak to peak | UI | 0 to 0.25 | 0.0299 | 0.0360 | 0.0291 | 0.0239 | met | `signoff run signoff/saadrv.toml` | channel schematic, extracted LA core |
+| Laser current rise time, 20 to 80 % | ps | 0 to 120 | 54.1 | 63.0 | 50.1 | 50.4 | met | `signoff run signoff/saadrv.toml` | channel schematic, extracted LA core |
+| Laser current fall time, 20 to 80 % | ps | 0 to 120 | 62.4 | 73.3 | 60.4 | 53.9 | met | `signoff run signoff/saadrv.toml` | channel schematic, extracted LA core |
+| Settled modulation current error at the 2 mA setting, 4 mA bias | % | 0 to 10 | 0.411 | 0.356 | 0.447 | 0.718 | met | `signoff run signoff/saadrv.toml` | channel schematic, extracted LA core |
+| Settled modulation current error at the 8 mA setting, 4 mA bias | % | 0 to 10 | 0.982 | 1.40 | 0.919 | 1.20 | met | `signoff run signoff/saadrv.toml` | channel schematic, extracted LA core |
+| VDD power at 8 mA modulation, 4 mA bias | mW | 0 to 30 | 19.2 | - | - | - | met | `signoff run signoff/saadrv.toml` | channel schematic, extracted LA core |
+| VCSEL anode supply power at 8 mA modulation, 4 mA bias (reported) | mW | none | 40.4 | - | - | - | reported | `signoff run signoff/saadrv.toml` | channel schematic, extracted LA core |
+| Model 20-80 % rise time against the transistors | % | 0 to 15 | 4.72 | - | - | - | met | `signoff run signoff/saadrv.toml` | model |
+| Input-referred rms noise, 10 MHz to 3 GHz, estimated from .noise | mV | <= 0.5 | 0.0967 | 0.120 | 0.0898 | 0.0789 | reported (stretch, met) | `signoff run signoff/saadrv.toml` | channel schematic, extracted LA core |
+| Eye vertical opening at 5.12 Gb/s, typical | % | >= 70 | 95.9 | - | - | - | reported (stretch, met) | `signoff run signoff/saadrv.toml` | channel schematic, extracted LA core |
+| Total jitter at 5.12 Gb/s, typical | UI | 0 to 0.25 | 0.122 | - | - | - | reported (stretch, met) | `signoff run signoff/saadrv.toml` | channel schematic, extracted LA core |
+| OUT capacitance at 2 GHz, the budget that sizes the output cascodes (own row) | pF | <= 0.6 | 0.515 | 0.569 | 0.529 | 0.452 | met | `signoff run signoff/saadrv.toml` | schematic: output_stage, current_dac, bias_gen, wire_loads |
+| Eye vertical opening at the lowest setting, 1 mA modulation on 2 mA bias (own row) | % | >= 70 | 84.8 | 82.8 | 73.5 | 91.4 | met | `signoff run signoff/saadrv.toml` | channel schematic, extracted LA core |
+| Total jitter peak to peak at 1 mA modulation on 2 mA bias (own row) | UI | 0 to 0.25 | 0.0467 | 0.0515 | 0.0187 | 0.0911 | met | `signoff run signoff/saadrv.toml` | channel schematic, extracted LA core |
 | Output-pair gate common mode, which sets the mod DAC's headroom (own row) | V | 1.15 to 1.3 | 1.239 | 1.208 | 1.210 | 1.265 | met | `signoff run signoff/saadrv.toml` | channel schematic, extracted LA core |
-| Lowest pair tail voltage in the eye run, 50 mV above the mod DAC compliance bar (own row) | V | >= 0.35 | 0.315 | 0.273 | 0.252 | 0.339 | missed | `signoff run signoff/saadrv.toml` | channel schematic, extracted LA core |
-| Mod DAC output voltage where its 6 mA falls 1 % below the saturated line (own row) | V | <= 0.3 | 0.259 | 0.292 | 0.240 | 0.236 | met | `signoff run signoff/saadrv.toml` | schematic: current_dac, bias_gen |
-| Off-side pair drain at the 2 mA setting, against the thin pair's 1.3 V (own row) | V | <= 1.3 | 1.003 | 1.141 | 0.992 | 0.895 | met | `signoff run signoff/saadrv.toml` | channel schematic, extracted LA core |
-| Difference of the laser current rise and fall times (own row) | ps | 0 to 10 | 7.32 | - | - | - | met | `signoff run signoff/saadrv.toml` | channel schematic, extracted LA core |
+| Lowest pair tail voltage in the eye run, 50 mV above the mod DAC compliance bar (own row) | V | >= 0.35 | 0.368 | 0.332 | 0.319 | 0.413 | missed | `signoff run signoff/saadrv.toml` | channel schematic, extracted LA core |
+| On-chip VDD - VSS peak to peak while PRBS7 runs, with the damped decoupling (own row) | mV | 0 to 50 | 25.2 | 23.1 | 25.1 | 28.5 | met | `signoff run signoff/saadrv.toml` | channel schematic, extracted LA core |
+| On-chip VDDA - VSS peak to peak while PRBS7 runs, with the damped decoupling (own row) | mV | 0 to 50 | 39.6 | 40.8 | 40.7 | 37.3 | met | `signoff run signoff/saadrv.toml` | channel schematic, extracted LA core |
+| Mod DAC output voltage where its 6 mA falls 1 % below the saturated line (own row) | V | <= 0.3 | 0.259 | 0.292 | 0.237 | 0.234 | met | `signoff run signoff/saadrv.toml` | schematic: current_dac, bias_gen |
+| Off-side pair drain at the 2 mA setting, against the thin pair's 1.3 V (own row) | V | <= 1.3 | 0.998 | 1.136 | 0.997 | 0.889 | met | `signoff run signoff/saadrv.toml` | channel schematic, extracted LA core |
+| Difference of the laser current rise and fall times (own row) | ps | 0 to 10 | 8.32 | - | - | - | met | `signoff run signoff/saadrv.toml` | channel schematic, extracted LA core |
 | Model LA gain from its own response to a 10 mVpp differential step (own row) | dB | >= 18 | 23.0 | 21.7 | 24.2 | 25.2 | met | `signoff run signoff/saadrv.toml` | model |
 
-The row tail_headroom is missed. It reads 0.315, 0.273, 0.252 and 0.339 V at tt, ss, ss_cold and ff, where the limit is at least 0.35 V. It stands on the list of open items (signoff/pending).
+The row tail_headroom is missed. It reads 0.368, 0.332, 0.319 and 0.413 V at tt, ss, ss_cold and ff, where the limit is at least 0.35 V. It stands on the list of open items (signoff/pending).
 
 Rows over fixed-seed mismatch samples:
 
 | Figure | Unit | Limit | Samples | Value | Status | Run | View |
 |---|---|---|---|---|---|---|---|
 | Input-referred offset, one sigma, untrimmed, schematic mismatch at typical | mV | <= 5 | sigma of 50 at tt | 1.02 | met | `signoff run signoff/saadrv.toml` | channel schematic, extracted LA core |
-| Settled modulation current error at 2 mA over DAC mismatch, every sample (own row) | % | 0 to 10 | each of 20 at tt, least to greatest | 0.0290 to 1.52 | met | `signoff run signoff/saadrv.toml` | channel schematic, extracted LA core |
-| Settled modulation current error at 8 mA over DAC mismatch, every sample (own row) | % | 0 to 10 | each of 20 at tt, least to greatest | 0.112 to 1.95 | met | `signoff run signoff/saadrv.toml` | channel schematic, extracted LA core |
+| Settled modulation current error at 2 mA over DAC mismatch, every sample (own row) | % | 0 to 10 | each of 20 at tt, least to greatest | 0.0205 to 1.23 | met | `signoff run signoff/saadrv.toml` | channel schematic, extracted LA core |
+| Settled modulation current error at 8 mA over DAC mismatch, every sample (own row) | % | 0 to 10 | each of 20 at tt, least to greatest | 0.000375 to 1.70 | met | `signoff run signoff/saadrv.toml` | channel schematic, extracted LA core |
 
 ## Modulation and bias transfer
 
@@ -89,42 +93,42 @@ Modulation current against the MOD code at 4 mA bias:
 
 | MOD code | Setting (mA) | Laser high (mA) | Laser low (mA) | Modulation (mA) | Error (%) | OUT cascode margin (V) | Guaranteed |
 |---|---|---|---|---|---|---|---|
-| 0 | 1 | 5.00 | 4.00 | 1.00 | -0.31 | 0.522 | yes |
-| 1 | 2 | 5.99 | 4.00 | 1.99 | -0.39 | 0.476 | yes |
-| 2 | 3 | 6.99 | 4.00 | 2.99 | -0.46 | 0.432 | yes |
-| 3 | 4 | 7.98 | 4.00 | 3.98 | -0.53 | 0.388 | yes |
-| 4 | 5 | 8.97 | 4.00 | 4.97 | -0.60 | 0.345 | yes |
-| 5 | 6 | 9.96 | 4.00 | 5.96 | -0.68 | 0.303 | yes |
-| 6 | 7 | 10.94 | 4.00 | 6.95 | -0.78 | 0.262 | yes |
-| 7 | 8 | 11.93 | 4.00 | 7.93 | -0.90 | 0.222 | yes |
+| 0 | 1 | 5.00 | 4.00 | 1.00 | -0.33 | 0.527 | yes |
+| 1 | 2 | 5.99 | 4.00 | 1.99 | -0.41 | 0.482 | yes |
+| 2 | 3 | 6.98 | 4.00 | 2.99 | -0.48 | 0.439 | yes |
+| 3 | 4 | 7.98 | 4.00 | 3.98 | -0.56 | 0.396 | yes |
+| 4 | 5 | 8.97 | 4.00 | 4.97 | -0.64 | 0.355 | yes |
+| 5 | 6 | 9.96 | 4.00 | 5.96 | -0.73 | 0.314 | yes |
+| 6 | 7 | 10.94 | 4.00 | 6.94 | -0.83 | 0.274 | yes |
+| 7 | 8 | 11.92 | 4.00 | 7.92 | -0.98 | 0.235 | yes |
 
 Bias current against the BIAS code at 1 mA modulation:
 
 | BIAS code | Setting (mA) | Laser low (mA) | Error (%) | OUT cascode margin (V) | Guaranteed |
 |---|---|---|---|---|---|
-| 0 | 2 | 2.00 | 0.07 | 0.617 | yes |
-| 1 | 3 | 3.00 | 0.02 | 0.568 | yes |
-| 2 | 4 | 4.00 | -0.02 | 0.522 | yes |
-| 3 | 5 | 5.00 | -0.06 | 0.476 | yes |
-| 4 | 6 | 5.99 | -0.10 | 0.431 | yes |
-| 5 | 7 | 6.99 | -0.14 | 0.388 | yes |
-| 6 | 8 | 7.99 | -0.18 | 0.345 | yes |
-| 7 | 9 | 8.98 | -0.22 | 0.303 | yes |
+| 0 | 2 | 2.00 | 0.06 | 0.620 | yes |
+| 1 | 3 | 3.00 | 0.01 | 0.573 | yes |
+| 2 | 4 | 4.00 | -0.04 | 0.527 | yes |
+| 3 | 5 | 5.00 | -0.08 | 0.482 | yes |
+| 4 | 6 | 5.99 | -0.12 | 0.439 | yes |
+| 5 | 7 | 6.99 | -0.16 | 0.396 | yes |
+| 6 | 8 | 7.98 | -0.21 | 0.354 | yes |
+| 7 | 9 | 8.98 | -0.25 | 0.313 | yes |
 
 OUT cascode margin (V) at every setting. Values in brackets are settings outside the guaranteed range (bias plus modulation above 12 mA).
 
 | MOD code \ BIAS code | 0 (2 mA) | 1 (3 mA) | 2 (4 mA) | 3 (5 mA) | 4 (6 mA) | 5 (7 mA) | 6 (8 mA) | 7 (9 mA) |
 |---|---|---|---|---|---|---|---|---|
-| 0 (1 mA) | 0.617 | 0.568 | 0.522 | 0.476 | 0.431 | 0.388 | 0.345 | 0.303 |
-| 1 (2 mA) | 0.569 | 0.522 | 0.476 | 0.431 | 0.388 | 0.345 | 0.303 | 0.261 |
-| 2 (3 mA) | 0.522 | 0.476 | 0.432 | 0.388 | 0.345 | 0.303 | 0.262 | 0.221 |
-| 3 (4 mA) | 0.476 | 0.432 | 0.388 | 0.345 | 0.303 | 0.262 | 0.221 | [0.181] |
-| 4 (5 mA) | 0.432 | 0.388 | 0.345 | 0.303 | 0.262 | 0.221 | [0.181] | [0.142] |
-| 5 (6 mA) | 0.388 | 0.345 | 0.303 | 0.262 | 0.221 | [0.182] | [0.143] | [0.105] |
-| 6 (7 mA) | 0.346 | 0.304 | 0.262 | 0.222 | [0.182] | [0.143] | [0.105] | [0.070] |
-| 7 (8 mA) | 0.304 | 0.263 | 0.222 | [0.182] | [0.143] | [0.106] | [0.070] | [0.036] |
+| 0 (1 mA) | 0.620 | 0.573 | 0.527 | 0.482 | 0.439 | 0.396 | 0.354 | 0.313 |
+| 1 (2 mA) | 0.573 | 0.527 | 0.482 | 0.439 | 0.396 | 0.354 | 0.313 | 0.273 |
+| 2 (3 mA) | 0.527 | 0.482 | 0.439 | 0.396 | 0.354 | 0.313 | 0.273 | 0.234 |
+| 3 (4 mA) | 0.482 | 0.439 | 0.396 | 0.354 | 0.313 | 0.273 | 0.234 | [0.195] |
+| 4 (5 mA) | 0.439 | 0.396 | 0.355 | 0.314 | 0.273 | 0.234 | [0.195] | [0.158] |
+| 5 (6 mA) | 0.397 | 0.355 | 0.314 | 0.273 | 0.234 | [0.195] | [0.158] | [0.121] |
+| 6 (7 mA) | 0.355 | 0.314 | 0.274 | 0.234 | [0.196] | [0.158] | [0.122] | [0.087] |
+| 7 (8 mA) | 0.314 | 0.274 | 0.235 | [0.196] | [0.159] | [0.122] | [0.088] | [0.056] |
 
-The least margin inside the guaranteed range is 0.221 V (3 mA modulation, 9 mA bias), and outside it 0.036 V (8 mA modulation, 9 mA bias).
+The least margin inside the guaranteed range is 0.234 V (3 mA modulation, 9 mA bias), and outside it 0.056 V (8 mA modulation, 9 mA bias).
 
 ![Laser current against code](transfer_tt.png)
 
@@ -156,26 +160,32 @@ The LA core measures 78.5 x 55.0 um (4318 um2). DRC passes and LVS matches in `s
 
 ## Model
 
-The real-number model is set against the transistors by the model bench of `signoff run signoff/saadrv.toml` at tt, ss, ss_cold and ff, which prints both sets of figures. The LA gain of the transistors is the extracted core's from `signoff run signoff/la_core.toml`.
+The real-number model is set against the transistors by the model bench of `signoff run signoff/saadrv.toml` at tt, which prints both sets of figures.
 
-| Figure | tt, model | tt, transistors | ss, model | ss, transistors | ss_cold, model | ss_cold, transistors | ff, model | ff, transistors |
-|---|---|---|---|---|---|---|---|---|
-| Laser current rise, 20-80 % (ps) | 45.4 | 47.1 | 53.0 | 53.3 | 45.0 | 43.3 | 40.5 | 43.4 |
-| Laser current fall, 20-80 % (ps) | 55.0 | 54.4 | 64.8 | 59.8 | 56.1 | 49.9 | 46.7 | 47.4 |
-| Eye height, share of the amplitude (%) | 95.2 | 88.4 | 97.6 | 84.6 | 95.2 | 78.5 | 90.9 | 88.1 |
-| Laser current amplitude (mA) | 5.84 | 5.73 | 5.96 | 5.86 | 5.91 | 5.76 | 5.67 | 5.56 |
-| LA gain (dB) | 23.0 | 23.0 | 21.7 | 21.8 | 24.2 | 24.3 | 25.2 | 25.2 |
-| Model rise against the transistors (%) | 3.57 | - | 0.591 | - | 3.92 | - | 6.82 | - |
+| Figure | tt, model | tt, transistors |
+|---|---|---|
+| Laser current rise, 20-80 % (ps) | 56.7 | 54.1 |
+| Laser current fall, 20-80 % (ps) | 65.4 | 62.4 |
+| Eye height, share of the amplitude (%) | 99.4 | 92.8 |
+| Laser current amplitude (mA) | 5.89 | 5.59 |
+| Model rise against the transistors (%) | 4.72 | - |
+
+The model's own LA gain comes from its response to a 10 mVpp differential step, on the model_gain bench of `signoff run signoff/saadrv.toml` at tt, ss, ss_cold and ff. The gain of the transistors is the extracted core's from `signoff run signoff/la_core.toml`.
+
+| LA gain (dB) | tt | ss | ss_cold | ff |
+|---|---|---|---|---|
+| Model, 10 mVpp differential step | 23.0 | 21.7 | 24.2 | 25.2 |
+| Transistors, extracted LA core | 23.0 | 21.8 | 24.3 | 25.2 |
 
 The long eye runs a PRBS15 record (32767 bits) on the model at tt and ss, with the parameters that the model bench fits at that corner, far longer than the transistor benches can run. Its figures come from `make longeye CORNER=tt` and `make longeye CORNER=ss`. The model's eye is more open than the transistors' (the table above), as it has no pattern memory beyond its own filters, so the long eye shows the edges and ringing rather than the closure.
 
 | Figure | tt | ss |
 |---|---|---|
-| Eye height, share of the amplitude (%) | 95.1 | 97.6 |
-| Deterministic jitter (ps) | 16.9 | 18.1 |
-| Laser current rise, 20-80 % (ps) | 45.5 | 53.1 |
-| Laser current fall, 20-80 % (ps) | 55.1 | 64.9 |
-| Laser current amplitude (mA) | 5.84 | 5.96 |
+| Eye height, share of the amplitude (%) | 99.4 | 100 |
+| Deterministic jitter (ps) | 7.10 | 6.38 |
+| Laser current rise, 20-80 % (ps) | 56.8 | 68.2 |
+| Laser current fall, 20-80 % (ps) | 65.5 | 78.2 |
+| Laser current amplitude (mA) | 5.89 | 5.89 |
 | Bits | 32767 | 32767 |
 
 ![Model long eye at tt](longeye_tt.png)
