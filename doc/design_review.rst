@@ -193,7 +193,7 @@ Findings
      - moderate
      - The runs between blocks (pads, spiral ends, cm2, the output-pair gates, OUT to its pad, the tail, ibias, and the nbias, ndac, ncasc and vcasc lines) are subcircuits in ``spice/wire_loads.spice``, which ``saadrv.spice``, ``outcap`` and the model's output step include. OUT keeps 77 fF inside the output stage and 23 fF for the run to its pad (200 um of 2.5 um metal3). current_dac lost its ``base`` parameter: a spare unit with its own switch has its enable on a port, tied high in the bias DAC and low in the mod DAC, and each of the nine units is its own device. The half-width fault patches the DAC cell's always-on unit.
      - ``outcap`` at ss before and after the move; the faults check catches the DAC fault at ``modulation_2ma``.
-     - Met. ``outcap`` at ss read 0.59122 pF before the move and 0.59124 pF after it, and ``ac`` at ss 21.772 dB and 2.245 GHz both times. The mod DAC's off spare unit then took 2 fF off OUT at ss (0.589 pF), through the tail. With the DAC fault patched, ``modulation`` at tt reads 24.9 % at 2 mA, so the fault is caught at ``modulation_2ma``. A spare unit whose gate was tied straight to vss stalled the LA step transient at ss_cold, so it is switched like the bits (design failures, DAC spare unit tied to vss stalled a transient).
+     - Met. ``outcap`` at ss read 0.59122 pF before the move and 0.59124 pF after it (400 um cascodes, before the cascode source filter of R21), and ``ac`` at ss 21.772 dB and 2.245 GHz both times. The mod DAC's off spare unit then took 2 fF off OUT at ss (0.589 pF), through the tail. With the DAC fault patched, ``modulation`` at tt reads 24.9 % at 2 mA, so the fault is caught at ``modulation_2ma``. A spare unit whose gate was tied straight to vss stalled the LA step transient at ss_cold, so it is switched like the bits (design failures, DAC spare unit tied to vss stalled a transient).
    * - R19
      - The crossings were recorded before the eye measurement moved to the eye centre, so their eye figures were on the old definition.
      - moderate
