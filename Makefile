@@ -2,17 +2,21 @@ CORNER ?= tt
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIG := signoff/saadrv.toml
-CORE := signoff/la_core.toml
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIM = build/signoff/saadrv.sim.$(1)/spec/$(1)/$(CORNER)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# drawn blocks: one Magic script each in layout/, one analog configuration each in signoff/
+DRAWN := $(filter-out draw,$(basename $(notdir $(wildcard layout/*.tcl))))
+GDS := $(DRAWN:%=build/layout/%.gds)
+PACKAGES := build/python-packages
 
 .PHONY: tb eye ac noise mc model longeye crossings range transfer stimulus plots datasheet test check layout drc lvs pex
 
 # whole channel at one corner; the laser-current record stays in build/tb/CORNER.
 # signoff sim exits 1 when a row misses (printed above, and make check judges it), so exit 1
 # still copies the record. A missing or truncated record then fails cp or eye.measure.
-tb:
+tb: $(GDS) $(PACKAGES)
 	signoff sim $(CONFIG) eye --corner $(CORNER) || [ $$? -eq 1 ]
 	mkdir -p build/tb/$(CORNER)
 	cp $(call SIM,eye)/eye.dat $(call SIM,eye)/run.log build/tb/$(CORNER)/
@@ -20,19 +24,19 @@ tb:
 eye: tb
 	$(PYTHON) -m eye.measure --dir build/tb/$(CORNER) --bit-rate 2.56e9
 
-ac:
+ac: $(GDS)
 	signoff sim $(CONFIG) ac --corner $(CORNER)
 
-noise:
+noise: $(GDS)
 	signoff sim $(CONFIG) noise --corner $(CORNER)
 
 # offset over 50 fixed-seed mismatch samples at tt
-mc:
+mc: $(GDS)
 	signoff sim $(CONFIG) offset --corner tt --samples 50
 
 # block fits, the real-number model and the transistors at one corner; the fitted parameters
 # and the bench's log stay in build/model/CORNER
-model:
+model: $(GDS) $(PACKAGES)
 	signoff sim $(CONFIG) model --corner $(CORNER) || [ $$? -eq 1 ]
 	mkdir -p build/model/$(CORNER)
 	cp $(call SIM,model)/params.txt $(call SIM,model)/command.log build/model/$(CORNER)/
@@ -46,7 +50,7 @@ longeye: model
 # each block's shortest bench at the crossings of the ranges, outside CI; every run goes
 # ahead and the target fails at the end if any did
 CROSSINGS := benches/crossings/crossings.toml
-crossings: layout
+crossings: $(GDS)
 	@status=0; \
 	for corner in ss_lowrc ff_hot; do \
 	    for bench in ac modulation compliance eye; do \
@@ -61,7 +65,7 @@ crossings: layout
 # the eye at the ends of the guaranteed range at the four corners, outside CI; every run
 # goes ahead and the target fails at the end if any did
 RANGE := benches/range/range.toml
-range: layout
+range: $(GDS)
 	@status=0; \
 	for corner in tt ss ss_cold ff; do \
 	    for bench in eye_8ma_4ma eye_3ma_9ma eye_1ma_9ma; do \
@@ -72,7 +76,7 @@ range: layout
 
 # every MOD and BIAS code at one corner, outside CI, with the table in build/transfer/CORNER
 TRANSFER := benches/transfer/transfer.toml
-transfer: layout
+transfer: $(GDS)
 	signoff sim $(TRANSFER) transfer --corner $(CORNER)
 	mkdir -p build/transfer/$(CORNER)
 	cp build/signoff/transfer.sim.transfer/spec/transfer/$(CORNER)/transfer.csv build/transfer/$(CORNER)/
@@ -83,35 +87,49 @@ stimulus:
 	$(PYTHON) -m eye.prbs --name prbs7_2g56_zero --bit-rate 2.56e9 --first zero --out benches/stim/prbs7_2g56_zero.spice
 	$(PYTHON) -m eye.prbs --name prbs7_5g12 --bit-rate 5.12e9 --first one --out benches/stim/prbs7_5g12.spice
 
-# LA core; writes build/layout/la_core.gds and la_core.mag.
+# Python packages that the benches' measurement and the tests import
+$(PACKAGES): requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	mkdir -p build
+	touch $@
+
+# One GDS a drawn block, built once as a file target for the targets that simulate it.
 # Magic exits 0 after an error in the script, so the GDS is removed first and a missing one fails.
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
+	rm -f $@ build/layout/$*.mag
+	$(MAGIC) $< < /dev/null
+	test -s $@
+
+# every drawn block anew (a fault's patched script too)
 layout:
-	rm -f build/layout/la_core.gds build/layout/la_core.mag
-	$(MAGIC) layout/la_core.tcl < /dev/null
-	test -s build/layout/la_core.gds
+	rm -f $(GDS)
+	$(MAKE) --no-print-directory $(GDS)
 
 drc: layout
-	signoff run $(CORE) --only drc
+	@for cell in $(DRAWN); do signoff run signoff/$$cell.toml --only drc || exit 1; done
 
 lvs: layout
-	signoff run $(CORE) --only lvs
+	@for cell in $(DRAWN); do signoff run signoff/$$cell.toml --only lvs || exit 1; done
 
-# extracted core in build/extracted, then ac and eye of the whole channel on it
+# extracted blocks in build/extracted, then ac and eye of the whole channel on them
 pex: layout
-	signoff run $(CORE) --only pex
-	signoff extract $(CORE) la_core
+	@for cell in $(DRAWN); do \
+	    signoff run signoff/$$cell.toml --only pex && signoff extract signoff/$$cell.toml $$cell || exit 1; \
+	done
 	signoff sim $(CONFIG) ac --corner $(CORNER)
 	signoff sim $(CONFIG) eye --corner $(CORNER)
 
-# eye diagrams at tt and ss from the last sign-off run, the core layout and its size
+# eye diagrams at tt and ss from the last sign-off run, and each drawn block with its size
 # (klayout module in PYTHON_EXE)
 SIGNOFF_EYE = build/signoff/saadrv/spec/eye/$(1)/eye.dat
 EYE_TITLE = PRBS7 at 2.56 Gb/s, 6 mA modulation, 4 mA bias, $(1) (signoff run $(CONFIG))
-plots: layout
+plots: $(GDS)
 	$(PYTHON) -m eye.plot $(call SIGNOFF_EYE,tt) --out doc/eye_tt.png --title "$(call EYE_TITLE,tt)"
 	$(PYTHON) -m eye.plot $(call SIGNOFF_EYE,ss) --out doc/eye_ss.png --title "$(call EYE_TITLE,ss)"
-	$(PYTHON_EXE) layout/plot.py build/layout/la_core.gds --out doc/la_core_layout.png
-	$(PYTHON_EXE) layout/size.py build/layout/la_core.gds > build/layout/la_core_size.txt
+	@for cell in $(DRAWN); do \
+	    $(PYTHON_EXE) layout/plot.py build/layout/$$cell.gds --out doc/$${cell}_layout.png && \
+	    $(PYTHON_EXE) layout/size.py build/layout/$$cell.gds > build/layout/$${cell}_size.txt || exit 1; \
+	done
 
 # doc/datasheet.md from the last sign-off run of both configurations, which make check leaves;
 # it never starts one, so a missing run stops it before the longer targets
@@ -124,7 +142,7 @@ datasheet:
 	$(MAKE) plots
 	$(PYTHON) doc/datasheet.py
 
-test:
+test: $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 
 check: test layout
