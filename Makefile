@@ -62,17 +62,12 @@ crossings: $(GDS)
 	done; \
 	exit $$status
 
-# the eye at the ends of the guaranteed range at the four corners, outside CI; every run
-# goes ahead and the target fails at the end if any did
+# the eye at the ends of the guaranteed range at the four corners, outside CI, in one run whose
+# records and tables stay in build/range; it fails when any row misses there
 RANGE := benches/range/range.toml
-range: $(GDS)
-	@status=0; \
-	for corner in tt ss ss_cold ff; do \
-	    for bench in eye_8ma_4ma eye_3ma_9ma eye_1ma_9ma; do \
-	        signoff sim $(RANGE) $$bench --corner $$corner || status=1; \
-	    done; \
-	done; \
-	exit $$status
+JOBS ?= $(shell nproc)
+range: $(GDS) $(PACKAGES)
+	signoff sim $(RANGE) eye_8ma_4ma eye_3ma_9ma eye_1ma_9ma --corner tt,ss,ss_cold,ff -j $(JOBS) --out build/range
 
 # every MOD and BIAS code at one corner, outside CI, with the table in build/transfer/CORNER
 TRANSFER := benches/transfer/transfer.toml
@@ -89,7 +84,7 @@ stimulus:
 
 # Python packages that the benches' measurement and the tests import
 $(PACKAGES): requirements.txt
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 	mkdir -p build
 	touch $@
 
@@ -137,6 +132,7 @@ datasheet:
 	@test -s build/signoff/saadrv/spec/values.csv -a -s build/signoff/la_core/spec/values.csv || \
 	    { echo "datasheet: no sign-off run of both configurations in build/signoff (make check)" >&2; exit 1; }
 	$(MAKE) transfer CORNER=tt
+	$(MAKE) range || echo "datasheet: make range missed a row (signoff/pending lists it); its records are read all the same"
 	$(MAKE) longeye CORNER=tt
 	$(MAKE) longeye CORNER=ss
 	$(MAKE) plots

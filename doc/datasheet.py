@@ -17,7 +17,10 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 CHANNEL = "signoff/saadrv.toml"
-CORE = "signoff/la_core.toml"
+SIGNOFF = "signoff"
+LA_CELL = "la_core"
+RANGE = "benches/range/range.toml"
+RANGE_OUT = "range"     # make range: signoff sim --out build/range
 TOP = "spice/saadrv.spice"
 IREF_SOURCE = "benches/load/iref.spice"
 PENDING = "signoff/pending"
@@ -34,6 +37,13 @@ LONGEYE_FIGURES = ("eye_height_pct", "dj_ps", "rise_ps", "fall_ps", "amplitude_m
 EYE_CORNERS = ("tt", "ss")
 LONGEYE_CORNERS = ("tt", "ss")
 TRANSFER_CORNER = "tt"
+EYE_FIGURES = ("amplitude_ma", "eye_height_pct")
+# eye.measure runs as each eye bench's post step, and signoff keeps a step's output in
+# post.log beside the deck's run.log, which holds ngspice's lines alone.
+EYE_LOG = "post.log"
+AMPLITUDE_BENCHES = (("channel", "eye_1ma"), ("channel", "eye"), ("range", "eye_8ma_4ma"))
+SETTLED_FIGURES = (("modulation.error2_pct", 2.0), ("modulation.error8_pct", 8.0))
+MODULATION_BENCH_BIAS_MA = 4.0
 GUARANTEED_MA = 12.0
 TRANSFER_BIAS_MA = 4.0     # modulation sweep, the eye's bias
 TRANSFER_MOD_MA = 1.0      # bias sweep, inside the guaranteed range at every code
@@ -175,9 +185,10 @@ class Row:
 class Config:
     path: str
     name: str
+    kind: str
     corners: dict
     benches: dict
-    drawn: set
+    drawn: list
     rows: list
 
     @property
@@ -202,26 +213,33 @@ def read_toml(path):
         raise DatasheetError(f"{path}: {error}") from None
 
 
-def load_config(relative, root=ROOT):
+def includes_of(data):
+    includes = data.get("include", [])
+    return [includes] if isinstance(includes, str) else includes
+
+
+def config_parts(relative, root, locked=False):
     data = read_toml(root / relative)
     parts = []
-    includes = data.get("include", [])
-    for include in [includes] if isinstance(includes, str) else includes:
-        parts.append((read_toml(root / include), True))
-    parts.append((data, False))
+    for include in includes_of(data):
+        parts += config_parts(include, root, locked=True)
+    return parts + [(data, locked)]
 
-    corners, benches, rows, drawn = {}, {}, [], set()
+
+def load_config(relative, root=ROOT):
+    parts = config_parts(relative, root)
+    corners, benches, rows, drawn, kind = {}, {}, [], [], None
     for part, locked in parts:
+        kind = part.get("kind", kind)
         for corner in part.get("corner", []):
             corners[corner["name"]] = corner
         for bench in part.get("bench", []):
             benches[bench["name"]] = bench
-        for cell in part.get("cell", []):
-            if "layout" in cell:
-                drawn.add(cell["name"])
+        cells = [cell["name"] for cell in part.get("cell", []) if "layout" in cell]
         library = part.get("library", {})
         if "layout" in library:
-            drawn.update(library.get("cells", []))
+            cells += library.get("cells", [])
+        drawn += [cell for cell in cells if cell not in drawn]
         for spec in part.get("spec", []):
             if "." not in spec.get("figure", ""):
                 raise DatasheetError(f"{relative}: row {spec.get('name')} has no BENCH.NAME figure")
@@ -231,8 +249,30 @@ def load_config(relative, root=ROOT):
                             stretch=bool(spec.get("stretch", False)), locked=locked))
     if not corners:
         raise DatasheetError(f"{relative}: no corners")
-    name = data.get("name", Path(relative).stem)
-    return Config(path=str(relative), name=name, corners=corners, benches=benches, drawn=drawn, rows=rows)
+    name = parts[-1][0].get("name", Path(relative).stem)
+    return Config(path=str(relative), name=name, kind=kind, corners=corners, benches=benches, drawn=drawn, rows=rows)
+
+
+# A limits file that another configuration includes is part of that one, not a configuration of its own.
+def drawn_configs(channel, root=ROOT, folder=SIGNOFF):
+    paths = sorted((Path(root) / folder).glob("*.toml"))
+    included = {(Path(root) / include).resolve() for path in paths for include in includes_of(read_toml(path))}
+    configs = []
+    for path in paths:
+        if path.resolve() in included:
+            continue
+        config = load_config(path.relative_to(root) if path.is_relative_to(root) else path, root)
+        if config.kind != "analog":
+            continue
+        if len(config.drawn) != 1:
+            raise DatasheetError(f"{config.path}: {len(config.drawn)} cells with a layout, a drawn block's configuration lists one")
+        if any(other.drawn == config.drawn for other in configs):
+            raise DatasheetError(f"{config.path}: {config.drawn[0]} has a second configuration in {folder}")
+        configs.append(config)
+    if not configs:
+        raise DatasheetError(f"{Path(root) / folder}: no analog configuration of a drawn block")
+    order = channel.drawn + sorted(config.drawn[0] for config in configs if config.drawn[0] not in channel.drawn)
+    return sorted(configs, key=lambda config: order.index(config.drawn[0]))
 
 
 def places(row, config):
@@ -247,7 +287,8 @@ def places(row, config):
 
 # SIGN-OFF RESULTS
 
-def read_values(path, config):
+# A signoff sim run holds the rows of the benches that it ran, so benches narrows the rows expected.
+def read_values(path, config, benches=None):
     lines = read_text(path, "values of the sign-off run").splitlines()
     if not lines or lines[0].strip() != VALUES_HEADER:
         raise DatasheetError(f"{path}: the header must be '{VALUES_HEADER}'")
@@ -271,6 +312,8 @@ def read_values(path, config):
 
     values = {}
     for row in config.rows:
+        if benches is not None and row.bench not in benches:
+            continue
         expected = places(row, config)
         missing = [where for where in expected if (row.name, where) not in found]
         if missing:
@@ -417,28 +460,72 @@ def view_of(row, config, root):
     deck = read_text(root / deck_path, "bench deck")
     includes = re.findall(r"^\.include\s+(\S+)", deck, flags=re.MULTILINE | re.IGNORECASE)
     if any(include.endswith("load/board.spice") for include in includes):
-        return "channel schematic" + (", extracted LA core" if "la_core" in config.drawn else "")
+        return f"channel, extracted {series(config.drawn)}" if config.drawn else "channel schematic"
     cells = [Path(include).stem for include in includes if "/spice/" in "/" + include]
     if not cells:
         raise DatasheetError(f"{deck_path}: includes no board and no project cell")
-    return "schematic: " + ", ".join(cells)
+    extracted = [cell for cell in cells if cell in config.drawn]
+    schematic = [cell for cell in cells if cell not in config.drawn]
+    words = [f"extracted {series(extracted)}"] if extracted else []
+    return ", ".join(words + (["schematic: " + ", ".join(schematic)] if schematic else []))
 
 
-def collect_results(channel, channel_values, channel_table, core, core_values, core_table, root=ROOT):
+@dataclass
+class Block:
+    config: Config
+    cell: str
+    run: str
+    values: dict
+    results: list
+    size: dict
+    area: float
+    checks: dict
+
+
+# A block's own configuration locks nothing, so a row is the specification's when the channel locks it.
+def read_block(build, config, channel, root=ROOT):
+    specified = {row.name for row in channel.rows if row.locked}
+    spec = Path(build) / f"signoff/{config.name}/spec"
+    values = read_values(spec / "values.csv", config)
+    table = read_table(spec / "table.md", config)
+    run = f"`signoff run {config.path}`"
     results = []
-    core_names = {row.name for row in core.rows}
-    for row in core.rows:
-        bad = [where for where, (_, netlist) in core_values[row.name].items() if netlist != "layout"]
+    for row in config.rows:
+        bad = [where for where, (_, netlist) in values[row.name].items() if netlist != "layout"]
         if bad:
-            raise DatasheetError(f"{core.path}: row {row.name} was not judged on the layout at {', '.join(bad)}")
+            raise DatasheetError(f"{config.path}: row {row.name} was not judged on the layout at {', '.join(bad)}")
+        results.append(Result(row, table[row.name], values[row.name], run, view_of(row, config, root),
+                              own=row.name not in specified))
+    size, area, checks = read_layout(build, config, config.drawn[0])
+    return Block(config=config, cell=config.drawn[0], run=run, values=values, results=results, size=size, area=area,
+                 checks=checks)
+
+
+def block_named(blocks, cell):
+    for block in blocks:
+        if block.cell == cell:
+            return block
+    raise DatasheetError(f"no drawn block {cell} among {series(block.cell for block in blocks)}")
+
+
+# A channel row that a drawn block's configuration also holds is shown from that block's run, on its layout.
+def collect_results(channel, channel_values, channel_table, blocks, root=ROOT):
+    held = {}
+    for block in blocks:
+        for result in block.results:
+            if result.row.name in held:
+                raise DatasheetError(f"row {result.row.name} stands in both {held[result.row.name].run} and {result.run}")
+            held[result.row.name] = result
+    results = []
     for row in channel.rows:
-        if row.name in core_names:
-            core_row = core.row(row.name)
-            results.append(Result(core_row, core_table[row.name], core_values[row.name], f"`signoff run {core.path}`",
-                                  "extracted LA core, other blocks as schematics", own=not row.locked))
-        else:
+        if row.name not in held:
             results.append(Result(row, channel_table[row.name], channel_values[row.name], f"`signoff run {channel.path}`",
                                   view_of(row, channel, root), own=not row.locked))
+            continue
+        block = held[row.name]
+        if (block.row.figure, block.row.minimum, block.row.maximum) != (row.figure, row.minimum, row.maximum):
+            raise DatasheetError(f"row {row.name} has another figure or limit in {block.run} than in {channel.path}")
+        results.append(block)
     return results
 
 
@@ -454,14 +541,18 @@ def figure_words(result):
     return result.judged.words + (" (own row)" if result.own else "")
 
 
+def corner_cells(result, corners):
+    return [number(result.values[corner][0], result.row.unit) if corner in result.values else "-" for corner in corners]
+
+
 def results_table(results, corners):
     header = ["Figure", "Unit", "Limit", *corners, "Status", "Run", "View"]
     rows = []
     for result in results:
         if result.row.samples:
             continue
-        cells = [number(result.values[corner][0], result.row.unit) if corner in result.values else "-" for corner in corners]
-        rows.append([figure_words(result), result.row.unit, result.judged.limit, *cells, status_text(result), result.run, result.view])
+        rows.append([figure_words(result), result.row.unit, result.judged.limit, *corner_cells(result, corners),
+                     status_text(result), result.run, result.view])
     return markdown_table(header, rows)
 
 
@@ -516,24 +607,26 @@ def model_corners(config):
     return [corner for corner in config.corners if corner in corners]
 
 
-def read_model(build, config, values):
-    logs = {}
-    for corner in model_corners(config):
-        logs[corner] = read_figures(log_path(build, config, corner), MODEL_FIGURES, "model bench log", strict=False)
-    for row in config.rows:
-        if row.bench != "model":
-            continue
+# A log left by another run would not match the values, so each figure that a row judges is checked
+# against the row's value at that corner.
+def read_bench_logs(spec, config, values, bench, corners, names, log):
+    rows = [row for row in config.rows if row.bench == bench and row.printed in names and not row.samples and row.name in values]
+    if not rows:
+        raise DatasheetError(f"{config.path}: no row judges a figure of the {bench} bench's {log}, to tie it to the run")
+    logs = {corner: read_figures(Path(spec) / f"{bench}/{corner}/{log}", names, f"{bench} bench log", strict=False)
+            for corner in corners}
+    for row in rows:
         for where, (value, _) in values[row.name].items():
-            if row.printed not in logs[where]:
-                logs[where].update(read_figures(log_path(build, config, where), (row.printed,), "model bench log", strict=False))
             logged = logs[where][row.printed]
             if not math.isclose(logged, value, rel_tol=1e-3, abs_tol=1e-9):
-                raise DatasheetError(f"model log at {where}: {row.printed} = {logged:g}, the run's values give {value:g}")
+                raise DatasheetError(f"{bench} log at {where}: {row.printed} = {logged:g}, the run's values give {value:g}")
     return logs
 
 
-def log_path(build, config, corner):
-    return Path(build) / f"signoff/{config.name}/spec/model/{corner}/command.log"
+def read_model(build, config, values):
+    spec = Path(build) / f"signoff/{config.name}/spec"
+    printed = [row.printed for row in config.rows if row.bench == "model" and row.printed not in MODEL_FIGURES]
+    return read_bench_logs(spec, config, values, "model", model_corners(config), (*MODEL_FIGURES, *printed), "command.log")
 
 
 def model_table(logs):
@@ -662,6 +755,89 @@ def transfer_tables(points):
     return lines
 
 
+# AMPLITUDE AT THE EYE CENTRE
+
+@dataclass
+class Amplitude:
+    bench: str
+    run: str
+    codes: tuple
+    values: dict
+
+    @property
+    def modulation_ma(self):
+        return self.codes[0] + 1
+
+    @property
+    def bias_ma(self):
+        return self.codes[1] + 2
+
+
+def deck_codes(config, bench, root=ROOT):
+    deck_path = config.benches.get(bench, {}).get("deck")
+    if not deck_path:
+        raise DatasheetError(f"{config.path}: no deck for bench {bench}")
+    params = {}
+    for line in read_text(root / deck_path, "bench deck").splitlines():
+        if line.lower().startswith(".param"):
+            params.update((name.lower(), text) for name, text in re.findall(r"(\w+)\s*=\s*(\S+)", line[len(".param"):]))
+    codes = [params.get(name, "") for name in ("modcode", "biascode")]
+    if not all(code.isdigit() and int(code) <= 7 for code in codes):
+        raise DatasheetError(f"{deck_path}: modcode and biascode are not both a code from 0 to 7")
+    return tuple(int(code) for code in codes)
+
+
+def read_amplitudes(build, channel, channel_values, root=ROOT, range_path=RANGE):
+    range_config = load_config(range_path, root)
+    range_spec = Path(build) / RANGE_OUT / "spec"
+    range_benches = [bench for source, bench in AMPLITUDE_BENCHES if source == "range"]
+    sources = {
+        "channel": (channel, Path(build) / f"signoff/{channel.name}/spec", channel_values, f"`signoff run {channel.path}`"),
+        "range": (range_config, range_spec, read_values(range_spec / "values.csv", range_config, range_benches), "`make range`"),
+    }
+    amplitudes = []
+    for source, bench in AMPLITUDE_BENCHES:
+        config, spec, values, run = sources[source]
+        logs = read_bench_logs(spec, config, values, bench, list(channel.corners), EYE_FIGURES, EYE_LOG)
+        amplitudes.append(Amplitude(bench=bench, run=run, codes=deck_codes(config, bench, root),
+                                    values={corner: figures["amplitude_ma"] for corner, figures in logs.items()}))
+    return amplitudes
+
+
+def settled_results(results):
+    found = []
+    for figure, setting in SETTLED_FIGURES:
+        matches = [result for result in results if result.row.figure == figure and not result.row.samples]
+        if len(matches) != 1:
+            raise DatasheetError(f"{len(matches)} rows judge {figure} at the corners, the datasheet shows one")
+        found.append((matches[0], setting))
+    return found
+
+
+def signed(value):
+    return f"{value:+.2f}"
+
+
+def amplitude_table(amplitudes, transfer, settled, corners):
+    rows = []
+    for amplitude in amplitudes:
+        setting = amplitude.modulation_ma
+        cells = [f"{number(value)} ({signed(100 * (value - setting) / setting)})" for value in
+                 (amplitude.values[corner] for corner in corners)]
+        rows.append(["Amplitude at the eye centre, mA (error, %)", f"{setting:g} on {amplitude.bias_ma:g}", *cells,
+                     f"{amplitude.bench} bench of {amplitude.run}"])
+    for amplitude in amplitudes:
+        point = transfer[amplitude.codes]
+        cells = [f"{number(point['modulation_ma'])} ({signed(point['modulation_error_pct'])})" if corner == TRANSFER_CORNER
+                 else "-" for corner in corners]
+        rows.append(["Settled modulation, mA (error, %)", f"{amplitude.modulation_ma:g} on {amplitude.bias_ma:g}", *cells,
+                     f"`make transfer CORNER={TRANSFER_CORNER}`"])
+    for result, setting in settled:
+        rows.append(["Settled error, magnitude (%)", f"{setting:g} on {MODULATION_BENCH_BIAS_MA:g}",
+                     *corner_cells(result, corners), f"{result.row.bench} bench of {result.run}"])
+    return markdown_table(["Figure", "Modulation on bias (mA)", *corners, "Run"], rows)
+
+
 # PLOTS
 
 def save(figure, path, source):
@@ -772,13 +948,12 @@ def condition_table(channel, iref):
     return markdown_table(["Parameter", "Min", "Typ", "Max", "Unit"], rows)
 
 
-def corner_table(channel, core):
-    if list(channel.corners) != list(core.corners):
-        raise DatasheetError(f"{channel.path} and {core.path} have different corners")
+def corner_table(channel, blocks):
+    for block in blocks:
+        if block.config.corners != channel.corners or list(block.config.corners) != list(channel.corners):
+            raise DatasheetError(f"{channel.path} and {block.config.path} have different corners")
     rows = []
     for name, corner in channel.corners.items():
-        if core.corners[name] != corner:
-            raise DatasheetError(f"corner {name} differs between {channel.path} and {core.path}")
         vdda = corner.get("params", {}).get("vdda")
         if vdda is None:
             raise DatasheetError(f"{channel.path}: corner {name} sets no vdda")
@@ -791,66 +966,90 @@ def corner_table(channel, core):
     return markdown_table(["Corner", "Process", "VDD (V)", "VDDA (V)", "Temperature (C)", "Resistors", "Capacitors"], rows)
 
 
-def read_layout(build, core):
-    size = read_figures(Path(build) / "layout/la_core_size.txt", ("width_um", "height_um"), "layout size", strict=True)
-    report_path = Path(build) / f"signoff/{core.name}/report.json"
-    text = read_text(report_path, "la_core sign-off report")
+def read_layout(build, config, cell):
+    size = read_figures(Path(build) / f"layout/{cell}_size.txt", ("width_um", "height_um"), "layout size", strict=True)
+    report_path = Path(build) / f"signoff/{config.name}/report.json"
+    text = read_text(report_path, f"{cell} sign-off report")
     try:
         report = json.loads(text)
-        area = float(report["figures"]["la_core.area_um2"])
+        area = float(report["figures"][f"{cell}.area_um2"])
         checks = {name: report["checks"][name]["status"] for name in ("drc", "lvs")}
     except (ValueError, KeyError, TypeError) as error:
         raise DatasheetError(f"{report_path}: no area or DRC and LVS status ({error})") from None
     if abs(size["width_um"] * size["height_um"] - area) > 0.5:
-        raise DatasheetError(f"the layout measures {size['width_um']:g} x {size['height_um']:g} um, "
-                             f"the la_core run judged {area:g} um2. Run make check again")
+        raise DatasheetError(f"{cell} measures {size['width_um']:g} x {size['height_um']:g} um, "
+                             f"the {config.name} run judged {area:g} um2. Run make check again")
     return size, area, checks
 
 
 # DOCUMENT
 
+def results_words(channel, blocks):
+    channel_words = f"the channel with {series(channel.drawn)} extracted" if channel.drawn else "the channel schematic"
+    return (f"Each figure comes from the last `signoff run {channel.path}` or from the last run of a drawn block's "
+            f"configuration ({series(block.run for block in blocks)}). A row that a block's configuration also holds "
+            f"is shown from that run, judged with the block extracted. The other rows run {channel_words}, or the "
+            "blocks that their bench includes, and the model rows run the model. The limits are the specification's, "
+            "and an own row holds one of the project's budgets (Design review, section Budgets). A stretch row is "
+            "reported and gates nothing. A dash marks a corner where the row is not held.")
+
+
+def layout_lines(blocks, corners):
+    lines = [f"Each drawn block has a sign-off configuration in {SIGNOFF}/, whose run checks DRC and LVS on the block's "
+             "layout and judges its rows with the block extracted. The pictures show the conductors only and are "
+             "drawn by `make plots`.", ""]
+    for block in blocks:
+        drc, lvs = block.checks["drc"], block.checks["lvs"]
+        lines += [f"### {block.cell}", "", f"![{block.cell} layout]({block.cell}_layout.png)", "",
+                  f"The {block.cell} block measures {block.size['width_um']:.1f} x {block.size['height_um']:.1f} um "
+                  f"({block.area:.0f} um2). DRC {'passes' if drc == 'pass' else 'reads ' + drc} and LVS "
+                  f"{'matches' if lvs == 'pass' else 'reads ' + lvs} in {block.run}.", "",
+                  *results_table(block.results, corners), ""]
+    return lines
+
+
 def generate(build, doc, root=ROOT):
     build, doc = Path(build), Path(doc)
     channel = load_config(CHANNEL, root)
-    core = load_config(CORE, root)
+    corners = list(channel.corners)
 
     channel_spec = build / f"signoff/{channel.name}/spec"
-    core_spec = build / f"signoff/{core.name}/spec"
     channel_values = read_values(channel_spec / "values.csv", channel)
     channel_table = read_table(channel_spec / "table.md", channel)
-    core_values = read_values(core_spec / "values.csv", core)
-    core_table = read_table(core_spec / "table.md", core)
-    results = collect_results(channel, channel_values, channel_table, core, core_values, core_table, root)
+    blocks = [read_block(build, config, channel, root) for config in drawn_configs(channel, root)]
+    results = collect_results(channel, channel_values, channel_table, blocks, root)
+    la = block_named(blocks, LA_CELL)
     pending = read_pending(root / PENDING)
 
     for corner in EYE_CORNERS:
         need_file(channel_spec / f"eye/{corner}/eye.dat", "eye record of the sign-off run")
         need_file(doc / f"eye_{corner}.png", "eye plot (make plots)")
-    need_file(doc / "la_core_layout.png", "layout picture (make plots)")
+    for block in blocks:
+        need_file(doc / f"{block.cell}_layout.png", "layout picture (make plots)")
     logs = read_model(build, channel, channel_values)
     longeye = read_longeye(build)
     transfer = read_transfer(build / f"transfer/{TRANSFER_CORNER}/transfer.csv")
-    responses = read_responses(build, core, core_values)
-    size, area, checks = read_layout(build, core)
+    responses = read_responses(build, la.config, la.values)
     ports = read_ports(root)
     iref = read_iref(root)
 
-    plot_response(responses, core, doc / "la_response.png")
+    amplitudes = read_amplitudes(build, channel, channel_values, root)
+
+    plot_response(responses, la.config, doc / "la_response.png")
     plot_transfer(transfer, doc / f"transfer_{TRANSFER_CORNER}.png")
     for corner in LONGEYE_CORNERS:
         shutil.copyfile(build / f"longeye/{corner}/eye.png", doc / f"longeye_{corner}.png")
 
-    corners = list(channel.corners)
     model_gain = channel_values[channel.row(MODEL_GAIN_ROW).name]
-    text = document(channel, core, results, pending, corners, logs, model_gain, core_values, longeye, transfer, size,
-                    area, checks, ports, iref)
+    text = document(channel, blocks, results, pending, corners, logs, model_gain, longeye, transfer, amplitudes, ports, iref)
     (doc / "datasheet.md").write_text("\n".join(text).rstrip() + "\n")
 
 
-def document(channel, core, results, pending, corners, logs, model_gain, core_values, longeye, transfer, size, area,
-             checks, ports, iref):
+def document(channel, blocks, results, pending, corners, logs, model_gain, longeye, transfer, amplitudes, ports, iref):
     run_channel = f"`signoff run {channel.path}`"
-    run_core = f"`signoff run {core.path}`"
+    la = block_named(blocks, LA_CELL)
+    held = {row.name for row in channel.rows}
+    block_only = [result for block in blocks for result in block.results if result.row.name not in held]
     iref_text = f"{iref * 1e6:g} uA"
     lines = [
         "<!-- Generated by make datasheet (doc/datasheet.py) from the last signoff run; edit the generator, not this file. -->",
@@ -873,21 +1072,17 @@ def document(channel, core, results, pending, corners, logs, model_gain, core_va
         "",
         *condition_table(channel, iref),
         "",
-        "Both sign-off configurations use the corners below.",
+        "The sign-off configurations of the channel and of the drawn blocks use the corners below.",
         "",
-        *corner_table(channel, core),
+        *corner_table(channel, blocks),
         "",
         "## Results",
         "",
-        f"Each figure comes from the last {run_channel} or {run_core}. The LA gain and bandwidth rows are judged on the "
-        "extracted LA core in the whole-channel ac deck. The other rows run the channel schematic with the extracted LA "
-        "core inside, or the block schematics that their bench includes, and the model rows run the model. The limits "
-        "are the specification's, and an own row holds one of the project's budgets (Design review, section Budgets). "
-        "A stretch row is reported and gates nothing. A dash marks a corner where the row is not held.",
+        results_words(channel, blocks),
         "",
         *results_table(results, corners),
         "",
-        *missed_lines(results, pending, (channel.name, core.name)),
+        *missed_lines(results + block_only, pending, (channel.name, *(block.config.name for block in blocks))),
         "Rows over fixed-seed mismatch samples:",
         "",
         *mismatch_table(results),
@@ -904,6 +1099,17 @@ def document(channel, core, results, pending, corners, logs, model_gain, core_va
         "",
         f"Laser current high and low against code (`make transfer CORNER={TRANSFER_CORNER}`).",
         "",
+        "## Modulation at the eye centre",
+        "",
+        "The amplitude at the eye centre is the difference of the one and zero level means over the central 20 % of "
+        "the eye, half a UI from the mean crossing, and its error is signed against the modulation setting. "
+        f"`make range` runs {RANGE} through `signoff sim` at {series(corners)} and keeps its records in "
+        f"build/{RANGE_OUT}. The settled modulation of `make transfer CORNER={TRANSFER_CORNER}` at the same settings "
+        f"stands beside them, with the settled error of the modulation bench of {run_channel}, which that bench "
+        "prints as a magnitude.",
+        "",
+        *amplitude_table(amplitudes, transfer, settled_results(results), corners),
+        "",
         "## Eye",
         "",
         "The eye benches run PRBS7 at 2.56 Gb/s with 6 mA modulation and 4 mA bias, from 400 mV of differential EMF "
@@ -919,18 +1125,12 @@ def document(channel, core, results, pending, corners, logs, model_gain, core_va
         "",
         "![LA response](la_response.png)",
         "",
-        f"Gain from the pads to the output-pair gates on the extracted core, from the ac bench of {run_core} at "
-        f"{series(core.corners)}.",
+        f"Gain from the pads to the output-pair gates on the extracted core, from the ac bench of {la.run} at "
+        f"{series(la.config.corners)}.",
         "",
         "## Layout",
         "",
-        "![LA core layout](la_core_layout.png)",
-        "",
-        f"The LA core measures {size['width_um']:.1f} x {size['height_um']:.1f} um ({area:.0f} um2). DRC "
-        f"{'passes' if checks['drc'] == 'pass' else 'reads ' + checks['drc']} and LVS "
-        f"{'matches' if checks['lvs'] == 'pass' else 'reads ' + checks['lvs']} in {run_core}. The picture shows the "
-        "conductors only and is drawn by `make plots`.",
-        "",
+        *layout_lines(blocks, corners),
         "## Model",
         "",
         f"The real-number model is set against the transistors by the model bench of {run_channel} at "
@@ -939,9 +1139,9 @@ def document(channel, core, results, pending, corners, logs, model_gain, core_va
         *model_table(logs),
         "",
         f"The model's own LA gain comes from its response to a 10 mVpp differential step, on the model_gain bench of "
-        f"{run_channel} at {series(model_gain)}. The gain of the transistors is the extracted core's from {run_core}.",
+        f"{run_channel} at {series(model_gain)}. The gain of the transistors is the extracted core's from {la.run}.",
         "",
-        *gain_table(model_gain, core_values["la_gain"]),
+        *gain_table(model_gain, la.values["la_gain"]),
         "",
         f"The long eye runs a PRBS15 record (32767 bits) on the model at {series(LONGEYE_CORNERS)}, with the "
         "parameters that the model bench fits at that corner, far longer than the transistor benches can run. Its "

@@ -8,8 +8,10 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases/datasheet"
-CHANNEL = "tests/cases/datasheet/channel.toml"
-CORE = "tests/cases/datasheet/core.toml"
+CHANNEL = "tests/cases/datasheet/signoff/channel.toml"
+CONFIGS = "tests/cases/datasheet/signoff"
+CORE = "tests/cases/datasheet/signoff/la_core.toml"
+RANGE = "tests/cases/datasheet/range.toml"
 
 loader = importlib.util.spec_from_file_location("datasheet", ROOT / "doc/datasheet.py")
 datasheet = importlib.util.module_from_spec(loader)
@@ -38,23 +40,22 @@ def replace_line(path, start, new):
     path.write_text("\n".join(lines) + "\n")
 
 
-def read_both(run):
+def read_both(run, configs=CONFIGS):
     channel = datasheet.load_config(CHANNEL)
-    core = datasheet.load_config(CORE)
     channel_values = datasheet.read_values(spec_folder(run, "channel") / "values.csv", channel)
     channel_table = datasheet.read_table(spec_folder(run, "channel") / "table.md", channel)
-    core_values = datasheet.read_values(spec_folder(run, "core") / "values.csv", core)
-    core_table = datasheet.read_table(spec_folder(run, "core") / "table.md", core)
-    results = datasheet.collect_results(channel, channel_values, channel_table, core, core_values, core_table)
-    return channel, channel_values, core_values, results
+    blocks = [datasheet.read_block(run, config, channel) for config in datasheet.drawn_configs(channel, folder=configs)]
+    results = datasheet.collect_results(channel, channel_values, channel_table, blocks)
+    return channel, channel_values, blocks, results
 
 
-def table_row(lines, first):
+def table_row(lines, first, **cells):
     split = lambda line: [cell.strip() for cell in line.strip()[1:-1].split("|")]
     header = split(lines[0])
-    rows = [split(line) for line in lines[2:] if split(line)[0].startswith(first)]
+    rows = [dict(zip(header, split(line))) for line in lines[2:] if split(line)[0].startswith(first)]
+    rows = [row for row in rows if all(row[name] == value for name, value in cells.items())]
     assert len(rows) == 1
-    return dict(zip(header, rows[0]))
+    return rows[0]
 
 
 # RESULTS
@@ -71,7 +72,10 @@ def test_each_value_lands_in_its_corner_column(run):
     jitter = table_row(lines, "Total jitter")
     assert (jitter["tt"], jitter["ss"]) == ("0.0434", "-")
     assert jitter["Status"] == "met"
-    assert jitter["View"] == "channel schematic, extracted LA core"
+    assert jitter["View"] == "channel, extracted la_core and output_stage"
+
+    capacitance = table_row(lines, "OUT capacitance")
+    assert (capacitance["tt"], capacitance["Run"]) == ("0.515", "`signoff run tests/cases/datasheet/signoff/output_stage.toml`")
 
     noise = table_row(lines, "Input noise")
     assert (noise["tt"], noise["ss"], noise["Status"]) == ("0.0967", "0.521", "reported (stretch, missed)")
@@ -83,7 +87,7 @@ def test_each_value_lands_in_its_corner_column(run):
 
 def test_missed_row_is_stated_with_its_figures(run):
     channel, _, _, results = read_both(run)
-    text = " ".join(datasheet.missed_lines(results, {"channel:spec:compliance"}, ("channel", "core")))
+    text = " ".join(datasheet.missed_lines(results, {"channel:spec:compliance"}, ("channel", "la_core")))
     assert "The row compliance is missed. It reads 0.259 and 0.312 V at tt and ss, where the limit is at most 0.3 V." in text
     assert "open items" in text
     assert "The row noise is missed" in text
@@ -106,17 +110,100 @@ def test_model_figures_land_in_their_columns(run):
 
 
 def test_model_gain_comes_from_the_values_at_each_corner(run):
-    _, channel_values, core_values, _ = read_both(run)
+    _, channel_values, blocks, _ = read_both(run)
+    core_values = datasheet.block_named(blocks, "la_core").values
     lines = datasheet.gain_table(channel_values["model_gain"], core_values["gain"])
     model, transistors = table_row(lines, "Model"), table_row(lines, "Transistors")
     assert (model["tt"], model["ss"]) == ("22.9", "21.4")
     assert (transistors["tt"], transistors["ss"]) == ("23.0", "21.8")
 
 
+# DRAWN BLOCKS
+
+def test_each_drawn_block_has_its_picture_size_and_rows(run):
+    channel, _, blocks, _ = read_both(run)
+    assert [block.cell for block in blocks] == ["la_core", "output_stage"]
+    lines = datasheet.layout_lines(blocks, list(channel.corners))
+    text = "\n".join(lines)
+    assert "![output_stage layout](output_stage_layout.png)" in text
+    assert ("The la_core block measures 78.5 x 55.0 um (4318 um2). DRC passes and LVS matches in "
+            f"`signoff run {CORE}`.") in text
+    assert "The output_stage block measures 40.0 x 25.5 um (1020 um2). DRC passes and LVS reads fail" in text
+
+    table = [line for line in lines[lines.index("### output_stage"):] if line.startswith("|")]
+    capacitance = table_row(table, "OUT capacitance, on the extracted output stage")
+    assert (capacitance["tt"], capacitance["ss"], capacitance["Status"]) == ("0.515", "0.569", "met")
+    assert capacitance["View"] == "extracted output_stage, schematic: current_dac, bias_gen, wire_loads"
+    assert "The other rows run the channel with la_core and output_stage extracted," in datasheet.results_words(channel, blocks)
+
+
+def test_one_drawn_block_leaves_the_other_rows_to_the_channel(run, tmp_path):
+    shutil.copytree(CASES / "signoff", tmp_path / "signoff")
+    (tmp_path / "signoff/output_stage.toml").unlink()
+    channel, _, blocks, results = read_both(run, tmp_path / "signoff")
+    assert [block.cell for block in blocks] == ["la_core"]
+    capacitance = table_row(datasheet.results_table(results, list(channel.corners)), "OUT capacitance")
+    assert (capacitance["tt"], capacitance["Run"]) == ("0.520", f"`signoff run {CHANNEL}`")
+    assert capacitance["View"] == "extracted output_stage, schematic: current_dac, bias_gen, wire_loads"
+    assert f"drawn block's configuration (`signoff run {tmp_path}/signoff/la_core.toml`)." in datasheet.results_words(channel, blocks)
+
+
+def test_block_row_on_the_schematic_fails(run):
+    replace_line(spec_folder(run, "output_stage") / "values.csv", "out_capacitance,ss,", "out_capacitance,ss,0.569,pF,schematic")
+    with pytest.raises(DatasheetError, match="out_capacitance was not judged on the layout at ss"):
+        read_both(run)
+
+
+# AMPLITUDE AT THE EYE CENTRE
+
+def amplitude_lines(run):
+    channel, channel_values, _, results = read_both(run)
+    amplitudes = datasheet.read_amplitudes(run, channel, channel_values, range_path=RANGE)
+    transfer = datasheet.read_transfer(run / "transfer/tt/transfer.csv")
+    return datasheet.amplitude_table(amplitudes, transfer, datasheet.settled_results(results), list(channel.corners))
+
+
+def test_amplitude_error_is_signed_against_the_setting(run):
+    lines = amplitude_lines(run)
+    figure = "Amplitude at the eye centre"
+    low = table_row(lines, figure, **{"Modulation on bias (mA)": "1 on 2"})
+    assert (low["tt"], low["ss"]) == ("0.960 (-4.00)", "1.03 (+3.00)")
+    assert low["Run"] == f"eye_1ma bench of `signoff run {CHANNEL}`"
+    assert table_row(lines, figure, **{"Modulation on bias (mA)": "6 on 4"})["ss"] == "5.70 (-5.00)"
+    high = table_row(lines, figure, **{"Modulation on bias (mA)": "8 on 4"})
+    assert (high["tt"], high["ss"], high["Run"]) == ("7.84 (-2.00)", "8.40 (+5.00)", "eye_8ma_4ma bench of `make range`")
+
+    settled = table_row(lines, "Settled modulation", **{"Modulation on bias (mA)": "8 on 4"})
+    assert (settled["tt"], settled["ss"]) == ("8.08 (+1.00)", "-")
+    assert table_row(lines, "Settled modulation", **{"Modulation on bias (mA)": "6 on 4"})["tt"] == "5.99 (-0.25)"
+    magnitude = table_row(lines, "Settled error", **{"Modulation on bias (mA)": "8 on 4"})
+    assert (magnitude["tt"], magnitude["ss"]) == ("0.980", "1.40")
+
+
+@pytest.mark.parametrize("record", ["range/spec/eye_8ma_4ma/ss/post.log", "range/spec/values.csv"])
+def test_missing_range_record_fails(run, record):
+    (run / record).unlink()
+    with pytest.raises(DatasheetError, match="missing"):
+        amplitude_lines(run)
+
+
+@pytest.mark.parametrize("line, message", [("amplitude_ma = 6.12 mA", "not a number"), ("amplitude_ma: 6.12", "no amplitude_ma")])
+def test_garbled_amplitude_line_fails(run, line, message):
+    replace_line(spec_folder(run, "channel") / "eye/tt/post.log", "amplitude_ma", line)
+    with pytest.raises(DatasheetError, match=message):
+        amplitude_lines(run)
+
+
+def test_log_of_another_run_fails(run):
+    replace_line(run / "range/spec/eye_8ma_4ma/tt/post.log", "eye_height_pct", "eye_height_pct = 85.0")
+    with pytest.raises(DatasheetError, match="eye_8ma_4ma log at tt: eye_height_pct = 85"):
+        amplitude_lines(run)
+
+
 # BROKEN INPUTS
 
 def test_missing_corner_fails(run):
-    replace_line(spec_folder(run, "core") / "values.csv", "gain,ss,", None)
+    replace_line(spec_folder(run, "la_core") / "values.csv", "gain,ss,", None)
     with pytest.raises(DatasheetError, match="gain has no value at ss"):
         read_both(run)
 
@@ -148,7 +235,7 @@ def test_missing_model_log_fails(run):
     "gain,tt,23.0,mV,layout",
 ])
 def test_garbled_values_line_fails(run, line):
-    replace_line(spec_folder(run, "core") / "values.csv", "gain,tt,", line)
+    replace_line(spec_folder(run, "la_core") / "values.csv", "gain,tt,", line)
     with pytest.raises(DatasheetError, match="line 2"):
         read_both(run)
 

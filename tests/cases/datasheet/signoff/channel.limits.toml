@@ -25,6 +25,13 @@ unit = "dB"
 about = "LA gain"
 
 [[spec]]
+name = "eye_height"
+figure = "eye.eye_height_pct"
+min = 70
+unit = "%"
+about = "Eye height"
+
+[[spec]]
 name = "jitter"
 figure = "eye.tj_ui"
 min = 0
@@ -33,6 +40,22 @@ unit = "UI"
 corners = ["tt"]
 reason = "typical alone"
 about = "Total jitter, typical"
+
+[[spec]]
+name = "modulation_2ma"
+figure = "modulation.error2_pct"
+min = 0
+max = 10
+unit = "%"
+about = "Settled modulation error at 2 mA"
+
+[[spec]]
+name = "modulation_8ma"
+figure = "modulation.error8_pct"
+min = 0
+max = 10
+unit = "%"
+about = "Settled modulation error at 8 mA"
 
 [[spec]]
 name = "offset_sigma"

@@ -1,8 +1,12 @@
-include = "tests/cases/datasheet/channel.limits.toml"
+include = "tests/cases/datasheet/signoff/channel.limits.toml"
 
 [[cell]]
 name = "la_core"
 layout = "build/layout/la_core.gds"
+
+[[cell]]
+name = "output_stage"
+layout = "build/layout/output_stage.gds"
 
 [[bench]]
 name = "ac"
@@ -11,6 +15,14 @@ deck = "benches/ac.sp"
 [[bench]]
 name = "eye"
 deck = "benches/eye.sp"
+
+[[bench]]
+name = "eye_1ma"
+deck = "benches/eye_1ma.sp"
+
+[[bench]]
+name = "outcap"
+deck = "benches/outcap.sp"
 
 [[bench]]
 name = "offset"
@@ -40,6 +52,20 @@ max = 10
 unit = "%"
 samples = 3
 about = "Modulation error over mismatch, every sample"
+
+[[spec]]
+name = "eye_1ma_height"
+figure = "eye_1ma.eye_height_pct"
+min = 70
+unit = "%"
+about = "Eye height at 1 mA modulation on 2 mA bias"
+
+[[spec]]
+name = "out_capacitance"
+figure = "outcap.c_out_pf"
+max = 0.6
+unit = "pF"
+about = "OUT capacitance"
 
 [[spec]]
 name = "compliance"
