@@ -123,15 +123,18 @@ The model holds the edges, the gain and the ringing, but its eye is more open th
 
 ## Use
 
-On a fresh machine with the tools below:
+On a fresh clone, with the tools below on the machine, two commands do all the set-up:
 
 ```
-make tb          # whole channel at tt, PRBS7 into the VCSEL model; record in build/tb/tt
-make check       # pytest, then signoff run on each configuration in signoff/
-make datasheet   # doc/datasheet.md from that run, with make transfer and make longeye
+make tb          # installs the Python packages in requirements.txt, draws every block that the channel
+                 # simulates, then runs the whole channel at tt with PRBS7 into the VCSEL model;
+                 # the record is left in build/tb/tt
+make check       # pytest, every drawn block anew, then signoff run on each configuration in signoff/
 ```
 
-Other targets: `make eye CORNER=ss` (eye height, jitter and edges of that corner's record), `make ac`, `make noise`, `make mc` (offset over 50 mismatch samples), `make layout` (writes build/layout/la_core.gds), `make drc`, `make lvs`, `make pex` (extraction, then `ac` and `eye` on the extracted core at CORNER), `make crossings` (the crossings of the specification's ranges, outside CI; it fails while any row misses there), `make range` (the eye at the ends of the guaranteed range at the four corners, outside CI; it fails while any row misses there), `make transfer CORNER=ss` (every MOD and BIAS code at that corner, outside CI), `make model CORNER=ss` and `make longeye CORNER=ss` (the model bench, and PRBS15 on the model), `make test`, `make stimulus` (regenerates the PRBS sources in `benches/stim/`) and `make plots` (the eye diagrams of the last sign-off run and the layout picture above, which need matplotlib and KLayout's Python module in `PYTHON_EXE`).
+Each target that simulates a drawn block builds that block's GDS first (once, from `layout/CELL.tcl`), and each target that runs the measurement code installs its packages first. `make datasheet` then writes doc/datasheet.md from the run that `make check` leaves, with `make transfer`, `make range` and `make longeye`.
+
+Other targets: `make eye CORNER=ss` (eye height, jitter and edges of that corner's record), `make ac`, `make noise`, `make mc` (offset over 50 mismatch samples), `make layout` (every drawn block anew, build/layout/CELL.gds), `make drc`, `make lvs`, `make pex` (each drawn block's checks and extraction through its own configuration, then `ac` and `eye` of the channel at CORNER), `make crossings` (the crossings of the specification's ranges, outside CI; it fails while any row misses there), `make range` (the eye at the ends of the guaranteed range at the four corners, outside CI, records in build/range; it fails while any row misses there), `make transfer CORNER=ss` (every MOD and BIAS code at that corner, outside CI), `make model CORNER=ss` and `make longeye CORNER=ss` (the model bench, and PRBS15 on the model), `make test`, `make stimulus` (regenerates the PRBS sources in `benches/stim/`) and `make plots` (the eye diagrams of the last sign-off run and the layout pictures above, which need matplotlib and KLayout's Python module in `PYTHON_EXE`).
 
 Tools: ngspice, Magic, netgen, KLayout, Icarus Verilog, Python 3 with the packages in `requirements.txt`, the SKY130 kit under `PDK_ROOT`, and `signoff`, the sign-off command. `signoff run` ends with one verdict line, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on `signoff/pending`.
 
