@@ -8,8 +8,17 @@ rsp srcp inb 50
 vsn srcn 0 dc 1.25
 rsn srcn inn_b 50
 
+* CASCODE PROBE
+* Extraction renumbers the drawn fingers, so the OUT cascode's operating point is read from a
+* copy set to its terminal voltages from the op with the input high. The copy stands apart
+* from the channel and settles in the next op, the one with the input low.
+vprobed probed 0 0
+vprobeg probeg 0 0
+vprobes probes 0 0
+xprobe probed probeg probes 0 sky130_fd_pr__nfet_g5v0d10v5 w=360 l=0.5 nf=18 ad=52.2 as=58 pd=365.22 ps=405.8
+
 .control
-save v.xrig.xlaser.vlaser#branch padp padn vddb xrig.xdut.vcm
+save v.xrig.xlaser.vlaser#branch padp padn vddb xrig.xdut.vcm xrig.out xrig.xdut.vcasc xrig.xdut.ibias xrig.vss
 op
 let value = v(vddb)
 set supply = $&value
@@ -46,10 +55,12 @@ foreach mod 0 1 2 3 4 5 6 7
     if length(v(padp)) = 1
       let high = i(v.xrig.xlaser.vlaser)
       set high = $&high
-      let vds = @m.xrig.xdut.xout.xcascout.msky130_fd_pr__nfet_g5v0d10v5[vds]
-      set vds = $&vds
-      let vdsat = @m.xrig.xdut.xout.xcascout.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-      set vdsat = $&vdsat
+      let value = v(xrig.out) - v(xrig.vss)
+      alter vprobed dc = $&value
+      let value = v(xrig.xdut.vcasc) - v(xrig.vss)
+      alter vprobeg dc = $&value
+      let value = v(xrig.xdut.ibias) - v(xrig.vss)
+      alter vprobes dc = $&value
       let pad_mv = 1000*v(padp,padn)
       set pad_mv = $&pad_mv
     else
@@ -62,6 +73,10 @@ foreach mod 0 1 2 3 4 5 6 7
     op
     if length(v(padp)) = 1
       let low = i(v.xrig.xlaser.vlaser)
+      let vds = @m.xprobe.msky130_fd_pr__nfet_g5v0d10v5[vds]
+      set vds = $&vds
+      let vdsat = @m.xprobe.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+      set vdsat = $&vdsat
       echo "transfer_setting $mod $bias $high $&low $vds $vdsat"
     else
       echo "transfer_failed $mod $bias input low"
