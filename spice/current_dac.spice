@@ -31,34 +31,33 @@ xtgsparep ndac sparen gatespare vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 a
 xoffspare gatespare sparen vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * UNIT MIRRORS
-* 1 mA each, 10x the bias_gen reference (30 fingers of 12 um, L = 1 for matching).
+* 1 mA each, 10x the bias_gen reference, L = 1 for matching. Six fingers of 60 um, because
+* the extracted netlist has one device a finger and every channel run carries two DACs.
 * ncasc holds the drains near 0.2 V, which keeps these saturated. With the drains at 0.1 V
 * they sat in triode (gds near a third of gm), so a few mV on the drains moved the current
 * and the DAC lost 1 % well above the cascodes' own Vdsat.
-xbase mbase ndac vss vss sky130_fd_pr__nfet_01v8 w=360 l=1 nf=30 ad=52.2 as=55.68 pd=368.7 ps=393.3
-xspare mspare gatespare vss vss sky130_fd_pr__nfet_01v8 w=360 l=1 nf=30 ad=52.2 as=55.68 pd=368.7 ps=393.3
-xunit0 m0 gate0 vss vss sky130_fd_pr__nfet_01v8 w=360 l=1 nf=30 ad=52.2 as=55.68 pd=368.7 ps=393.3
-xunit1a m1a gate1 vss vss sky130_fd_pr__nfet_01v8 w=360 l=1 nf=30 ad=52.2 as=55.68 pd=368.7 ps=393.3
-xunit1b m1b gate1 vss vss sky130_fd_pr__nfet_01v8 w=360 l=1 nf=30 ad=52.2 as=55.68 pd=368.7 ps=393.3
-xunit2a m2a gate2 vss vss sky130_fd_pr__nfet_01v8 w=360 l=1 nf=30 ad=52.2 as=55.68 pd=368.7 ps=393.3
-xunit2b m2b gate2 vss vss sky130_fd_pr__nfet_01v8 w=360 l=1 nf=30 ad=52.2 as=55.68 pd=368.7 ps=393.3
-xunit2c m2c gate2 vss vss sky130_fd_pr__nfet_01v8 w=360 l=1 nf=30 ad=52.2 as=55.68 pd=368.7 ps=393.3
-xunit2d m2d gate2 vss vss sky130_fd_pr__nfet_01v8 w=360 l=1 nf=30 ad=52.2 as=55.68 pd=368.7 ps=393.3
+xbase mbase ndac vss vss sky130_fd_pr__nfet_01v8 w=360 l=1 nf=6 ad=52.2 as=69.6 pd=361.74 ps=482.32
+xspare mspare gatespare vss vss sky130_fd_pr__nfet_01v8 w=360 l=1 nf=6 ad=52.2 as=69.6 pd=361.74 ps=482.32
+xunit0 m0 gate0 vss vss sky130_fd_pr__nfet_01v8 w=360 l=1 nf=6 ad=52.2 as=69.6 pd=361.74 ps=482.32
+xunit1a m1a gate1 vss vss sky130_fd_pr__nfet_01v8 w=360 l=1 nf=6 ad=52.2 as=69.6 pd=361.74 ps=482.32
+xunit1b m1b gate1 vss vss sky130_fd_pr__nfet_01v8 w=360 l=1 nf=6 ad=52.2 as=69.6 pd=361.74 ps=482.32
+xunit2a m2a gate2 vss vss sky130_fd_pr__nfet_01v8 w=360 l=1 nf=6 ad=52.2 as=69.6 pd=361.74 ps=482.32
+xunit2b m2b gate2 vss vss sky130_fd_pr__nfet_01v8 w=360 l=1 nf=6 ad=52.2 as=69.6 pd=361.74 ps=482.32
+xunit2c m2c gate2 vss vss sky130_fd_pr__nfet_01v8 w=360 l=1 nf=6 ad=52.2 as=69.6 pd=361.74 ps=482.32
+xunit2d m2d gate2 vss vss sky130_fd_pr__nfet_01v8 w=360 l=1 nf=6 ad=52.2 as=69.6 pd=361.74 ps=482.32
 
 * UNIT CASCODES
 * L = 0.18 lowers Vdsat at 1 mA without a wide device. Their drains load the pair's tail
 * (mod DAC) and the OUT cascode source (bias DAC), so more width buys little compliance
 * and costs eye height at ss.
-xcbase out ncasc mbase vss sky130_fd_pr__nfet_01v8 w=168 l=0.18 nf=8 ad=24.36 as=30.45 pd=170.3 ps=212.9
-xcspare out ncasc mspare vss sky130_fd_pr__nfet_01v8 w=168 l=0.18 nf=8 ad=24.36 as=30.45 pd=170.3 ps=212.9
-xc0 out ncasc m0 vss sky130_fd_pr__nfet_01v8 w=168 l=0.18 nf=8 ad=24.36 as=30.45 pd=170.3 ps=212.9
-xc1a out ncasc m1a vss sky130_fd_pr__nfet_01v8 w=168 l=0.18 nf=8 ad=24.36 as=30.45 pd=170.3 ps=212.9
-xc1b out ncasc m1b vss sky130_fd_pr__nfet_01v8 w=168 l=0.18 nf=8 ad=24.36 as=30.45 pd=170.3 ps=212.9
-xc2a out ncasc m2a vss sky130_fd_pr__nfet_01v8 w=168 l=0.18 nf=8 ad=24.36 as=30.45 pd=170.3 ps=212.9
-xc2b out ncasc m2b vss sky130_fd_pr__nfet_01v8 w=168 l=0.18 nf=8 ad=24.36 as=30.45 pd=170.3 ps=212.9
-xc2c out ncasc m2c vss sky130_fd_pr__nfet_01v8 w=168 l=0.18 nf=8 ad=24.36 as=30.45 pd=170.3 ps=212.9
-xc2d out ncasc m2d vss sky130_fd_pr__nfet_01v8 w=168 l=0.18 nf=8 ad=24.36 as=30.45 pd=170.3 ps=212.9
+xcbase out ncasc mbase vss sky130_fd_pr__nfet_01v8 w=168 l=0.18 nf=2 ad=25.2 as=49.56 pd=168.6 ps=337.18
+xcspare out ncasc mspare vss sky130_fd_pr__nfet_01v8 w=168 l=0.18 nf=2 ad=25.2 as=49.56 pd=168.6 ps=337.18
+xc0 out ncasc m0 vss sky130_fd_pr__nfet_01v8 w=168 l=0.18 nf=2 ad=25.2 as=49.56 pd=168.6 ps=337.18
+xc1a out ncasc m1a vss sky130_fd_pr__nfet_01v8 w=168 l=0.18 nf=2 ad=25.2 as=49.56 pd=168.6 ps=337.18
+xc1b out ncasc m1b vss sky130_fd_pr__nfet_01v8 w=168 l=0.18 nf=2 ad=25.2 as=49.56 pd=168.6 ps=337.18
+xc2a out ncasc m2a vss sky130_fd_pr__nfet_01v8 w=168 l=0.18 nf=2 ad=25.2 as=49.56 pd=168.6 ps=337.18
+xc2b out ncasc m2b vss sky130_fd_pr__nfet_01v8 w=168 l=0.18 nf=2 ad=25.2 as=49.56 pd=168.6 ps=337.18
+xc2c out ncasc m2c vss sky130_fd_pr__nfet_01v8 w=168 l=0.18 nf=2 ad=25.2 as=49.56 pd=168.6 ps=337.18
+xc2d out ncasc m2d vss sky130_fd_pr__nfet_01v8 w=168 l=0.18 nf=2 ad=25.2 as=49.56 pd=168.6 ps=337.18
 
-* ESTIMATED WIRE LOAD
-cwout out vss 15f     $ estimated wire load, the common drain line of the units
 .ends current_dac
