@@ -141,7 +141,7 @@ datasheet:
 test: $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 
-check: test layout
+check: test $(GDS)
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "== open items (signoff/pending)"
 	@grep -v '^#' signoff/pending

@@ -196,17 +196,17 @@ via via3 13.1 [expr {$cyd + 8.7}] 21.9 [expr {$cyd + 11.3}]
 draw m2 [expr {$rx1 + 0.1}] [expr {$ry + 5.3}] [expr {$rx2 + 5.63}] $top
 
 # CASCODE SOURCE FILTER
-# cap_mim_m3_1 22 x 22 um under the pair: the top plate (metal4) is ibias and reaches the ibias riser
+# cap_mim_m3_1 30 x 20.5 um under the pair: the top plate (metal4) is ibias and reaches the ibias riser
 # on metal4 2.5 um over the bottom plate's metal4 tab; the bottom plate (metal3) is vss through a tab
 # onto the ring.
 set mx 10.0
 set my 1.5
-place xcibias $mx $my sky130_fd_pr__cap_mim_m3_1 w 22 l 22
-ring 8.8 0.3 35.06 25.1
+place xcibias $mx $my sky130_fd_pr__cap_mim_m3_1 w 30 l 20.5
+ring 8.8 0.3 43.06 25.1
 draw m3 8.5 [expr {$my + 2.0}] 10.0 [expr {$my + 20.0}]
 via via1 8.67 [expr {$my + 2.2}] 8.93 [expr {$my + 19.8}]
 via via2 8.66 [expr {$my + 2.2}] 8.94 [expr {$my + 19.8}]
-draw m4 29.3 23.0 31.8 26.8
+draw m4 29.3 21.0 31.8 26.8
 draw m4 29.3 24.2 39.2 26.8
 via via3 36.3 24.3 39.1 26.7
 # ibias port run: metal3 3 um, 7.8 um = 0.12 ohm, 1.1 mV at 9 mA of bias

@@ -24,11 +24,11 @@ xhold dummys ndac vss vss sky130_fd_pr__nfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36
 
 * OUT CASCODE SOURCE FILTER
 * The tail follows the higher gate through each crossing and overshoot, and the on side
-* charges the mod DAC's cascode drains on the way (about 0.75 pF, pulses up to 1.2 mA in a
-* scratch eye run at 1 mA, ss_cold). With the cascode's 1/gm this MIM filters that pulse,
-* most at the lowest currents, where it is as large as the 1 mA step. It raised OUT by 22 fF
-* at ss (outcap), so the cascodes went from 400 to 360 um to stay inside 0.6 pF.
-xcibias ibias vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22     $ 1 pF
+* charges the tail's capacitance on the way, in pulses as large as the 1 mA step. With the
+* cascode's 1/gm this MIM filters that pulse, most at the lowest currents. The drawn mod DAC
+* put 0.43 pF more on the tail than its schematic had (mostly the unit cascodes' own strip
+* coupling), and the 1 mA eye at ss_cold fell to 69.8 %, so the MIM grew from 1 to 1.27 pF.
+xcibias ibias vss sky130_fd_pr__cap_mim_m3_1 w=30 l=20.5     $ 1.27 pF
 
 * DUMMY LOAD
 * About 125 ohm, keeps the dummy cascode saturated at 8 mA. Two standard 5.73 um segments of 3.15 um
