@@ -11,7 +11,7 @@ DRAWN := $(filter-out draw,$(basename $(notdir $(wildcard layout/*.tcl))))
 GDS := $(DRAWN:%=build/layout/%.gds)
 PACKAGES := build/python-packages
 
-.PHONY: tb eye ac noise mc model longeye crossings range transfer stimulus plots datasheet test check layout drc lvs pex
+.PHONY: tb eye ac noise mc model longeye crossings range transfer stimulus plots datasheet test check signoff layout drc lvs pex
 
 # whole channel at one corner; the laser-current record stays in build/tb/CORNER.
 # signoff sim exits 1 when a row misses (printed above, and make check judges it), so exit 1
@@ -141,7 +141,9 @@ datasheet:
 test: $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 
-check: test $(GDS)
+check: test signoff
+
+signoff: $(GDS) $(PACKAGES)
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "== open items (signoff/pending)"
 	@grep -v '^#' signoff/pending

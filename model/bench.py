@@ -1,6 +1,7 @@
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from eye import measure as eye_measure
@@ -22,13 +23,17 @@ def block_fits(header, netlist, folder):
                                                   folder, **options)
     parameters = {}
 
-    # the LA ac is the project's ac deck
-    work, _ = decks.run("la_ac", ROOT / "benches" / "ac.sp", header, netlist, folder, outputs=["ac.dat"])
-    frequency, gain = fit.read_columns(work / "ac.dat", ["frequency", "gain_lin"])
+    # The LA ac (the project's ac deck) and the LA step are independent, so they run side by side.
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        ac_run = pool.submit(decks.run, "la_ac", ROOT / "benches" / "ac.sp", header, netlist, folder,
+                             outputs=["ac.dat"])
+        step_run = pool.submit(run, "la_step", "la_step.sp", outputs=["step.dat"])
+        ac_work, _ = ac_run.result()
+        step_work, log = step_run.result()
+    frequency, gain = fit.read_columns(ac_work / "ac.dat", ["frequency", "gain_lin"])
     parameters.update(fit.fit_la_response(frequency, gain))
 
-    work, log = run("la_step", "la_step.sp", outputs=["step.dat"])
-    time, pad, gate = fit.read_columns(work / "step.dat", ["time", "v(padp,padn)", "v(xrig.xdut.gatep,xrig.xdut.gaten)"])
+    time, pad, gate = fit.read_columns(step_work / "step.dat", ["time", "v(padp,padn)", "v(xrig.xdut.gatep,xrig.xdut.gaten)"])
     parameters.update(fit.fit_la_step(time, pad, gate, LA_RISE_AT, LA_FALL_AT))
     parameters["pad_ramp_ps"] = round(parameters.pop("pad_ramp_s") * 1e12)
     gate_cm = printed(log, "gate_cm_v")

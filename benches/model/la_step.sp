@@ -17,7 +17,8 @@ save padp padn xrig.xdut.gatep xrig.xdut.gaten
 op
 let gate_cm = (v(xrig.xdut.gatep) + v(xrig.xdut.gaten))/2
 echo "gate_cm_v = $&gate_cm"
-tran 1p 12n 0 1p
+* The fit reads nothing after the fall at 8 ns has settled, so the run stops 1 ns after it.
+tran 1p 9n 0 1p
 set wr_singlescale
 set wr_vecnames
 wrdata step.dat v(padp,padn) v(xrig.xdut.gatep,xrig.xdut.gaten)

@@ -96,3 +96,27 @@ The cascode source filter that opened the 1 mA eye at 2 mA of bias slows the ris
 2. 0.7 pF: rise 111.7 ps, 1 mA eye 71.0 %.
 3. 0.5 pF: rise 87.7 ps, 1 mA eye 68.2 %, under the 70 % of `eye_1ma_height`.
 Without the filter the rise is 62.8 ps, and the 1 mA eye at ss_cold had 0.50 UI of jitter. No size holds both with margin, so the filter stays at 1 pF, which holds the own rows of the sign-off run, and the slow rise at 1 + 9 mA is listed with its best figure. A cure would remove the charge at its source, the mod DAC's cascode drains on the tail and the gate overshoot that the tail follows, and none was tried.
+
+## Dummy fingers of the drawn output pair
+The pair is one row of 48 fingers with a dummy finger at each end. Dummies in the same diffusion with their gates on vss failed LVS, because a device whose gate is on vss and whose strips are both on the tail is not a shorted device, and LVS counts it. Dummies shorted on the tail passed LVS, but Magic then gave the tail's whole diffusion to a dummy once more, and the extracted tail carried 86.3 um2 of junction against the 44.35 um2 drawn (`signoff extract signoff/output_stage.toml output_stage`).
+Fix: each dummy has its own diffusion with every terminal on vss. The extracted tail then carries 41.05 um2 and 266.4 um of perimeter, as drawn.
+
+## Current DAC layout faults met while drawing
+- The kit alternates the gate contacts of short fingers, so each unit cascode had an unused bottom pad of 0.067 um2 of metal1, under the 0.083 um2 minimum. The pad is grown downward to 0.096 um2.
+- With a guard ring alone, the middles of the 60 um mirror fingers and 84 um cascode fingers were more than 15 um from a substrate tap (LU.2 in Magic's rules). A tap strip stands in every gap between unit columns and beside each cascode, which took the unit pitch from 8.6 to 9.4 um.
+- A metal2 tie from a cascode's tap up to the ring crossed the ncasc exit and shorted ncasc to vss. ncasc now leaves on metal3.
+
+## Drawn DAC units against the reference
+With the unit mirrors drawn as 6 fingers of 60 um instead of 30 of 12 um, each unit runs about 1.0 % high against `xref` in bias_gen, which keeps its 12 um fingers. `modulation` at ss reads 0.64 % at 2 mA and 0.47 % at 8 mA with the extracted DAC, against 0.36 and 1.40 % before. The new schematic alone gives 0.71 and 0.41 %, and the same schematic at 30 fingers 0.34 and 1.38 %, so the shift comes from the finger width, not from the drawing. Both errors stay far inside the 10 % of the rows, so the reference is left as it is until bias_gen is drawn, where its fingers can match the units'.
+
+## Tail capacitance of the drawn DAC
+The drawn DAC put 426 fF of extracted wiring on its output, where the schematic had 15 fF. Of that, 305 fF is between the output and the nine unit cascode sources (about 34 fF a unit, mostly the cascodes' own 84 um source and drain strips side by side, which a bare two-finger device already extracts as 25.5 fF), and 91 fF goes to vss. On the mod DAC that output is the pair's tail, so each crossing moves about half as much charge again. With the output stage and both DACs extracted and the 1 pF cascode source filter, the 1 mA eye at ss_cold fell from 73.5 to 69.8 %, under the 70 % of `eye_1ma_height`, and the 6 mA eye to 88.5 % at ss_cold and 89.8 % at tt (`signoff sim signoff/saadrv.toml eye_1ma` and `eye`, single corners).
+Attempts, each on the three extracted blocks at ss_cold:
+1. Narrower out risers in the DAC (1 um instead of 3.1 um) took only 7 fF off the output (`signoff extract` on a scratch copy), so the coupling is the cascodes' own and the drawing keeps its risers.
+2. More filter on the OUT cascode source, as an extra MIM at the top level of a scratch copy: 0.3 pF more gave 70.6 % at 1 mA, and 0.5 pF more gave 70.7 %, so the gain levels off.
+3. Kept: the filter MIM grew from 22 x 22 to 30 x 20.5 um (1.27 pF). The 1 mA eye reads 70.6 % at ss_cold, 78.7 % at tt, 77.8 % at ss and 86.8 % at ff, and the 6 mA eye 88.4 % at ss_cold and 87.7 % at ss, under the 88 % budget there.
+The cure that the architecture names for this charge is a segmented pair, whose tail capacitance follows the setting. It redraws the output stage and the mod DAC and is not part of this drawing.
+
+## Cascode operating point on the extracted output stage
+`make transfer` read the OUT cascode's Vds and Vdsat from `@m.xrig.xdut.xout.xcascout...`, a name that extraction renumbers finger by finger. A copy of the cascode driven from the channel's nets by voltage-controlled sources at the top of the deck gave a singular matrix, because ngspice made new nodes of the hierarchical names instead of joining the channel's.
+Fix: the deck reads the terminal voltages after the op with the input high and sets a copy of the cascode, standing apart from the channel, to them through plain sources, and the copy settles in the next op. On the schematic the copy's Vds and Vdsat agree with the device's own to 3 uV at every setting tried (`transfer`, tt).
