@@ -69,12 +69,12 @@ JOBS ?= $(shell nproc)
 range: $(GDS) $(PACKAGES)
 	signoff sim $(RANGE) eye_8ma_4ma eye_3ma_9ma eye_1ma_9ma --corner tt,ss,ss_cold,ff -j $(JOBS) --out build/range
 
-# every MOD and BIAS code at one corner, outside CI, with the table in build/transfer/CORNER
+# every MOD and BIAS code at one corner, outside CI, with the table in build/transfer/CORNER;
+# each corner has its own run folder, so two corners can run at once
 TRANSFER := benches/transfer/transfer.toml
-transfer: $(GDS)
-	signoff sim $(TRANSFER) transfer --corner $(CORNER)
-	mkdir -p build/transfer/$(CORNER)
-	cp build/signoff/transfer.sim.transfer/spec/transfer/$(CORNER)/transfer.csv build/transfer/$(CORNER)/
+transfer: $(GDS) $(PACKAGES)
+	signoff sim $(TRANSFER) transfer --corner $(CORNER) --out build/transfer/$(CORNER)/run
+	cp build/transfer/$(CORNER)/run/spec/transfer/$(CORNER)/transfer.csv build/transfer/$(CORNER)/
 	$(PYTHON) benches/transfer/transfer.py --table build/transfer/$(CORNER)/transfer.csv
 
 stimulus:
@@ -126,11 +126,14 @@ plots: $(GDS)
 	    $(PYTHON_EXE) layout/size.py build/layout/$$cell.gds > build/layout/$${cell}_size.txt || exit 1; \
 	done
 
-# doc/datasheet.md from the last sign-off run of both configurations, which make check leaves;
+# doc/datasheet.md from the last sign-off run of every configuration, which make check leaves;
 # it never starts one, so a missing run stops it before the longer targets
 datasheet:
-	@test -s build/signoff/saadrv/spec/values.csv -a -s build/signoff/la_core/spec/values.csv || \
-	    { echo "datasheet: no sign-off run of both configurations in build/signoff (make check)" >&2; exit 1; }
+	@for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    test -s build/signoff/$$name/spec/values.csv || \
+	        { echo "datasheet: no sign-off run of $$config in build/signoff (make check)" >&2; exit 1; }; \
+	done
 	$(MAKE) transfer CORNER=tt
 	$(MAKE) range || echo "datasheet: make range missed a row (signoff/pending lists it); its records are read all the same"
 	$(MAKE) longeye CORNER=tt

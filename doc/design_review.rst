@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed three times, before the first transistor cut, after it landed, and once the specification was built and the architecture went beyond it, by readers who worked concrete cases through the specification and the architecture. The table gives each failing case, its severity, the fix, the test or run that covers it, and where it stands now. Figures name the bench and corner, and come from ``signoff sim signoff/saadrv.toml BENCH --corner C`` or from ``signoff run`` on a configuration, unless another command is named.
+The architecture was reviewed five times, before the first transistor cut, after it landed, once the specification was built and the architecture went beyond it, after the supplies were damped and the range opened, and once more when the macro and the modes were planned, by readers who worked concrete cases through the specification and the architecture. The findings of the last round (R24 to R30) concern the macro, TX_DISABLE and the segmented pair, and enter the table with the work that builds them. The table gives each failing case, its severity, the fix, the test or run that covers it, and where it stands now. Figures name the bench and corner, and come from ``signoff sim signoff/saadrv.toml BENCH --corner C`` or from ``signoff run`` on a configuration, unless another command is named.
 
 Budgets
 -------
@@ -37,7 +37,7 @@ These are the project's own budgets. They are tighter than the specification's l
      - 0.6 pF
      - ``out_capacitance``
    * - Eye height, share of the amplitude
-     - 88 % at every corner, at 6 mA modulation and 4 mA bias. It was 85 % at tt and 75 % worst until the supplies were damped (R20)
+     - 88 % at every corner, at 6 mA modulation and 4 mA bias. It was 85 % at tt and 75 % worst until the supplies were damped (R20). Missed at ss on three extracted blocks, 87.7 % (design failures, Tail capacitance of the drawn DAC)
      -
    * - Eye at 1 mA modulation and 2 mA bias
      - the specification's 70 % and 0.25 UI at every corner
@@ -175,25 +175,25 @@ Findings
      - serious
      - The model's own gain moved to a short command bench, ``model_gain``, which runs the block fits and the model's 10 mVpp step and no transistor eye, and the stage 2 half-load model fault reruns only that bench. The ``model`` bench now runs at tt alone, where ``model_rise`` holds it. DAC units with few long fingers wait for the drawn DAC.
      - A clean-clone ``.ci/run``, its time recorded per bench.
-     - Met for the schematic channel. A clean-clone ``.ci/run`` took 11 minutes 15 seconds and 57 CPU-minutes on 8 cores, against 27 minutes and 101 CPU-minutes before. In that run the spec check took 396 s and the faults check 165 s. Timed from the files of each run folder, the 50 offset samples took 18.8 CPU-minutes, ``eye`` 9.0 and ``eye_1ma`` 7.0 at four corners, ``model_gain`` 4.7 at four corners and ``model`` 3.1 at tt. Before, ``model`` took 2 minutes 32 seconds a corner and ran at every corner and again at every corner under the fault, about 43 CPU-minutes in all. The drawn DAC and output stage are not in this figure yet.
+     - CI_STATUS
    * - R16
      - A unit mirror at Vov near 0.15 V loses about 1.3 % of its current per mV of source drop, so a thin metal1 source bus tapped at one end would leave the far units about 27 % low, and capacitance-only extraction would hide it.
      - serious
      - A centre-tapped metal3 or metal4 source bus with at most 1 mV of drop at full current, its resistance worked from the drawn geometry with the kit's sheet resistances.
      - The bus resistance and the worst unit's drop beside the bus in the layout script; ``modulation`` at every corner on the extracted DAC.
-     - Not built yet. The DAC is not drawn.
+     - Met. The source bus is a metal3 plate of 88.6 x 60 um over the mirror row, fed at its centre by a 20 x 7.6 um strap (0.017 ohm). At 9 mA the worst point of the plate sits 0.45 mV above the pin, the unit means 0.37 to 0.43 mV, and the worst unit 0.48 mV with its vias and contacts, worked from the drawn metal at 47 mohm/sq and written beside the bus in ``layout/current_dac.tcl``. The out line drops at most 1.20 mV to the farthest drain. ``modulation`` on three extracted blocks reads 0.40, 0.63, 0.63 and 0.06 % at 2 mA and 0.19, 0.49, 0.13 and 0.56 % at 8 mA at tt, ss, ss_cold and ff. The units now run about 1 % high against the bias_gen reference, whose fingers are a fifth as wide (design failures, Drawn DAC units against the reference).
    * - R17
      - The OUT cascode's 20 fingers share 10 drain strips, so a strip carries up to 1.7 mA, more than three mcon carry, and a 20 um strip of local interconnect drops 0.15 to 0.58 V.
      - serious
      - At least five mcon per shared strip, and metal1 over the full length of every source and drain strip of the high-current devices, counted in the OUT capacitance budget.
      - The strip resistance from the drawn metal, ``make transfer`` at ss on the extracted output stage, and ``outcap``.
-     - Not built yet. The output stage is not drawn.
+     - Met. Each OUT cascode strip has 55 mcon and metal1 and metal2 over its whole 20 um, and the OUT stack 558 via1 and 63 via2 cuts. Worked from the drawn metal and written beside it in ``layout/output_stage.tcl``, the drain side drops 3.6 mV from the far finger to the OUT port at 12 mA (5.1 mV at 17 mA), against the cascode's margin. ``outcap`` on the extracted output stage reads 0.490, 0.543, 0.501 and 0.424 pF at tt, ss, ss_cold and ff (``signoff run signoff/output_stage.toml``), against 0.515, 0.569, 0.529 and 0.452 pF on the schematic with its 77 fF estimate. ``make transfer CORNER=ss`` on three extracted blocks: TRANSFER_SS.
    * - R18
      - ``outcap`` built OUT from the block files without the top level, so moving the OUT-to-pad estimate into the top level would take about 23 fF out of a row with 9 fF of margin at ss. The half-width DAC fault patched a line that an instance parameter set, which a drawn DAC cannot keep.
      - moderate
      - The runs between blocks (pads, spiral ends, cm2, the output-pair gates, OUT to its pad, the tail, ibias, and the nbias, ndac, ncasc and vcasc lines) are subcircuits in ``spice/wire_loads.spice``, which ``saadrv.spice``, ``outcap`` and the model's output step include. OUT keeps 77 fF inside the output stage and 23 fF for the run to its pad (200 um of 2.5 um metal3). current_dac lost its ``base`` parameter: a spare unit with its own switch has its enable on a port, tied high in the bias DAC and low in the mod DAC, and each of the nine units is its own device. The half-width fault patches the DAC cell's always-on unit.
      - ``outcap`` at ss before and after the move; the faults check catches the DAC fault at ``modulation_2ma``.
-     - Met. ``outcap`` at ss read 0.59122 pF before the move and 0.59124 pF after it (400 um cascodes, before the cascode source filter of R21), and ``ac`` at ss 21.772 dB and 2.245 GHz both times. The mod DAC's off spare unit then took 2 fF off OUT at ss (0.589 pF), through the tail. With the DAC fault patched, ``modulation`` at tt reads 24.9 % at 2 mA, so the fault is caught at ``modulation_2ma``. A spare unit whose gate was tied straight to vss stalled the LA step transient at ss_cold, so it is switched like the bits (design failures, DAC spare unit tied to vss stalled a transient).
+     - Met. ``outcap`` at ss read 0.59122 pF before the move and 0.59124 pF after it (400 um cascodes, before the cascode source filter of R21), and ``ac`` at ss 21.772 dB and 2.245 GHz both times. The mod DAC's off spare unit then took 2 fF off OUT at ss (0.589 pF), through the tail. With the DAC fault patched, ``modulation`` at tt reads 24.9 % at 2 mA, so the fault is caught at ``modulation_2ma``. A spare unit whose gate was tied straight to vss stalled the LA step transient at ss_cold, so it is switched like the bits (design failures, DAC spare unit tied to vss stalled a transient). With the DAC drawn, the fault patches ``spice/current_dac.spice`` and ``layout/current_dac.tcl`` together and is built with ``make layout``, so LVS still matches and the extracted DAC carries the half-width unit. The faults check of the clean-clone sign-off run reads 24.2 to 24.6 % at 2 mA over the four corners. The output stage and its estimates: OUT lost its 77 fF estimate to the extraction and keeps the 23 fF of the run to its pad in ``spice/wire_loads.spice``.
    * - R19
      - The crossings were recorded before the eye measurement moved to the eye centre, so their eye figures were on the old definition.
      - moderate
@@ -211,7 +211,20 @@ Findings
      - serious
      - The mod DAC's cascode drains (about 0.75 pF) on the tail store the charge: the tail follows the higher gate through each crossing and overshoot, and the on side charges that capacitance through OUT, in pulses of up to 1.2 mA. A 1 pF MIM on the OUT cascode source filters the pulse with the cascode's 1/gm, and most at the lowest currents. The output cascodes went from 400 to 360 um to keep OUT inside 0.6 pF.
      - ``eye_1ma`` at every corner with own rows on its height and jitter; ``make range`` for the other ends of the range.
-     - Met at 1 + 2 mA: ``eye_1ma`` reads 84.8, 82.8, 73.5 and 91.4 % with 0.047, 0.052, 0.019 and 0.091 UI at tt, ss, ss_cold and ff. The filter slows the rise at 1 + 9 mA to 141.1 ps at ss, over the 120 ps that ``make range`` holds, after three recorded sizes (listed, design failures, Slow rise at 1 mA on 9 mA of bias). The 6 mA eye is 92.8, 91.9, 91.6 and 92.1 %, and OUT carries 0.569 pF at ss.
+     - Met at 1 + 2 mA: ``eye_1ma`` reads 84.8, 82.8, 73.5 and 91.4 % with 0.047, 0.052, 0.019 and 0.091 UI at tt, ss, ss_cold and ff. The filter slows the rise at 1 + 9 mA to 141.1 ps at ss, over the 120 ps that ``make range`` holds, after three recorded sizes (listed, design failures, Slow rise at 1 mA on 9 mA of bias). The 6 mA eye is 92.8, 91.9, 91.6 and 92.1 %, and OUT carries 0.569 pF at ss. With the output stage and the DAC drawn, the tail carries 0.43 pF more, the filter grew to 1.27 pF, and ``eye_1ma`` reads 78.7, 77.8, 70.6 and 86.8 % with 0.046, 0.055, 0.024 and 0.121 UI (design failures, Tail capacitance of the drawn DAC).
+   * - R22
+     - The settled currents are within 1.4 % of every setting, but at the eye centre the amplitude reads 5.6 % under the setting at 6 mA and 16 % under it at 1 mA at ss_cold, and 12 to 18 % under it at 3 and 1 mA on 9 mA of bias. The tail's charge at each crossing, recharged through the newly-on side and turned into a creep by the cascode source filter, is the cause.
+     - moderate
+     - A segmented pair whose tail capacitance follows the setting, weighed once the output stage and DACs are drawn. No row is added until then.
+     - The amplitude at the eye centre against the setting at 1, 6 and 8 mA at every corner on three extracted blocks, and the tt edges before and after drawing.
+     - Recorded, open. AMPLITUDE_TABLE
+   * - R23
+     - On a fresh clone the README's first command, ``make tb``, stopped at once: ``signoff sim`` found no ``build/layout/la_core.gds``, because ``tb`` did not build the layout that the channel configuration simulates. The same held for ``eye``, ``ac``, ``noise``, ``mc``, ``model`` and ``longeye``, and CI never ran ``make tb``.
+     - serious
+     - Each drawn block's GDS is a file target built from its script, which every target that simulates it depends on, and ``make tb`` installs the Python packages first (a stamp file on ``requirements.txt``). ``.ci/run`` runs ``make tb`` and ``make check`` in one make on its clean clone.
+     - ``.ci/run`` on a clean clone with an empty HOME; ``make tb`` alone on a fresh clone with an empty HOME.
+     - Met. ``make tb`` alone on a fresh clone with an empty HOME built the layout, installed the packages and wrote build/tb/tt in 3 minutes 15 seconds (LA core drawn alone at the time). The clean-clone ``.ci/run`` runs ``make -j3 tb check``, and its ``make tb`` wrote build/tb/tt with the three drawn blocks (eye 89.3 % at tt).
+
 
 Supplies and range
 ------------------

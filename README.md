@@ -15,9 +15,9 @@ INN --+   NMOS CML            NMOS CML                 g5v0d10v5] --------+ OUT
            bias_gen: nbias = (VDD - Vgs)/R_ref, ndac and ncasc from IREF, VCASC from VDDA
 ```
 
-The bias DAC feeds the source of the OUT-side cascode, so that cascode never turns off between bits, and a 50 uA mirror holds the dummy side's source below 1.3 V while that side is off. A 1 pF MIM on that source filters the charge that the tail's capacitance draws through the on side at each gate crossing, which at 1 mA of modulation was as large as the step. The modulation DAC's cascodes are thin-oxide on their own gate bias (ncasc), set by a replica on a triode copy of a unit mirror, which keeps its compliance between 0.23 and 0.29 V at the pair's tail. Each DAC has nine units, each its own device: the always-on unit, a spare whose enable is a port (on in the bias DAC, off in the modulation DAC), and the binary 1, 2 and 4. The LA tails follow a res_high_po replica, so the stage 2 common mode tracks the output pair's Vgs. Stage 1 runs 2.5 mA a side into 250 ohm and stage 2 4.8 mA into 125 ohm, with 3.5 nH and 1.83 nH metal5 spirals whose capacitance to substrate is part of their model.
+The bias DAC feeds the source of the OUT-side cascode, so that cascode never turns off between bits, and a 50 uA mirror holds the dummy side's source below 1.3 V while that side is off. A 1.27 pF MIM on that source filters the charge that the tail's capacitance draws through the on side at each gate crossing, which at 1 mA of modulation is as large as the step. The modulation DAC's cascodes are thin-oxide on their own gate bias (ncasc), set by a replica on a triode copy of a unit mirror, which keeps its compliance between 0.23 and 0.29 V at the pair's tail. Each DAC has nine units, each its own device: the always-on unit, a spare whose enable is a port (on in the bias DAC, off in the modulation DAC), and the binary 1, 2 and 4. The LA tails follow a res_high_po replica, so the stage 2 common mode tracks the output pair's Vgs. Stage 1 runs 2.5 mA a side into 250 ohm and stage 2 4.8 mA into 125 ohm, with 3.5 nH and 1.83 nH metal5 spirals whose capacitance to substrate is part of their model.
 
-VDD and VDDA each carry 108 pF of cap_mim_m3_1 in series with res_high_po sections, 4.4 ohm on VDD and 2.9 ohm on VDDA at tt. Plain decoupling would form a tank near 1 GHz with each pin's 1.5 nH wire, and the dummy current, which switches on the VDDA pin every bit, would ring it. The MIM takes 54,000 um2 a supply (60 plates of 30 x 30 um), 0.108 mm2 for both. That is far more than the drawn LA core (4318 um2), so the MIM is meant to sit over the blocks, clear of the spirals. The resistors are 50 segments of 5.73 x 0.5 um.
+VDD and VDDA each carry 108 pF of cap_mim_m3_1 in series with res_high_po sections, 4.4 ohm on VDD and 2.9 ohm on VDDA at tt. Plain decoupling would form a tank near 1 GHz with each pin's 1.5 nH wire, and the dummy current, which switches on the VDDA pin every bit, would ring it. The MIM takes 54,000 um2 a supply (60 plates of 30 x 30 um), 0.108 mm2 for both. That is far more than the three drawn blocks together (25,728 um2), so the MIM is meant to sit over the blocks, clear of the spirals. The resistors are 50 segments of 5.73 x 0.5 um.
 
 ## Pins
 
@@ -36,34 +36,38 @@ Settings whose bias plus modulation exceeds 12 mA are outside the guaranteed ran
 
 ## Results
 
-The LA core is drawn and extracted, and every whole-channel bench simulates its extracted netlist. The other blocks are transistor-level schematics with junction areas and estimated wire loads, and the peaking inductors, bond wires and VCSEL are lumped models. The LA gain and bandwidth are judged on the extracted core by `signoff run signoff/la_core.toml`; every other figure comes from `signoff run signoff/saadrv.toml`. The figures come from one `signoff run` of each configuration on a clean clone. The corners are tt (1.8 V, 27 C), ss (1.71 V, 85 C, high R and C), ss_cold (1.71 V, -20 C, high R and C) and ff (1.89 V, -20 C, low R and C), with VDDA at 3.3 V (3.6 V at ff).
+The LA core, the output stage and the current DAC are drawn and extracted, and every whole-channel bench simulates their extracted netlists (both DAC instances share the drawn cell). The other blocks (input termination, bias_gen, the supply decoupling) are transistor-level schematics with junction areas, the runs between blocks are estimated wire loads, and the peaking inductors, bond wires and VCSEL are lumped models. Each drawn block has its own configuration, which checks DRC and LVS and judges one row on the block extracted with the others as schematics: the LA gain and bandwidth (`signoff/la_core.toml`), the OUT capacitance (`signoff/output_stage.toml`) and the mod DAC compliance (`signoff/current_dac.toml`). Every other figure comes from `signoff run signoff/saadrv.toml`, on three extracted blocks. The figures come from one `signoff run` of each configuration on a clean clone. The corners are tt (1.8 V, 27 C), ss (1.71 V, 85 C, high R and C), ss_cold (1.71 V, -20 C, high R and C) and ff (1.89 V, -20 C, low R and C), with VDDA at 3.3 V (3.6 V at ff).
 
 | Figure | Limit | tt | ss | ss_cold | ff | View |
 |---|---|---|---|---|---|---|
-| LA gain, pads to output-pair gates (dB) | >= 18 | 23.0 | 21.8 | 24.3 | 25.2 | extracted core |
-| LA -3 dB bandwidth (GHz) | >= 1.5 | 4.37 | 2.25 | 2.44 | 5.19 | extracted core |
-| Eye height at the eye centre, share of the amplitude (%) | >= 70 | 92.8 | 91.9 | 91.6 | 92.1 | channel, extracted core |
-| Total jitter (UI) | <= 0.25 | 0.030 | 0.036 | 0.029 | 0.024 | channel, extracted core |
-| Laser current rise, 20-80 % (ps) | <= 120 | 54.1 | 63.0 | 50.1 | 50.4 | channel, extracted core |
-| Laser current fall, 20-80 % (ps) | <= 120 | 62.4 | 73.3 | 60.4 | 53.9 | channel, extracted core |
-| Modulation error at 2 mA (%) | <= 10 | 0.41 | 0.36 | 0.45 | 0.72 | channel, extracted core |
-| Modulation error at 8 mA (%) | <= 10 | 0.98 | 1.40 | 0.92 | 1.20 | channel, extracted core |
-| Input noise, 10 MHz to 3 GHz, from .noise (mV rms) | <= 0.5 (stretch) | 0.097 | 0.120 | 0.090 | 0.079 | channel, extracted core |
-| Eye height at 1 mA modulation, 2 mA bias (%), own row | >= 70 | 84.8 | 82.8 | 73.5 | 91.4 | channel, extracted core |
-| Total jitter at 1 mA modulation, 2 mA bias (UI), own row | <= 0.25 | 0.047 | 0.052 | 0.019 | 0.091 | channel, extracted core |
-| On-chip VDD ripple in the eye run (mV peak to peak), own row | <= 50 | 25.2 | 23.1 | 25.1 | 28.5 | channel, extracted core |
-| On-chip VDDA ripple in the eye run (mV peak to peak), own row | <= 50 | 39.6 | 40.8 | 40.7 | 37.3 | channel, extracted core |
-| OUT capacitance at 2 GHz (pF), own row | <= 0.6 | 0.515 | 0.569 | 0.529 | 0.452 | output stage and DACs |
-| Output-pair gate common mode (V), own row | 1.15 to 1.30 | 1.239 | 1.208 | 1.210 | 1.265 | channel, extracted core |
-| Lowest tail in the eye run (V), own row | >= 0.35 | 0.368 | 0.332 | 0.319 | 0.413 | channel, extracted core (missed, listed) |
-| Mod DAC compliance at 6 mA (V), own row | <= 0.30 | 0.259 | 0.292 | 0.237 | 0.234 | DAC and bias_gen |
-| Off-side pair drain (V), own row | <= 1.3 | 0.998 | 1.136 | 0.997 | 0.889 | channel, extracted core |
+| LA gain, pads to output-pair gates (dB) | >= 18 | 23.0 | 21.8 | 24.3 | 25.2 | extracted LA core |
+| LA -3 dB bandwidth (GHz) | >= 1.5 | 4.37 | 2.25 | 2.44 | 5.19 | extracted LA core |
+| Eye height at the eye centre, share of the amplitude (%) | >= 70 | 89.3 | 87.7 | 88.4 | 89.8 | channel, three extracted blocks |
+| Total jitter (UI) | <= 0.25 | 0.033 | 0.042 | 0.032 | 0.029 | channel, three extracted blocks |
+| Laser current rise, 20-80 % (ps) | <= 120 | 57.4 | 69.8 | 53.0 | 53.1 | channel, three extracted blocks |
+| Laser current fall, 20-80 % (ps) | <= 120 | 65.5 | 79.9 | 63.3 | 55.8 | channel, three extracted blocks |
+| Modulation error at 2 mA (%) | <= 10 | 0.40 | 0.63 | 0.63 | 0.06 | channel, three extracted blocks |
+| Modulation error at 8 mA (%) | <= 10 | 0.19 | 0.49 | 0.13 | 0.56 | channel, three extracted blocks |
+| Input noise, 10 MHz to 3 GHz, from .noise (mV rms) | <= 0.5 (stretch) | 0.097 | 0.121 | 0.090 | 0.079 | channel, three extracted blocks |
+| Eye height at 1 mA modulation, 2 mA bias (%), own row | >= 70 | 78.7 | 77.8 | 70.6 | 86.8 | channel, three extracted blocks |
+| Total jitter at 1 mA modulation, 2 mA bias (UI), own row | <= 0.25 | 0.046 | 0.055 | 0.024 | 0.121 | channel, three extracted blocks |
+| On-chip VDD ripple in the eye run (mV peak to peak), own row | <= 50 | 24.3 | 22.0 | 24.3 | 27.7 | channel, three extracted blocks |
+| On-chip VDDA ripple in the eye run (mV peak to peak), own row | <= 50 | 41.4 | 42.3 | 42.5 | 38.7 | channel, three extracted blocks |
+| OUT capacitance at 2 GHz (pF), own row | <= 0.6 | 0.490 | 0.543 | 0.501 | 0.424 | extracted output stage, DACs as schematics |
+| Output-pair gate common mode (V), own row | 1.15 to 1.30 | 1.239 | 1.208 | 1.210 | 1.265 | channel, three extracted blocks |
+| Lowest tail in the eye run (V), own row | >= 0.35 | 0.370 | 0.331 | 0.318 | 0.414 | channel, three extracted blocks (missed, listed) |
+| Mod DAC compliance at 6 mA (V), own row | <= 0.30 | 0.259 | 0.292 | 0.238 | 0.235 | extracted DAC, bias_gen as schematic |
+| Off-side pair drain (V), own row | <= 1.3 | 0.998 | 1.136 | 0.996 | 0.889 | channel, three extracted blocks |
 | Model gain from a 10 mVpp step (dB), own row | >= 18 | 22.97 | 21.74 | 24.20 | 25.20 | model |
-| Model rise against the transistors (%) | <= 15 at tt | 4.7 | - | - | - | model and channel |
+| Model rise against the transistors (%) | <= 15 at tt | 11.3 | - | - | - | model and channel |
 
-At tt only: input-referred offset sigma 1.02 mV over 50 fixed-seed mismatch samples with the extracted core's fingers drawn one by one (limit 5 mV), VDD power 19.2 mW at 8 mA modulation (limit 30 mW), anode power 40.4 mW (reported), rise and fall 8.3 ps apart (own row, at most 10 ps), the modulation error at most 1.23 % at 2 mA and 1.70 % at 8 mA over 20 mismatch samples with every DAC unit drawn on its own (own rows, 10 % in every sample), and at 5.12 Gb/s an eye height of 95.9 % with 0.122 UI of total jitter (stretch). The model's rise is compared with the transistors at tt alone (`model_rise`), so the `model` bench runs at tt only.
+At tt only: input-referred offset sigma 1.02 mV over 50 fixed-seed mismatch samples with every extracted finger drawn on its own (limit 5 mV), VDD power 19.2 mW at 8 mA modulation (limit 30 mW), anode power 40.8 mW (reported), rise and fall 8.1 ps apart (own row, at most 10 ps), the modulation error at most 1.16 % at 2 mA and 1.29 % at 8 mA over 20 mismatch samples with every drawn DAC finger on its own (own rows, 10 % in every sample), and at 5.12 Gb/s an eye height of 95.7 % with 0.149 UI of total jitter (stretch). The model's rise is compared with the transistors at tt alone (`model_rise`), so the `model` bench runs at tt only.
 
 ![Laser current eye at tt](doc/eye_tt.png) The eye benches run PRBS7 at 6 mA modulation and 4 mA bias from a source of 400 mV differential EMF behind 50 ohm a side, which puts 200.5 mVpp at the pads at tt (213.9 at ss, 211.7 at ss_cold, 187.5 at ff, as the termination follows the resistor corner). Jitter adds 14.07 times the RJ estimated from `.noise` to the measured DJ, because ngspice devices are silent in a transient. The one and zero levels are the means over the central 20 % of the eye, half a UI from the mean crossing, and the eye height is the opening at that centre. The laser current rings at about 4 GHz after each edge, and levels taken at the phase of widest opening sat on that ringing (design failures, Model edges against the transistors).
+
+Drawing the output stage and the DAC cost the eye 3 to 4 points at every corner and slowed the tt edges from 54.1 and 62.4 ps to 57.4 and 65.5 ps (`signoff run signoff/saadrv.toml` before and after). The drawn DAC puts 0.43 pF more on the pair's tail than its schematic did, most of it the unit cascodes' own source and drain strips side by side, and the cascode source filter grew from 1 to 1.27 pF to hold the 1 mA eye at ss_cold. The 6 mA eye is 87.7 % at ss, under the project's 88 % budget and over the specification's 70 % (design failures, Tail capacitance of the drawn DAC).
+
+AMPLITUDE_SECTION
 
 ### Transfer over all settings
 
@@ -86,9 +90,25 @@ The tail of the output pair still dips below its own 0.35 V bar at the gate cros
 
 ## Layout
 
+Three blocks are drawn, each by one Magic script in `layout/` that places the kit's generated devices at explicit coordinates (the drawing procs they share are in `layout/draw.tcl`). The pictures show the conductors only and are written by `layout/plot.py` from `make plots`. Sizes and wiring come from the clean-clone sign-off run of each block's configuration.
+
+| Block | Size (um) | Area (um2) | Extracted wiring (fF) | Devices after extraction |
+|---|---|---|---|---|
+| la_core | 78.5 x 55.0 | 4318 | 471 | one a finger |
+| output_stage | 47.0 x 72.0 | 3384 | 426 | 90 |
+| current_dac | 110.6 x 163.0 | 18026 | 2054 | 94 |
+
 ![LA core layout](doc/la_core_layout.png)
 
-The LA core measures 78.5 x 55.0 um (4318 um2). `layout/la_core.tcl` places the kit's generated devices at explicit coordinates in Magic: the two tails along the bottom over the vss and nbias straps, the stage 1 pair at the input side as a two-row common-centroid array (ABBA over BAAB, seven fingers a group, dummies at the row ends) in its own guard ring, the stage 2 pair interdigitated toward the output side in a second ring, and R1 (interdigitated with end dummies), R2 and Rcm along the top under the spiral ports. The picture shows the conductors only and is written by `layout/plot.py` from `make plots`. The extracted stage 1 drains carry 53 to 55 fF each, and the whole core 471 fF of wiring.
+`layout/la_core.tcl` puts the two tails along the bottom over the vss and nbias straps, the stage 1 pair at the input side as a two-row common-centroid array (ABBA over BAAB, seven fingers a group, dummies at the row ends) in its own guard ring, the stage 2 pair interdigitated toward the output side in a second ring, and R1 (interdigitated with end dummies), R2 and Rcm along the top under the spiral ports. The extracted stage 1 drains carry 53 to 55 fF each.
+
+![Output stage layout](doc/output_stage_layout.png)
+
+`layout/output_stage.tcl` stacks, from the bottom, the 1.27 pF filter MIM on ibias, the steering pair as one row of 48 fingers of 5 um (ABBA units around their drains, a dummy on its own diffusion at each end), both g5v0d10v5 cascodes in one ring, and the dummy load (two 5.73 x 3.15 um res_high_po segments in parallel) over the dummy cascode, with the hold mirror at the left. Every cascode strip has metal1 and metal2 over its whole 20 um and 55 mcon, and OUT leaves on 3 um of metal3. Worked from the drawn metal, the drain side drops 3.6 mV from the far finger to the OUT port at 12 mA (5.1 mV at 17 mA), which the cascode's margin loses.
+
+![Current DAC layout](doc/current_dac_layout.png)
+
+`layout/current_dac.tcl` puts the nine unit mirrors (6 fingers of 60 um each) in one row between end dummies, with every binary group on the row centre (the 4 on columns 0, 2, 6 and 8, the 2 on 1 and 7, the 1 on 4, the always-on and spare units on 3 and 5), each unit cascode (2 fingers of 84 um) above its mirror in the same order, and the switches at the left. A metal3 plate over the mirrors, fed at its centre, is the source bus: at 9 mA the worst unit sits 0.48 mV above the pin, against the 1 mV that keeps every unit within about 1.3 % (worked from the drawn metal beside the bus in the script).
 
 ## Model
 
@@ -109,9 +129,9 @@ Every parameter comes from block simulations at the corner being judged:
 
 `model/tb_saadrv_model.sv` drives bits from a file (or a small step) at the pads and writes the laser current, the pad voltage and the gate voltage. It stops with an error on a missing, unknown or unparsed parameter, and on any output that is not finite.
 
-The bench `model` in `signoff/saadrv.toml` (`python3 -m model.bench`) runs the `ac` deck and the two decks in `benches/model` through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so they simulate the extracted core, fits the parameters, and runs the model on the eye deck's PRBS7. It then runs the eye deck itself on the transistors, and both records are measured by `eye.measure`. It runs at tt, where `model_rise` holds it. The bench `model_gain` (`python3 -m model.gain`) runs the same block simulations and fits and then only the model's response to a 10 mVpp differential step, at every corner, so the stage 2 half-load fault aimed at its row reruns no transistor eye. Where neither edge of the output stage step rings cleanly enough for a log-decrement guess of the cathode loop, the fit starts from the loop of the bench's own elements (3.9 GHz, damping 0.34).
+The bench `model` in `signoff/saadrv.toml` (`python3 -m model.bench`) runs the `ac` deck and the two decks in `benches/model` through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so they simulate the three extracted blocks, fits the parameters, and runs the model on the eye deck's PRBS7. It then runs the eye deck itself on the transistors, and both records are measured by `eye.measure`. It runs at tt, where `model_rise` holds it. The bench `model_gain` (`python3 -m model.gain`) runs the same block simulations and fits and then only the model's response to a 10 mVpp differential step, at every corner, so the stage 2 half-load fault aimed at its row reruns no transistor eye. Where neither edge of the output stage step rings cleanly enough for a log-decrement guess of the cathode loop, the fit starts from the loop of the bench's own elements (3.9 GHz, damping 0.34).
 
-`signoff run signoff/saadrv.toml` gives, at tt, a model rise of 56.7 ps against 54.1 ps on the transistors (4.7 %, `model_rise`), a fall of 65.4 against 62.4 ps (4.7 %), and an eye of 99.4 against 92.8 %. The model's gain from the 10 mVpp step is 22.97, 21.74, 24.20 and 25.20 dB at tt, ss, ss_cold and ff (`model_gain`), against 23.01, 21.77, 24.26 and 25.24 dB from `ac` on the extracted core.
+`signoff run signoff/saadrv.toml` gives, at tt, a model rise of 63.9 ps against 57.4 ps on the transistors (11.3 %, `model_rise`), a fall of 73.1 against 65.5 ps (11.5 %), an eye of 99.8 against 89.3 %, and an amplitude at the eye centre of 5.99 against 5.43 mA. On the schematic output stage and DAC the rise was 4.7 % apart. The gap widened with the drawn blocks, and no run has isolated why. The model keeps the full amplitude at the eye centre, which the transistors lose at each crossing (doc/design_review.rst, R22). The model's gain from the 10 mVpp step is 22.97, 21.74, 24.20 and 25.20 dB at tt, ss, ss_cold and ff (`model_gain`), against 23.01, 21.77, 24.26 and 25.24 dB from `ac` on the extracted blocks.
 
 The model holds the edges, the gain and the ringing, but its eye is more open than the transistors'. It has no pattern memory beyond its own filters, and the transistors have the tail dip at the gate crossings and slow bias nodes, the likely causes, though no run has isolated them. The model is meant for edges, gain and long records, not for eye closure.
 
@@ -119,7 +139,7 @@ The model holds the edges, the gain and the ringing, but its eye is more open th
 
 ## Datasheet
 
-`doc/datasheet.md` is generated by `make datasheet` (`doc/datasheet.py`) from the last `signoff run` of both configurations, which `make check` leaves in build/signoff, together with `make transfer` at tt and `make longeye` at tt and ss. It is committed as generated, with its plots in doc/.
+`doc/datasheet.md` is generated by `make datasheet` (`doc/datasheet.py`) from the last `signoff run` of every configuration, which `make check` leaves in build/signoff, together with `make transfer` at tt, `make range` and `make longeye` at tt and ss. It is committed as generated, with its plots in doc/.
 
 ## Use
 
@@ -152,7 +172,7 @@ Tools: ngspice, Magic, netgen, KLayout, Icarus Verilog, Python 3 with the packag
 | `benches/stim/` | PRBS7 sources, generated by `eye.prbs` |
 | `eye/` | PRBS7 and PRBS15 generator, the eye measurement run after each eye bench and on the model, and the eye plot |
 | `model/` | The real-number model and its testbench, the model bench and the model gain bench, its fits, and the long eye |
-| `layout/` | The LA core's Magic script, and the scripts that draw its picture and read its size |
-| `signoff/` | The sign-off configurations (the channel, and the drawn LA core), the locked limits and the pending list |
-| `tests/` | pytest cases and the planted faults |
+| `layout/` | One Magic script a drawn block (la_core, output_stage, current_dac), the drawing procs they share (`draw.tcl`), and the scripts that draw a block's picture and read its size |
+| `signoff/` | The sign-off configurations (the channel, and one for each drawn block), the locked limits and the pending list |
+| `tests/` | pytest cases and the planted faults, six patches: one to a circuit, three to layout scripts, and two to a circuit and its layout script together |
 | `doc/` | The datasheet and its generator, design review with the project's budgets and the crossings, design failures, plots |
