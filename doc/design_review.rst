@@ -173,7 +173,7 @@ Findings
    * - R15
      - CI took 101 CPU-minutes and 27 minutes on 8 cores, of which the model bench and its fault reruns took about 43 CPU-minutes, because the stage 2 half-load fault reran a whole transistor eye at every corner. Drawing the DAC and the output stage multiplies the device count of every whole-channel run.
      - serious
-     - The model's own gain moved to a short command bench, ``model_gain``, which runs the block fits and the model's 10 mVpp step and no transistor eye, and the stage 2 half-load model fault reruns only that bench. The ``model`` bench now runs at tt alone, where ``model_rise`` holds it. DAC units with few long fingers wait for the drawn DAC.
+     - The model's own gain moved to a short command bench, ``model_gain``, which runs the block fits and the model's 10 mVpp step and no transistor eye, and the stage 2 half-load model fault reruns only that bench. The ``model`` bench now runs at tt alone, where ``model_rise`` holds it. The drawn DAC units have few long fingers (mirrors 6 of 60 um, cascodes 2 of 84 um), so the extracted DAC has 94 devices and the output stage 90. The model's block fits run the LA ac beside the LA step, which stops 1 ns after its last edge, and CI runs pytest and ``make tb`` beside the sign-off runs.
      - A clean-clone ``.ci/run``, its time recorded per bench.
      - CI_STATUS
    * - R16
@@ -187,7 +187,7 @@ Findings
      - serious
      - At least five mcon per shared strip, and metal1 over the full length of every source and drain strip of the high-current devices, counted in the OUT capacitance budget.
      - The strip resistance from the drawn metal, ``make transfer`` at ss on the extracted output stage, and ``outcap``.
-     - Met. Each OUT cascode strip has 55 mcon and metal1 and metal2 over its whole 20 um, and the OUT stack 558 via1 and 63 via2 cuts. Worked from the drawn metal and written beside it in ``layout/output_stage.tcl``, the drain side drops 3.6 mV from the far finger to the OUT port at 12 mA (5.1 mV at 17 mA), against the cascode's margin. ``outcap`` on the extracted output stage reads 0.490, 0.543, 0.501 and 0.424 pF at tt, ss, ss_cold and ff (``signoff run signoff/output_stage.toml``), against 0.515, 0.569, 0.529 and 0.452 pF on the schematic with its 77 fF estimate. ``make transfer CORNER=ss`` on three extracted blocks: TRANSFER_SS.
+     - Met. Each OUT cascode strip has 55 mcon and metal1 and metal2 over its whole 20 um, and the OUT stack 558 via1 and 63 via2 cuts. Worked from the drawn metal and written beside it in ``layout/output_stage.tcl``, the drain side drops 3.6 mV from the far finger to the OUT port at 12 mA (5.1 mV at 17 mA), against the cascode's margin. ``outcap`` on the extracted output stage reads 0.490, 0.543, 0.501 and 0.424 pF at tt, ss, ss_cold and ff (``signoff run signoff/output_stage.toml``), against 0.515, 0.569, 0.529 and 0.452 pF on the schematic with its 77 fF estimate. ``make transfer CORNER=ss`` on three extracted blocks gives a lowest cascode margin of 0.111 V at 12 mA (MOD 2, BIAS 7), against 0.115 V on the schematic, 4 mV less. Capacitance-only extraction does not see the 3.6 mV of worked strip drop, which would leave about 0.107 V. At 8 + 9 mA, outside the range, the margin is -0.042 V and the modulation 6.1 % short.
    * - R18
      - ``outcap`` built OUT from the block files without the top level, so moving the OUT-to-pad estimate into the top level would take about 23 fF out of a row with 9 fF of margin at ss. The half-width DAC fault patched a line that an instance parameter set, which a drawn DAC cannot keep.
      - moderate
@@ -370,6 +370,119 @@ The eye budget of 88 % holds at every corner. The filter costs edge speed: the r
      -
 
 Every eye is open beyond the specification's 70 % and 0.25 UI. Four rows miss, each listed: the tail at 8 + 4 mA at tt, ss and ss_cold, the same dip as at 6 mA, and the rise at 1 + 9 mA at ss, which the cascode source filter slows (design failures, Slow rise at 1 mA on 9 mA of bias). The jitter at 1 + 9 mA at tt, 0.243 UI, is within 0.007 UI of the limit. VDDA ripples by 48 to 54 mV at 8 + 4 mA, above the 50 mV that the supply rows hold at 6 mA, because the dummy current steps by 8 mA there. The amplitude at the eye centre sits 4 to 8 % under the setting at 8 mA and up to 26 % under it at 1 mA on 9 mA at ff, while the settled currents of every guaranteed setting are within 1.4 % of their settings at ss (``make transfer CORNER=ss``). No run separated the cause of that difference.
+
+With the output stage and the DAC drawn and the cascode source filter at 1.27 pF, ``make range`` ran once more on three extracted blocks, in about 10 minutes on 8 cores (``make datasheet`` on the clean clone of the sign-off run).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 14 12 16 14 10 14
+
+   * - Setting, corner
+     - Eye (%)
+     - TJ (UI)
+     - Rise, fall (ps)
+     - Amplitude (mA)
+     - Lowest tail (V)
+     - VDD, VDDA ripple (mV)
+     - Missed
+   * - 8 + 4 mA, tt
+     - 90.9
+     - 0.021
+     - 63.1, 67.2
+     - 7.26
+     - 0.323
+     - 31.6, 53.8
+     - tail
+   * - 8 + 4 mA, ss
+     - 88.7
+     - 0.031
+     - 79.8, 82.2
+     - 7.15
+     - 0.284
+     - 28.1, 56.3
+     - tail
+   * - 8 + 4 mA, ss_cold
+     - 91.1
+     - 0.028
+     - 60.5, 65.3
+     - 7.50
+     - 0.273
+     - 31.5, 55.6
+     - tail
+   * - 8 + 4 mA, ff
+     - 90.7
+     - 0.017
+     - 53.6, 56.4
+     - 7.26
+     - 0.371
+     - 36.8, 50.2
+     - 
+   * - 3 + 9 mA, tt
+     - 86.4
+     - 0.120
+     - 102.4, 64.6
+     - 2.54
+     - 0.416
+     - 12.8, 27.1
+     - 
+   * - 3 + 9 mA, ss
+     - 83.8
+     - 0.081
+     - 93.4, 82.9
+     - 2.55
+     - 0.401
+     - 11.7, 25.1
+     - 
+   * - 3 + 9 mA, ss_cold
+     - 86.3
+     - 0.054
+     - 57.6, 64.5
+     - 2.73
+     - 0.395
+     - 14.4, 24.1
+     - 
+   * - 3 + 9 mA, ff
+     - 88.1
+     - 0.161
+     - 61.7, 54.6
+     - 2.51
+     - 0.430
+     - 14.8, 26.1
+     - 
+   * - 1 + 9 mA, tt
+     - 70.5
+     - 0.347
+     - 138.5, 55.7
+     - 0.77
+     - 0.498
+     - 8.8, 13.9
+     - jitter, rise
+   * - 1 + 9 mA, ss
+     - 64.8
+     - 0.198
+     - 193.0, 74.3
+     - 0.79
+     - 0.509
+     - 9.0, 8.6
+     - eye, rise
+   * - 1 + 9 mA, ss_cold
+     - 70.6
+     - 0.084
+     - 47.3, 57.8
+     - 0.85
+     - 0.496
+     - 11.6, 8.5
+     - 
+   * - 1 + 9 mA, ff
+     - 63.4
+     - 0.205
+     - 29.0, 48.8
+     - 0.67
+     - 0.488
+     - 9.0, 15.2
+     - eye
+
+The 8 + 4 and 3 + 9 mA ends stay open beyond 83 %, and the tail at 8 + 4 mA misses as before. The 1 + 9 mA end now misses the eye at ss and ff (64.8 and 63.4 %), the jitter at tt (0.347 UI) and the rise at tt and ss (138.5 and 193.0 ps), where the schematic blocks gave 74.9 % or more, 0.243 UI and 141.1 ps. The filter grew to 1.27 pF for the 1 mA eye at 2 mA of bias, and the drawn bias DAC puts 0.43 pF more on the same node, because its output is the OUT cascode source. The creep through that filter is what slowed the 1 + 9 mA rise before (design failures, Slow rise at 1 mA on 9 mA of bias), and no run separated the two additions. Each miss is listed in ``signoff/pending``. VDDA ripples by 50 to 56 mV at 8 + 4 mA. The amplitude at the eye centre is 6 to 11 % under the setting at 8 mA, against 0.1 to 0.6 % for the settled modulation error at 8 mA in the sign-off run.
 
 Crossings
 ---------

@@ -71,16 +71,16 @@ AMPLITUDE_SECTION
 
 ### Transfer over all settings
 
-`make transfer CORNER=tt` holds the input at +100 mV and then at -100 mV DC at the pads for each of the 64 MOD and BIAS codes, on the whole channel with the extracted core, and writes the settled laser currents to build/transfer/CORNER/transfer.csv. The modulation is the difference of the two currents and the bias is the current with the input low, and both errors are signed against the setting. The OUT cascode's margin is its Vds less its Vdsat, both read from the BSIM4 operating point with the input high, where the cascode carries bias plus modulation. That Vds is the intrinsic device's, 1 to 5 mV below the terminal voltage at tt. A run takes about a minute a corner outside CI, and it fails at an operating point that did not converge or that came from ngspice's transient fallback.
+`make transfer CORNER=tt` holds the input at +100 mV and then at -100 mV DC at the pads for each of the 64 MOD and BIAS codes, on the whole channel with the three extracted blocks, and writes the settled laser currents to build/transfer/CORNER/transfer.csv. The modulation is the difference of the two currents and the bias is the current with the input low, and both errors are signed against the setting. The OUT cascode's margin is its Vds less its Vdsat with the input high, where the cascode carries bias plus modulation. Extraction renumbers the drawn fingers, so both are read from the BSIM4 operating point of a copy of the cascode that the deck sets to the drawn cascode's terminal voltages (on the schematic the copy agrees with the device to 3 uV). That Vds is the intrinsic device's, 1 to 5 mV below the terminal voltage at tt, and the strips' own drop (3.6 mV at 12 mA, worked from the drawn metal) is not in it. A run takes about three minutes a corner outside CI, and it fails at an operating point that did not converge or that came from ngspice's transient fallback.
 
 | Figure, `make transfer` | tt | ss |
 |---|---|---|
-| Worst modulation error, guaranteed settings (%) | 0.98 (MOD 7, BIAS 2) | 1.40 (MOD 7, BIAS 2) |
-| Worst bias error, guaranteed settings (%) | 0.25 (MOD 2, BIAS 7) | 0.49 (MOD 7, BIAS 0) |
-| Lowest cascode margin, guaranteed settings (V) | 0.234 (MOD 2, BIAS 7) | 0.115 (MOD 2, BIAS 7) |
-| Lowest cascode margin, outside the range (V) | 0.056 (MOD 7, BIAS 7) | -0.038 (MOD 7, BIAS 7) |
+| Worst modulation error, guaranteed settings (%) | 0.60 (MOD 0, BIAS 0) | 0.83 (MOD 0, BIAS 0) |
+| Worst bias error, guaranteed settings (%) | 0.90 (MOD 7, BIAS 0) | 1.50 (MOD 7, BIAS 0) |
+| Lowest cascode margin, guaranteed settings (V) | 0.230 (MOD 2, BIAS 7) | 0.111 (MOD 2, BIAS 7) |
+| Lowest cascode margin, outside the range (V) | 0.052 (MOD 7, BIAS 7) | -0.042 (MOD 7, BIAS 7) |
 
-The margin depends almost only on the total current, and inside the range it is smallest at 12 mA. At ss it rose from 0.102 to 0.115 V with the 360 um cascodes, the ncasc replica on its foot and the spare DAC unit, and no run separated those causes. Outside the range at ss, the cascode leaves saturation from 15 mA of total current, and at 8 + 9 mA the modulation is 6.5 % short (3.4 % at tt).
+The margin depends almost only on the total current, and inside the range it is smallest at 12 mA, where at ss it is 4 mV under the schematic's 0.115 V. The DAC units now run about 1 % high against the bias_gen reference, which sets the worst bias error (design failures, Drawn DAC units against the reference). Outside the range at ss, the cascode leaves saturation from 15 mA of total current, and at 8 + 9 mA the modulation is 6.1 % short.
 
 ### The range of settings
 

@@ -95,7 +95,7 @@ The cascode source filter that opened the 1 mA eye at 2 mA of bias slows the ris
 1. 1 pF, kept: rise 141.1 ps, 1 mA eye 73.5 % with 0.019 UI.
 2. 0.7 pF: rise 111.7 ps, 1 mA eye 71.0 %.
 3. 0.5 pF: rise 87.7 ps, 1 mA eye 68.2 %, under the 70 % of `eye_1ma_height`.
-Without the filter the rise is 62.8 ps, and the 1 mA eye at ss_cold had 0.50 UI of jitter. No size holds both with margin, so the filter stays at 1 pF, which holds the own rows of the sign-off run, and the slow rise at 1 + 9 mA is listed with its best figure. A cure would remove the charge at its source, the mod DAC's cascode drains on the tail and the gate overshoot that the tail follows, and none was tried.
+Without the filter the rise is 62.8 ps, and the 1 mA eye at ss_cold had 0.50 UI of jitter. No size holds both with margin, so the filter stays at 1 pF, which holds the own rows of the sign-off run, and the slow rise at 1 + 9 mA is listed with its best figure. A cure would remove the charge at its source, the mod DAC's cascode drains on the tail and the gate overshoot that the tail follows, and none was tried. With the output stage and the DAC drawn and the filter at 1.27 pF, the rise reads 193.0 ps at ss and 138.5 ps at tt (`make range`, next entry).
 
 ## Dummy fingers of the drawn output pair
 The pair is one row of 48 fingers with a dummy finger at each end. Dummies in the same diffusion with their gates on vss failed LVS, because a device whose gate is on vss and whose strips are both on the tail is not a shorted device, and LVS counts it. Dummies shorted on the tail passed LVS, but Magic then gave the tail's whole diffusion to a dummy once more, and the extracted tail carried 86.3 um2 of junction against the 44.35 um2 drawn (`signoff extract signoff/output_stage.toml output_stage`).
@@ -116,6 +116,7 @@ Attempts, each on the three extracted blocks at ss_cold:
 2. More filter on the OUT cascode source, as an extra MIM at the top level of a scratch copy: 0.3 pF more gave 70.6 % at 1 mA, and 0.5 pF more gave 70.7 %, so the gain levels off.
 3. Kept: the filter MIM grew from 22 x 22 to 30 x 20.5 um (1.27 pF). The 1 mA eye reads 70.6 % at ss_cold, 78.7 % at tt, 77.8 % at ss and 86.8 % at ff, and the 6 mA eye 88.4 % at ss_cold and 87.7 % at ss, under the 88 % budget there.
 The cure that the architecture names for this charge is a segmented pair, whose tail capacitance follows the setting. It redraws the output stage and the mod DAC and is not part of this drawing.
+The other end of the range pays for it. `make range` on three extracted blocks gives, at 1 mA on 9 mA of bias, 64.8 % of eye at ss and 63.4 % at ff, 0.347 UI of jitter at tt, and a rise of 138.5 ps at tt and 193.0 ps at ss, all listed. The drawn bias DAC adds its own 0.43 pF to the filtered node, since its output is the OUT cascode source. No filter size held both ends on the schematic blocks either (Slow rise at 1 mA on 9 mA of bias), so these stay open for the segmented pair.
 
 ## Cascode operating point on the extracted output stage
 `make transfer` read the OUT cascode's Vds and Vdsat from `@m.xrig.xdut.xout.xcascout...`, a name that extraction renumbers finger by finger. A copy of the cascode driven from the channel's nets by voltage-controlled sources at the top of the deck gave a singular matrix, because ngspice made new nodes of the hierarchical names instead of joining the channel's.
