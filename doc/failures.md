@@ -95,7 +95,7 @@ The cascode source filter that opened the 1 mA eye at 2 mA of bias slows the ris
 1. 1 pF, kept: rise 141.1 ps, 1 mA eye 73.5 % with 0.019 UI.
 2. 0.7 pF: rise 111.7 ps, 1 mA eye 71.0 %.
 3. 0.5 pF: rise 87.7 ps, 1 mA eye 68.2 %, under the 70 % of `eye_1ma_height`.
-Without the filter the rise is 62.8 ps, and the 1 mA eye at ss_cold had 0.50 UI of jitter. No size holds both with margin, so the filter stays at 1 pF, which holds the own rows of the sign-off run, and the slow rise at 1 + 9 mA is listed with its best figure. A cure would remove the charge at its source, the mod DAC's cascode drains on the tail and the gate overshoot that the tail follows, and none was tried. With the output stage and the DAC drawn and the filter at 1.27 pF, the rise reads 193.0 ps at ss and 138.5 ps at tt (`make range`, next entry).
+Without the filter the rise is 62.8 ps, and the 1 mA eye at ss_cold had 0.50 UI of jitter. No size holds both with margin, so the filter stays at 1 pF, which holds the own rows of the sign-off run, and the slow rise at 1 + 9 mA is listed with its best figure. A cure would remove the charge at its source, the mod DAC's cascode drains on the tail and the gate overshoot that the tail follows, and none was tried. With the output stage and the DAC drawn and the filter at 1.27 pF, the rise reads 193.0 ps at ss and 138.5 ps at tt (`make range`, and Tail capacitance of the drawn DAC below).
 
 ## Dummy fingers of the drawn output pair
 The pair is one row of 48 fingers with a dummy finger at each end. Dummies in the same diffusion with their gates on vss failed LVS, because a device whose gate is on vss and whose strips are both on the tail is not a shorted device, and LVS counts it. Dummies shorted on the tail passed LVS, but Magic then gave the tail's whole diffusion to a dummy once more, and the extracted tail carried 86.3 um2 of junction against the 44.35 um2 drawn (`signoff extract signoff/output_stage.toml output_stage`).
