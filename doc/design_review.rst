@@ -217,7 +217,7 @@ Findings
      - moderate
      - A segmented pair whose tail capacitance follows the setting, weighed once the output stage and DACs are drawn. No row is added until then.
      - The amplitude at the eye centre against the setting at 1, 6 and 8 mA at every corner on three extracted blocks, and the tt edges before and after drawing.
-     - Recorded, open. AMPLITUDE_TABLE
+     - Recorded, open. On three extracted blocks the amplitude at the eye centre is 0.852, 0.858, 0.824 and 0.872 mA at 1 mA (14.8, 14.2, 17.6 and 12.8 % under the setting) at tt, ss, ss_cold and ff (``eye_1ma``), 5.43, 5.39, 5.56 and 5.43 mA at 6 mA (9.5, 10.1, 7.4 and 9.4 % under, ``eye``), and 7.26, 7.15, 7.50 and 7.26 mA at 8 mA (9.3, 10.6, 6.2 and 9.3 % under, ``eye_8ma_4ma`` of ``make range``). Settled, the same settings give 1.006, 6.005 and 7.985 mA at tt (``make transfer``). The tt edges were 54.1 and 62.4 ps before the drawing and are 57.4 and 65.5 ps after it (``eye``, both from ``signoff run signoff/saadrv.toml`` on a clean clone).
    * - R23
      - On a fresh clone the README's first command, ``make tb``, stopped at once: ``signoff sim`` found no ``build/layout/la_core.gds``, because ``tb`` did not build the layout that the channel configuration simulates. The same held for ``eye``, ``ac``, ``noise``, ``mc``, ``model`` and ``longeye``, and CI never ran ``make tb``.
      - serious

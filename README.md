@@ -67,7 +67,17 @@ At tt only: input-referred offset sigma 1.02 mV over 50 fixed-seed mismatch samp
 
 Drawing the output stage and the DAC cost the eye 3 to 4 points at every corner and slowed the tt edges from 54.1 and 62.4 ps to 57.4 and 65.5 ps (`signoff run signoff/saadrv.toml` before and after). The drawn DAC puts 0.43 pF more on the pair's tail than its schematic did, most of it the unit cascodes' own source and drain strips side by side, and the cascode source filter grew from 1 to 1.27 pF to hold the 1 mA eye at ss_cold. The 6 mA eye is 87.7 % at ss, under the project's 88 % budget and over the specification's 70 % (design failures, Tail capacitance of the drawn DAC).
 
-AMPLITUDE_SECTION
+### Modulation at the eye centre
+
+The amplitude at the eye centre (the difference of the one and zero level means) is under the setting at every corner, while the settled currents are within 1 % of it. The table gives it in mA with its signed error against the setting in %, on three extracted blocks.
+
+| Setting, modulation on bias | tt | ss | ss_cold | ff | Run |
+|---|---|---|---|---|---|
+| 1 on 2 mA | 0.852 (-14.8) | 0.858 (-14.2) | 0.824 (-17.6) | 0.872 (-12.8) | `eye_1ma`, `signoff run signoff/saadrv.toml` |
+| 6 on 4 mA | 5.43 (-9.5) | 5.39 (-10.1) | 5.56 (-7.4) | 5.43 (-9.4) | `eye`, `signoff run signoff/saadrv.toml` |
+| 8 on 4 mA | 7.26 (-9.3) | 7.15 (-10.6) | 7.50 (-6.2) | 7.26 (-9.3) | `eye_8ma_4ma`, `make range` |
+
+Settled, the modulation is 1.006, 6.005 and 7.985 mA at tt and 1.008, 6.010 and 7.961 mA at ss for the same three settings (`make transfer`), and the modulation bench's error is at most 0.63 % at 2 mA and 0.56 % at 8 mA over the four corners. Before the output stage and the DAC were drawn, the eye-centre amplitude was 5.6 % under the setting at 6 mA and 16 % under it at 1 mA at ss_cold, against 7.4 and 17.6 % now. The tail's charge at each crossing, recharged through the newly-on side and slowed by the cascode source filter, is what the architecture names as the cause, and a segmented pair as the cure (doc/design_review.rst, R22).
 
 ### Transfer over all settings
 
@@ -84,7 +94,7 @@ The margin depends almost only on the total current, and inside the range it is 
 
 ### The range of settings
 
-`make range` runs the eye at the other ends of the guaranteed range (8 + 4, 3 + 9 and 1 + 9 mA of modulation and bias) at the four corners, outside CI, and holds each to the specification's 70 % and 0.25 UI, to 120 ps edges and to the 0.35 V tail. Every eye is open, from 74.9 % (1 + 9 mA at ss) to 94.2 %, with at most 0.243 UI of jitter (1 + 9 mA at tt). The rise at 1 + 9 mA reads 141.1 ps at ss, because the same source filter that opens the 1 mA eye at 2 mA of bias slows it there, and at 8 + 4 mA the tail dips to 0.277 V at ss_cold. VDDA ripples by up to 54 mV at 8 + 4 mA. The whole table is in doc/design_review.rst (section Supplies and range).
+`make range` runs the eye at the other ends of the guaranteed range (8 + 4, 3 + 9 and 1 + 9 mA of modulation and bias) at the four corners, outside CI, and holds each to the specification's 70 % and 0.25 UI, to 120 ps edges and to the 0.35 V tail. On three extracted blocks the 8 + 4 and 3 + 9 mA eyes are open from 83.8 to 91.1 % with at most 0.161 UI of jitter, and the tail at 8 + 4 mA dips to 0.273 V at ss_cold. The 1 + 9 mA end misses: 64.8 % of eye at ss and 63.4 % at ff, 0.347 UI of jitter at tt, and a rise of 138.5 ps at tt and 193.0 ps at ss. The cascode source filter that holds the 1 mA eye at 2 mA of bias slows the laser current there, and the drawn bias DAC adds 0.43 pF to the same node. Each miss is listed in `signoff/pending`. VDDA ripples by up to 56 mV at 8 + 4 mA. The whole table is in doc/design_review.rst (section Supplies and range).
 
 The tail of the output pair still dips below its own 0.35 V bar at the gate crossings at ss and ss_cold (doc/failures.md, Tail dip at the gate crossings). `signoff/pending` lists each open item. The crossings of the specification's ranges are recorded in doc/design_review.rst.
 
