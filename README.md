@@ -145,7 +145,7 @@ The bench `model` in `signoff/saadrv.toml` (`python3 -m model.bench`) runs the `
 
 The model holds the edges, the gain and the ringing, but its eye is more open than the transistors'. It has no pattern memory beyond its own filters, and the transistors have the tail dip at the gate crossings and slow bias nodes, the likely causes, though no run has isolated them. The model is meant for edges, gain and long records, not for eye closure.
 
-`make model CORNER=ss` runs the bench at one corner and keeps its parameters in build/model/CORNER. `make longeye CORNER=tt` then runs a PRBS15 (32767 bits) on the model at that corner's parameters and writes the record, its figures and an eye plot to build/longeye/CORNER. At tt the PRBS15 eye on the model is 99.4 % open with 7.1 ps of DJ and 56.8 and 65.5 ps edges, and at ss 100.2 % with 6.4 ps, 68.2 and 78.2 ps (`make longeye CORNER=tt` and `CORNER=ss`, run by `make datasheet` after the clean-clone sign-off run). An opening above 100 % means that the opening at the eye centre exceeds the difference of the level means over the central 20 %, so the levels still move across that window. A run takes about four minutes, most of it in Icarus.
+`make model CORNER=ss` runs the bench at one corner and keeps its parameters in build/model/CORNER. `make longeye CORNER=tt` then runs a PRBS15 (32767 bits) on the model at that corner's parameters and writes the record, its figures and an eye plot to build/longeye/CORNER. At tt the PRBS15 eye on the model is 99.8 % open with 10.2 ps of DJ and 64.0 and 73.1 ps edges, and at ss 99.8 % with 9.6 ps, 79.3 and 89.2 ps (`make longeye CORNER=tt` and `CORNER=ss`, run by `make datasheet` after the clean-clone sign-off run, on block fits of the three extracted blocks). An opening can read above 100 % where the opening at the eye centre exceeds the difference of the level means over the central 20 %, because the levels still move across that window. A run takes about four minutes, most of it in Icarus.
 
 ## Datasheet
 

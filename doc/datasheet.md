@@ -32,7 +32,7 @@ saadrv is a single-channel 2.56 Gb/s VCSEL driver hard IP for SKY130. A 100 ohm 
 | Reference current into IREF |  | 100 |  | uA |
 | Bias plus modulation setting, guaranteed range |  |  | 12 | mA |
 
-Both sign-off configurations use the corners below.
+The sign-off configurations of the channel and of the drawn blocks use the corners below.
 
 | Corner | Process | VDD (V) | VDDA (V) | Temperature (C) | Resistors | Capacitors |
 |---|---|---|---|---|---|---|
@@ -43,47 +43,47 @@ Both sign-off configurations use the corners below.
 
 ## Results
 
-Each figure comes from the last `signoff run signoff/saadrv.toml` or `signoff run signoff/la_core.toml`. The LA gain and bandwidth rows are judged on the extracted LA core in the whole-channel ac deck. The other rows run the channel schematic with the extracted LA core inside, or the block schematics that their bench includes, and the model rows run the model. The limits are the specification's, and an own row holds one of the project's budgets (Design review, section Budgets). A stretch row is reported and gates nothing. A dash marks a corner where the row is not held.
+Each figure comes from the last `signoff run signoff/saadrv.toml` or from the last run of a drawn block's configuration (`signoff run signoff/la_core.toml`, `signoff run signoff/output_stage.toml` and `signoff run signoff/current_dac.toml`). A row that a block's configuration also holds is shown from that run, judged with the block extracted. The other rows run the channel with la_core, output_stage and current_dac extracted, or the blocks that their bench includes, and the model rows run the model. The limits are the specification's, and an own row holds one of the project's budgets (Design review, section Budgets). A stretch row is reported and gates nothing. A dash marks a corner where the row is not held.
 
 | Figure | Unit | Limit | tt | ss | ss_cold | ff | Status | Run | View |
 |---|---|---|---|---|---|---|---|---|---|
-| LA differential gain with the output-stage load, on the extracted core | dB | >= 18 | 23.0 | 21.8 | 24.3 | 25.2 | met | `signoff run signoff/la_core.toml` | extracted LA core, other blocks as schematics |
-| LA -3 dB bandwidth with the output-stage load, on the extracted core | GHz | >= 1.5 | 4.37 | 2.25 | 2.44 | 5.19 | met | `signoff run signoff/la_core.toml` | extracted LA core, other blocks as schematics |
-| Eye vertical opening, share of the modulation amplitude, typical | % | >= 70 | 92.8 | - | - | - | met | `signoff run signoff/saadrv.toml` | channel schematic, extracted LA core |
-| Total jitter peak to peak, typical | UI | 0 to 0.25 | 0.0299 | - | - | - | met | `signoff run signoff/saadrv.toml` | channel schematic, extracted LA core |
-| Eye vertical opening, share of the modulation amplitude | % | >= 70 | 92.8 | 91.9 | 91.6 | 92.1 | met | `signoff run signoff/saadrv.toml` | channel schematic, extracted LA core |
-| Total jitter peak to peak | UI | 0 to 0.25 | 0.0299 | 0.0360 | 0.0291 | 0.0239 | met | `signoff run signoff/saadrv.toml` | channel schematic, extracted LA core |
-| Laser current rise time, 20 to 80 % | ps | 0 to 120 | 54.1 | 63.0 | 50.1 | 50.4 | met | `signoff run signoff/saadrv.toml` | channel schematic, extracted LA core |
-| Laser current fall time, 20 to 80 % | ps | 0 to 120 | 62.4 | 73.3 | 60.4 | 53.9 | met | `signoff run signoff/saadrv.toml` | channel schematic, extracted LA core |
-| Settled modulation current error at the 2 mA setting, 4 mA bias | % | 0 to 10 | 0.411 | 0.356 | 0.447 | 0.718 | met | `signoff run signoff/saadrv.toml` | channel schematic, extracted LA core |
-| Settled modulation current error at the 8 mA setting, 4 mA bias | % | 0 to 10 | 0.982 | 1.40 | 0.919 | 1.20 | met | `signoff run signoff/saadrv.toml` | channel schematic, extracted LA core |
-| VDD power at 8 mA modulation, 4 mA bias | mW | 0 to 30 | 19.2 | - | - | - | met | `signoff run signoff/saadrv.toml` | channel schematic, extracted LA core |
-| VCSEL anode supply power at 8 mA modulation, 4 mA bias (reported) | mW | none | 40.4 | - | - | - | reported | `signoff run signoff/saadrv.toml` | channel schematic, extracted LA core |
-| Model 20-80 % rise time against the transistors | % | 0 to 15 | 4.72 | - | - | - | met | `signoff run signoff/saadrv.toml` | model |
-| Input-referred rms noise, 10 MHz to 3 GHz, estimated from .noise | mV | <= 0.5 | 0.0967 | 0.120 | 0.0898 | 0.0789 | reported (stretch, met) | `signoff run signoff/saadrv.toml` | channel schematic, extracted LA core |
-| Eye vertical opening at 5.12 Gb/s, typical | % | >= 70 | 95.9 | - | - | - | reported (stretch, met) | `signoff run signoff/saadrv.toml` | channel schematic, extracted LA core |
-| Total jitter at 5.12 Gb/s, typical | UI | 0 to 0.25 | 0.122 | - | - | - | reported (stretch, met) | `signoff run signoff/saadrv.toml` | channel schematic, extracted LA core |
-| OUT capacitance at 2 GHz, the budget that sizes the output cascodes (own row) | pF | <= 0.6 | 0.515 | 0.569 | 0.529 | 0.452 | met | `signoff run signoff/saadrv.toml` | schematic: output_stage, current_dac, bias_gen, wire_loads |
-| Eye vertical opening at the lowest setting, 1 mA modulation on 2 mA bias (own row) | % | >= 70 | 84.8 | 82.8 | 73.5 | 91.4 | met | `signoff run signoff/saadrv.toml` | channel schematic, extracted LA core |
-| Total jitter peak to peak at 1 mA modulation on 2 mA bias (own row) | UI | 0 to 0.25 | 0.0467 | 0.0515 | 0.0187 | 0.0911 | met | `signoff run signoff/saadrv.toml` | channel schematic, extracted LA core |
-| Output-pair gate common mode, which sets the mod DAC's headroom (own row) | V | 1.15 to 1.3 | 1.239 | 1.208 | 1.210 | 1.265 | met | `signoff run signoff/saadrv.toml` | channel schematic, extracted LA core |
-| Lowest pair tail voltage in the eye run, 50 mV above the mod DAC compliance bar (own row) | V | >= 0.35 | 0.368 | 0.332 | 0.319 | 0.413 | missed | `signoff run signoff/saadrv.toml` | channel schematic, extracted LA core |
-| On-chip VDD - VSS peak to peak while PRBS7 runs, with the damped decoupling (own row) | mV | 0 to 50 | 25.2 | 23.1 | 25.1 | 28.5 | met | `signoff run signoff/saadrv.toml` | channel schematic, extracted LA core |
-| On-chip VDDA - VSS peak to peak while PRBS7 runs, with the damped decoupling (own row) | mV | 0 to 50 | 39.6 | 40.8 | 40.7 | 37.3 | met | `signoff run signoff/saadrv.toml` | channel schematic, extracted LA core |
-| Mod DAC output voltage where its 6 mA falls 1 % below the saturated line (own row) | V | <= 0.3 | 0.259 | 0.292 | 0.237 | 0.234 | met | `signoff run signoff/saadrv.toml` | schematic: current_dac, bias_gen |
-| Off-side pair drain at the 2 mA setting, against the thin pair's 1.3 V (own row) | V | <= 1.3 | 0.998 | 1.136 | 0.997 | 0.889 | met | `signoff run signoff/saadrv.toml` | channel schematic, extracted LA core |
-| Difference of the laser current rise and fall times (own row) | ps | 0 to 10 | 8.32 | - | - | - | met | `signoff run signoff/saadrv.toml` | channel schematic, extracted LA core |
+| LA differential gain with the output-stage load, on the extracted core | dB | >= 18 | 23.0 | 21.8 | 24.3 | 25.2 | met | `signoff run signoff/la_core.toml` | channel, extracted la_core |
+| LA -3 dB bandwidth with the output-stage load, on the extracted core | GHz | >= 1.5 | 4.37 | 2.25 | 2.44 | 5.19 | met | `signoff run signoff/la_core.toml` | channel, extracted la_core |
+| Eye vertical opening, share of the modulation amplitude, typical | % | >= 70 | 89.3 | - | - | - | met | `signoff run signoff/saadrv.toml` | channel, extracted la_core, output_stage and current_dac |
+| Total jitter peak to peak, typical | UI | 0 to 0.25 | 0.0327 | - | - | - | met | `signoff run signoff/saadrv.toml` | channel, extracted la_core, output_stage and current_dac |
+| Eye vertical opening, share of the modulation amplitude | % | >= 70 | 89.3 | 87.7 | 88.4 | 89.8 | met | `signoff run signoff/saadrv.toml` | channel, extracted la_core, output_stage and current_dac |
+| Total jitter peak to peak | UI | 0 to 0.25 | 0.0327 | 0.0418 | 0.0324 | 0.0293 | met | `signoff run signoff/saadrv.toml` | channel, extracted la_core, output_stage and current_dac |
+| Laser current rise time, 20 to 80 % | ps | 0 to 120 | 57.4 | 69.8 | 53.0 | 53.1 | met | `signoff run signoff/saadrv.toml` | channel, extracted la_core, output_stage and current_dac |
+| Laser current fall time, 20 to 80 % | ps | 0 to 120 | 65.5 | 79.9 | 63.3 | 55.8 | met | `signoff run signoff/saadrv.toml` | channel, extracted la_core, output_stage and current_dac |
+| Settled modulation current error at the 2 mA setting, 4 mA bias | % | 0 to 10 | 0.405 | 0.632 | 0.627 | 0.0615 | met | `signoff run signoff/saadrv.toml` | channel, extracted la_core, output_stage and current_dac |
+| Settled modulation current error at the 8 mA setting, 4 mA bias | % | 0 to 10 | 0.189 | 0.488 | 0.133 | 0.556 | met | `signoff run signoff/saadrv.toml` | channel, extracted la_core, output_stage and current_dac |
+| VDD power at 8 mA modulation, 4 mA bias | mW | 0 to 30 | 19.2 | - | - | - | met | `signoff run signoff/saadrv.toml` | channel, extracted la_core, output_stage and current_dac |
+| VCSEL anode supply power at 8 mA modulation, 4 mA bias (reported) | mW | none | 40.8 | - | - | - | reported | `signoff run signoff/saadrv.toml` | channel, extracted la_core, output_stage and current_dac |
+| Model 20-80 % rise time against the transistors | % | 0 to 15 | 11.3 | - | - | - | met | `signoff run signoff/saadrv.toml` | model |
+| Input-referred rms noise, 10 MHz to 3 GHz, estimated from .noise | mV | <= 0.5 | 0.0967 | 0.121 | 0.0899 | 0.0789 | reported (stretch, met) | `signoff run signoff/saadrv.toml` | channel, extracted la_core, output_stage and current_dac |
+| Eye vertical opening at 5.12 Gb/s, typical | % | >= 70 | 95.7 | - | - | - | reported (stretch, met) | `signoff run signoff/saadrv.toml` | channel, extracted la_core, output_stage and current_dac |
+| Total jitter at 5.12 Gb/s, typical | UI | 0 to 0.25 | 0.149 | - | - | - | reported (stretch, met) | `signoff run signoff/saadrv.toml` | channel, extracted la_core, output_stage and current_dac |
+| OUT capacitance at 2 GHz, on the extracted output stage (own row) | pF | <= 0.6 | 0.490 | 0.543 | 0.501 | 0.424 | met | `signoff run signoff/output_stage.toml` | extracted output_stage, schematic: current_dac, bias_gen, wire_loads |
+| Eye vertical opening at the lowest setting, 1 mA modulation on 2 mA bias (own row) | % | >= 70 | 78.7 | 77.8 | 70.6 | 86.8 | met | `signoff run signoff/saadrv.toml` | channel, extracted la_core, output_stage and current_dac |
+| Total jitter peak to peak at 1 mA modulation on 2 mA bias (own row) | UI | 0 to 0.25 | 0.0455 | 0.0554 | 0.0241 | 0.121 | met | `signoff run signoff/saadrv.toml` | channel, extracted la_core, output_stage and current_dac |
+| Output-pair gate common mode, which sets the mod DAC's headroom (own row) | V | 1.15 to 1.3 | 1.239 | 1.208 | 1.210 | 1.265 | met | `signoff run signoff/saadrv.toml` | channel, extracted la_core, output_stage and current_dac |
+| Lowest pair tail voltage in the eye run, 50 mV above the mod DAC compliance bar (own row) | V | >= 0.35 | 0.370 | 0.331 | 0.318 | 0.414 | missed | `signoff run signoff/saadrv.toml` | channel, extracted la_core, output_stage and current_dac |
+| On-chip VDD - VSS peak to peak while PRBS7 runs, with the damped decoupling (own row) | mV | 0 to 50 | 24.3 | 22.0 | 24.3 | 27.7 | met | `signoff run signoff/saadrv.toml` | channel, extracted la_core, output_stage and current_dac |
+| On-chip VDDA - VSS peak to peak while PRBS7 runs, with the damped decoupling (own row) | mV | 0 to 50 | 41.4 | 42.3 | 42.5 | 38.7 | met | `signoff run signoff/saadrv.toml` | channel, extracted la_core, output_stage and current_dac |
+| Mod DAC output voltage where its 6 mA falls 1 % below the saturated line, on the extracted DAC (own row) | V | <= 0.3 | 0.259 | 0.292 | 0.238 | 0.235 | met | `signoff run signoff/current_dac.toml` | extracted current_dac, schematic: bias_gen |
+| Off-side pair drain at the 2 mA setting, against the thin pair's 1.3 V (own row) | V | <= 1.3 | 0.998 | 1.136 | 0.996 | 0.889 | met | `signoff run signoff/saadrv.toml` | channel, extracted la_core, output_stage and current_dac |
+| Difference of the laser current rise and fall times (own row) | ps | 0 to 10 | 8.12 | - | - | - | met | `signoff run signoff/saadrv.toml` | channel, extracted la_core, output_stage and current_dac |
 | Model LA gain from its own response to a 10 mVpp differential step (own row) | dB | >= 18 | 23.0 | 21.7 | 24.2 | 25.2 | met | `signoff run signoff/saadrv.toml` | model |
 
-The row tail_headroom is missed. It reads 0.368, 0.332, 0.319 and 0.413 V at tt, ss, ss_cold and ff, where the limit is at least 0.35 V. It stands on the list of open items (signoff/pending).
+The row tail_headroom is missed. It reads 0.370, 0.331, 0.318 and 0.414 V at tt, ss, ss_cold and ff, where the limit is at least 0.35 V. It stands on the list of open items (signoff/pending).
 
 Rows over fixed-seed mismatch samples:
 
 | Figure | Unit | Limit | Samples | Value | Status | Run | View |
 |---|---|---|---|---|---|---|---|
-| Input-referred offset, one sigma, untrimmed, schematic mismatch at typical | mV | <= 5 | sigma of 50 at tt | 1.02 | met | `signoff run signoff/saadrv.toml` | channel schematic, extracted LA core |
-| Settled modulation current error at 2 mA over DAC mismatch, every sample (own row) | % | 0 to 10 | each of 20 at tt, least to greatest | 0.0205 to 1.23 | met | `signoff run signoff/saadrv.toml` | channel schematic, extracted LA core |
-| Settled modulation current error at 8 mA over DAC mismatch, every sample (own row) | % | 0 to 10 | each of 20 at tt, least to greatest | 0.000375 to 1.70 | met | `signoff run signoff/saadrv.toml` | channel schematic, extracted LA core |
+| Input-referred offset, one sigma, untrimmed, schematic mismatch at typical | mV | <= 5 | sigma of 50 at tt | 1.02 | met | `signoff run signoff/saadrv.toml` | channel, extracted la_core, output_stage and current_dac |
+| Settled modulation current error at 2 mA over DAC mismatch, every sample (own row) | % | 0 to 10 | each of 20 at tt, least to greatest | 0.00400 to 1.16 | met | `signoff run signoff/saadrv.toml` | channel, extracted la_core, output_stage and current_dac |
+| Settled modulation current error at 8 mA over DAC mismatch, every sample (own row) | % | 0 to 10 | each of 20 at tt, least to greatest | 0.0664 to 1.29 | met | `signoff run signoff/saadrv.toml` | channel, extracted la_core, output_stage and current_dac |
 
 ## Modulation and bias transfer
 
@@ -93,46 +93,61 @@ Modulation current against the MOD code at 4 mA bias:
 
 | MOD code | Setting (mA) | Laser high (mA) | Laser low (mA) | Modulation (mA) | Error (%) | OUT cascode margin (V) | Guaranteed |
 |---|---|---|---|---|---|---|---|
-| 0 | 1 | 5.00 | 4.00 | 1.00 | -0.33 | 0.527 | yes |
-| 1 | 2 | 5.99 | 4.00 | 1.99 | -0.41 | 0.482 | yes |
-| 2 | 3 | 6.98 | 4.00 | 2.99 | -0.48 | 0.439 | yes |
-| 3 | 4 | 7.98 | 4.00 | 3.98 | -0.56 | 0.396 | yes |
-| 4 | 5 | 8.97 | 4.00 | 4.97 | -0.64 | 0.355 | yes |
-| 5 | 6 | 9.96 | 4.00 | 5.96 | -0.73 | 0.314 | yes |
-| 6 | 7 | 10.94 | 4.00 | 6.94 | -0.83 | 0.274 | yes |
-| 7 | 8 | 11.92 | 4.00 | 7.92 | -0.98 | 0.235 | yes |
+| 0 | 1 | 5.04 | 4.03 | 1.00 | 0.48 | 0.525 | yes |
+| 1 | 2 | 6.04 | 4.03 | 2.01 | 0.40 | 0.480 | yes |
+| 2 | 3 | 7.04 | 4.03 | 3.01 | 0.33 | 0.436 | yes |
+| 3 | 4 | 8.04 | 4.03 | 4.01 | 0.25 | 0.393 | yes |
+| 4 | 5 | 9.04 | 4.03 | 5.01 | 0.17 | 0.351 | yes |
+| 5 | 6 | 10.04 | 4.03 | 6.00 | 0.08 | 0.310 | yes |
+| 6 | 7 | 11.03 | 4.03 | 7.00 | -0.03 | 0.270 | yes |
+| 7 | 8 | 12.02 | 4.03 | 7.98 | -0.19 | 0.231 | yes |
 
 Bias current against the BIAS code at 1 mA modulation:
 
 | BIAS code | Setting (mA) | Laser low (mA) | Error (%) | OUT cascode margin (V) | Guaranteed |
 |---|---|---|---|---|---|
-| 0 | 2 | 2.00 | 0.06 | 0.620 | yes |
-| 1 | 3 | 3.00 | 0.01 | 0.573 | yes |
-| 2 | 4 | 4.00 | -0.04 | 0.527 | yes |
-| 3 | 5 | 5.00 | -0.08 | 0.482 | yes |
-| 4 | 6 | 5.99 | -0.12 | 0.439 | yes |
-| 5 | 7 | 6.99 | -0.16 | 0.396 | yes |
-| 6 | 8 | 7.98 | -0.21 | 0.354 | yes |
-| 7 | 9 | 8.98 | -0.25 | 0.313 | yes |
+| 0 | 2 | 2.02 | 0.89 | 0.619 | yes |
+| 1 | 3 | 3.03 | 0.83 | 0.571 | yes |
+| 2 | 4 | 4.03 | 0.79 | 0.525 | yes |
+| 3 | 5 | 5.04 | 0.74 | 0.480 | yes |
+| 4 | 6 | 6.04 | 0.70 | 0.436 | yes |
+| 5 | 7 | 7.05 | 0.66 | 0.393 | yes |
+| 6 | 8 | 8.05 | 0.61 | 0.351 | yes |
+| 7 | 9 | 9.05 | 0.57 | 0.310 | yes |
 
 OUT cascode margin (V) at every setting. Values in brackets are settings outside the guaranteed range (bias plus modulation above 12 mA).
 
 | MOD code \ BIAS code | 0 (2 mA) | 1 (3 mA) | 2 (4 mA) | 3 (5 mA) | 4 (6 mA) | 5 (7 mA) | 6 (8 mA) | 7 (9 mA) |
 |---|---|---|---|---|---|---|---|---|
-| 0 (1 mA) | 0.620 | 0.573 | 0.527 | 0.482 | 0.439 | 0.396 | 0.354 | 0.313 |
-| 1 (2 mA) | 0.573 | 0.527 | 0.482 | 0.439 | 0.396 | 0.354 | 0.313 | 0.273 |
-| 2 (3 mA) | 0.527 | 0.482 | 0.439 | 0.396 | 0.354 | 0.313 | 0.273 | 0.234 |
-| 3 (4 mA) | 0.482 | 0.439 | 0.396 | 0.354 | 0.313 | 0.273 | 0.234 | [0.195] |
-| 4 (5 mA) | 0.439 | 0.396 | 0.355 | 0.314 | 0.273 | 0.234 | [0.195] | [0.158] |
-| 5 (6 mA) | 0.397 | 0.355 | 0.314 | 0.273 | 0.234 | [0.195] | [0.158] | [0.121] |
-| 6 (7 mA) | 0.355 | 0.314 | 0.274 | 0.234 | [0.196] | [0.158] | [0.122] | [0.087] |
-| 7 (8 mA) | 0.314 | 0.274 | 0.235 | [0.196] | [0.159] | [0.122] | [0.088] | [0.056] |
+| 0 (1 mA) | 0.619 | 0.571 | 0.525 | 0.480 | 0.436 | 0.393 | 0.351 | 0.310 |
+| 1 (2 mA) | 0.571 | 0.525 | 0.480 | 0.436 | 0.393 | 0.351 | 0.310 | 0.269 |
+| 2 (3 mA) | 0.525 | 0.480 | 0.436 | 0.393 | 0.351 | 0.310 | 0.269 | 0.230 |
+| 3 (4 mA) | 0.480 | 0.436 | 0.393 | 0.351 | 0.310 | 0.270 | 0.230 | [0.191] |
+| 4 (5 mA) | 0.436 | 0.394 | 0.351 | 0.310 | 0.270 | 0.230 | [0.191] | [0.153] |
+| 5 (6 mA) | 0.394 | 0.352 | 0.310 | 0.270 | 0.230 | [0.191] | [0.153] | [0.117] |
+| 6 (7 mA) | 0.352 | 0.311 | 0.270 | 0.230 | [0.192] | [0.154] | [0.117] | [0.083] |
+| 7 (8 mA) | 0.311 | 0.270 | 0.231 | [0.192] | [0.154] | [0.118] | [0.084] | [0.052] |
 
-The least margin inside the guaranteed range is 0.234 V (3 mA modulation, 9 mA bias), and outside it 0.056 V (8 mA modulation, 9 mA bias).
+The least margin inside the guaranteed range is 0.230 V (3 mA modulation, 9 mA bias), and outside it 0.052 V (8 mA modulation, 9 mA bias).
 
 ![Laser current against code](transfer_tt.png)
 
 Laser current high and low against code (`make transfer CORNER=tt`).
+
+## Modulation at the eye centre
+
+The amplitude at the eye centre is the difference of the one and zero level means over the central 20 % of the eye, half a UI from the mean crossing, and its error is signed against the modulation setting. `make range` runs benches/range/range.toml through `signoff sim` at tt, ss, ss_cold and ff and keeps its records in build/range. The settled modulation of `make transfer CORNER=tt` at the same settings stands beside them, with the settled error of the modulation bench of `signoff run signoff/saadrv.toml`, which that bench prints as a magnitude.
+
+| Figure | Modulation on bias (mA) | tt | ss | ss_cold | ff | Run |
+|---|---|---|---|---|---|---|
+| Amplitude at the eye centre, mA (error, %) | 1 on 2 | 0.852 (-14.84) | 0.858 (-14.16) | 0.824 (-17.62) | 0.872 (-12.83) | eye_1ma bench of `signoff run signoff/saadrv.toml` |
+| Amplitude at the eye centre, mA (error, %) | 6 on 4 | 5.43 (-9.47) | 5.39 (-10.10) | 5.56 (-7.41) | 5.43 (-9.43) | eye bench of `signoff run signoff/saadrv.toml` |
+| Amplitude at the eye centre, mA (error, %) | 8 on 4 | 7.26 (-9.28) | 7.15 (-10.62) | 7.50 (-6.22) | 7.26 (-9.30) | eye_8ma_4ma bench of `make range` |
+| Settled modulation, mA (error, %) | 1 on 2 | 1.01 (+0.60) | - | - | - | `make transfer CORNER=tt` |
+| Settled modulation, mA (error, %) | 6 on 4 | 6.00 (+0.08) | - | - | - | `make transfer CORNER=tt` |
+| Settled modulation, mA (error, %) | 8 on 4 | 7.98 (-0.19) | - | - | - | `make transfer CORNER=tt` |
+| Settled error, magnitude (%) | 2 on 4 | 0.405 | 0.632 | 0.627 | 0.0615 | modulation bench of `signoff run signoff/saadrv.toml` |
+| Settled error, magnitude (%) | 8 on 4 | 0.189 | 0.488 | 0.133 | 0.556 | modulation bench of `signoff run signoff/saadrv.toml` |
 
 ## Eye
 
@@ -154,9 +169,38 @@ Gain from the pads to the output-pair gates on the extracted core, from the ac b
 
 ## Layout
 
-![LA core layout](la_core_layout.png)
+Each drawn block has a sign-off configuration in signoff/, whose run checks DRC and LVS on the block's layout and judges its rows with the block extracted. The pictures show the conductors only and are drawn by `make plots`.
 
-The LA core measures 78.5 x 55.0 um (4318 um2). DRC passes and LVS matches in `signoff run signoff/la_core.toml`. The picture shows the conductors only and is drawn by `make plots`.
+### la_core
+
+![la_core layout](la_core_layout.png)
+
+The la_core block measures 78.5 x 55.0 um (4318 um2). DRC passes and LVS matches in `signoff run signoff/la_core.toml`.
+
+| Figure | Unit | Limit | tt | ss | ss_cold | ff | Status | Run | View |
+|---|---|---|---|---|---|---|---|---|---|
+| LA differential gain with the output-stage load, on the extracted core | dB | >= 18 | 23.0 | 21.8 | 24.3 | 25.2 | met | `signoff run signoff/la_core.toml` | channel, extracted la_core |
+| LA -3 dB bandwidth with the output-stage load, on the extracted core | GHz | >= 1.5 | 4.37 | 2.25 | 2.44 | 5.19 | met | `signoff run signoff/la_core.toml` | channel, extracted la_core |
+
+### output_stage
+
+![output_stage layout](output_stage_layout.png)
+
+The output_stage block measures 47.0 x 72.0 um (3384 um2). DRC passes and LVS matches in `signoff run signoff/output_stage.toml`.
+
+| Figure | Unit | Limit | tt | ss | ss_cold | ff | Status | Run | View |
+|---|---|---|---|---|---|---|---|---|---|
+| OUT capacitance at 2 GHz, on the extracted output stage (own row) | pF | <= 0.6 | 0.490 | 0.543 | 0.501 | 0.424 | met | `signoff run signoff/output_stage.toml` | extracted output_stage, schematic: current_dac, bias_gen, wire_loads |
+
+### current_dac
+
+![current_dac layout](current_dac_layout.png)
+
+The current_dac block measures 110.6 x 163.0 um (18026 um2). DRC passes and LVS matches in `signoff run signoff/current_dac.toml`.
+
+| Figure | Unit | Limit | tt | ss | ss_cold | ff | Status | Run | View |
+|---|---|---|---|---|---|---|---|---|---|
+| Mod DAC output voltage where its 6 mA falls 1 % below the saturated line, on the extracted DAC (own row) | V | <= 0.3 | 0.259 | 0.292 | 0.238 | 0.235 | met | `signoff run signoff/current_dac.toml` | extracted current_dac, schematic: bias_gen |
 
 ## Model
 
@@ -164,11 +208,11 @@ The real-number model is set against the transistors by the model bench of `sign
 
 | Figure | tt, model | tt, transistors |
 |---|---|---|
-| Laser current rise, 20-80 % (ps) | 56.7 | 54.1 |
-| Laser current fall, 20-80 % (ps) | 65.4 | 62.4 |
-| Eye height, share of the amplitude (%) | 99.4 | 92.8 |
-| Laser current amplitude (mA) | 5.89 | 5.59 |
-| Model rise against the transistors (%) | 4.72 | - |
+| Laser current rise, 20-80 % (ps) | 63.9 | 57.4 |
+| Laser current fall, 20-80 % (ps) | 73.1 | 65.5 |
+| Eye height, share of the amplitude (%) | 99.8 | 89.3 |
+| Laser current amplitude (mA) | 5.99 | 5.43 |
+| Model rise against the transistors (%) | 11.3 | - |
 
 The model's own LA gain comes from its response to a 10 mVpp differential step, on the model_gain bench of `signoff run signoff/saadrv.toml` at tt, ss, ss_cold and ff. The gain of the transistors is the extracted core's from `signoff run signoff/la_core.toml`.
 
@@ -181,11 +225,11 @@ The long eye runs a PRBS15 record (32767 bits) on the model at tt and ss, with t
 
 | Figure | tt | ss |
 |---|---|---|
-| Eye height, share of the amplitude (%) | 99.4 | 100 |
-| Deterministic jitter (ps) | 7.10 | 6.38 |
-| Laser current rise, 20-80 % (ps) | 56.8 | 68.2 |
-| Laser current fall, 20-80 % (ps) | 65.5 | 78.2 |
-| Laser current amplitude (mA) | 5.89 | 5.89 |
+| Eye height, share of the amplitude (%) | 99.8 | 99.8 |
+| Deterministic jitter (ps) | 10.2 | 9.64 |
+| Laser current rise, 20-80 % (ps) | 64.0 | 79.3 |
+| Laser current fall, 20-80 % (ps) | 73.1 | 89.2 |
+| Laser current amplitude (mA) | 5.99 | 5.97 |
 | Bits | 32767 | 32767 |
 
 ![Model long eye at tt](longeye_tt.png)
