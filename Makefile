@@ -5,13 +5,14 @@ CONFIG := signoff/saadrv.toml
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIM = build/signoff/saadrv.sim.$(1)/spec/$(1)/$(CORNER)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIGNOFF_RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
 
 # drawn blocks: one Magic script each in layout/, one analog configuration each in signoff/
 DRAWN := $(filter-out draw,$(basename $(notdir $(wildcard layout/*.tcl))))
 GDS := $(DRAWN:%=build/layout/%.gds)
 PACKAGES := build/python-packages
 
-.PHONY: tb eye ac noise mc model longeye crossings range transfer stimulus plots datasheet test check signoff layout drc lvs pex
+.PHONY: tb eye ac noise mc model longeye crossings range transfer stimulus plots datasheet test check signoff $(SIGNOFF_RUNS) layout drc lvs pex
 
 # whole channel at one corner; the laser-current record stays in build/tb/CORNER.
 # signoff sim exits 1 when a row misses (printed above, and make check judges it), so exit 1
@@ -146,7 +147,11 @@ test: $(PACKAGES)
 
 check: test signoff
 
-signoff: $(GDS) $(PACKAGES)
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+# one target a configuration, so that make -j runs them side by side
+signoff: $(SIGNOFF_RUNS)
 	@echo "== open items (signoff/pending)"
 	@grep -v '^#' signoff/pending
+
+$(SIGNOFF_RUNS): signoff-%: $(GDS) $(PACKAGES)
+	@echo "== signoff run signoff/$*.toml"
+	signoff run signoff/$*.toml

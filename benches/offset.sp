@@ -19,13 +19,14 @@ set vcm_v = $&value
 alter vcmsrc dc = $vcm_v
 
 * Coarse sweep, then a fine one around its crossing. The extracted blocks have a device a
-* finger, and every point needs gmin stepping, so the sweeps are kept short. The coarse one
-* spans 12 times the offset sigma, and the LA is still linear at its ends.
-dc vdiff -30m 30m 5m
+* finger, and every point needs gmin stepping (1.3 s a point at tt), so the sweeps are kept
+* short. The coarse one spans about 15 times the offset sigma, where the LA is still linear, and a
+* sample outside it fails its measure rather than reading zero.
+dc vdiff -15m 15m 5m
 let out = v(xrig.xdut.gatep) - v(xrig.xdut.gaten)
 meas dc coarse when out=0 cross=1
-let start = coarse - 0.5m
-let stop = coarse + 0.5m
+let start = coarse - 0.2m
+let stop = coarse + 0.2m
 set fine_start = $&start
 set fine_stop = $&stop
 dc vdiff $fine_start $fine_stop 100u

@@ -162,7 +162,7 @@ make tb          # installs the Python packages in requirements.txt, draws every
 make check       # pytest, then signoff run on each configuration in signoff/
 ```
 
-Each target that simulates a drawn block builds that block's GDS first, from `layout/CELL.tcl`, when it is missing or older than its script, and each target that runs the measurement code installs its packages first. CI runs both in one make (`make -j3 tb check`), so the eye of `make tb` and pytest run beside the sign-off runs. `make datasheet` then writes doc/datasheet.md from the run that `make check` leaves, with `make transfer`, `make range` and `make longeye`.
+Each target that simulates a drawn block builds that block's GDS first, from `layout/CELL.tcl`, when it is missing or older than its script, and each target that runs the measurement code installs its packages first. CI runs both in one make (`make -j6 tb check`), so the eye of `make tb`, pytest and the sign-off run of each configuration go side by side. `make datasheet` then writes doc/datasheet.md from the run that `make check` leaves, with `make transfer`, `make range` and `make longeye`.
 
 Other targets: `make eye CORNER=ss` (eye height, jitter and edges of that corner's record), `make ac`, `make noise`, `make mc` (offset over 50 mismatch samples), `make layout` (every drawn block anew, build/layout/CELL.gds), `make drc`, `make lvs`, `make pex` (each drawn block's checks and extraction through its own configuration, then `ac` and `eye` of the channel at CORNER), `make crossings` (the crossings of the specification's ranges, outside CI; it fails while any row misses there), `make range` (the eye at the ends of the guaranteed range at the four corners, outside CI, records in build/range; it fails while any row misses there), `make transfer CORNER=ss` (every MOD and BIAS code at that corner, outside CI), `make model CORNER=ss` and `make longeye CORNER=ss` (the model bench, and PRBS15 on the model), `make test`, `make stimulus` (regenerates the PRBS sources in `benches/stim/`) and `make plots` (the eye diagrams of the last sign-off run and the layout pictures above, which need matplotlib and KLayout's Python module in `PYTHON_EXE`).
 
