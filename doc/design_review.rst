@@ -223,7 +223,7 @@ Findings
      - serious
      - Each drawn block's GDS is a file target built from its script, which every target that simulates it depends on, and ``make tb`` installs the Python packages first (a stamp file on ``requirements.txt``). ``.ci/run`` runs ``make tb`` and ``make check`` in one make on its clean clone.
      - ``.ci/run`` on a clean clone with an empty HOME; ``make tb`` alone on a fresh clone with an empty HOME.
-     - Met. ``make tb`` alone on a fresh clone with an empty HOME built the layout, installed the packages and wrote build/tb/tt in 3 minutes 15 seconds (LA core drawn alone at the time). The clean-clone ``.ci/run`` runs ``make -j6 tb check``, and its ``make tb`` wrote build/tb/tt with the three drawn blocks (eye 89.3 % at tt).
+     - Met. ``make tb`` alone on a fresh clone with an empty HOME drew the three blocks, installed the packages and wrote build/tb/tt in 5 minutes 9 seconds (eye 89.3 % at tt). The clean-clone ``.ci/run`` runs ``make -j6 tb check``, and its ``make tb`` wrote the same record.
 
 
 Supplies and range
