@@ -213,7 +213,7 @@ Findings
      - ``eye_1ma`` at every corner with own rows on its height and jitter; ``make range`` for the other ends of the range.
      - Met at 1 + 2 mA: ``eye_1ma`` reads 84.8, 82.8, 73.5 and 91.4 % with 0.047, 0.052, 0.019 and 0.091 UI at tt, ss, ss_cold and ff. The filter slows the rise at 1 + 9 mA to 141.1 ps at ss, over the 120 ps that ``make range`` holds, after three recorded sizes (listed, design failures, Slow rise at 1 mA on 9 mA of bias). The 6 mA eye is 92.8, 91.9, 91.6 and 92.1 %, and OUT carries 0.569 pF at ss. With the output stage and the DAC drawn, the tail carries 0.43 pF more, the filter grew to 1.27 pF, and ``eye_1ma`` reads 78.7, 77.8, 70.6 and 86.8 % with 0.046, 0.055, 0.024 and 0.121 UI (design failures, Tail capacitance of the drawn DAC).
    * - R22
-     - The settled currents are within 1.4 % of every setting, but at the eye centre the amplitude reads 5.6 % under the setting at 6 mA and 16 % under it at 1 mA at ss_cold, and 12 to 18 % under it at 3 and 1 mA on 9 mA of bias. The tail's charge at each crossing, recharged through the newly-on side and turned into a creep by the cascode source filter, is the cause.
+     - The settled currents are within 1.4 % of every setting, but at the eye centre the amplitude reads 5.6 % under the setting at 6 mA and 16 % under it at 1 mA at ss_cold, and 12 to 18 % under it at 3 and 1 mA on 9 mA of bias. The review names the cause as the tail's charge at each crossing, recharged through the newly-on side and turned into a creep by the cascode source filter.
      - moderate
      - A segmented pair whose tail capacitance follows the setting, weighed once the output stage and DACs are drawn. No row is added until then.
      - The amplitude at the eye centre against the setting at 1, 6 and 8 mA at every corner on three extracted blocks, and the tt edges before and after drawing.
@@ -416,7 +416,7 @@ With the output stage and the DAC drawn and the cascode source filter at 1.27 pF
      - 7.26
      - 0.371
      - 36.8, 50.2
-     - 
+     -
    * - 3 + 9 mA, tt
      - 86.4
      - 0.120
@@ -424,7 +424,7 @@ With the output stage and the DAC drawn and the cascode source filter at 1.27 pF
      - 2.54
      - 0.416
      - 12.8, 27.1
-     - 
+     -
    * - 3 + 9 mA, ss
      - 83.8
      - 0.081
@@ -432,7 +432,7 @@ With the output stage and the DAC drawn and the cascode source filter at 1.27 pF
      - 2.55
      - 0.401
      - 11.7, 25.1
-     - 
+     -
    * - 3 + 9 mA, ss_cold
      - 86.3
      - 0.054
@@ -440,7 +440,7 @@ With the output stage and the DAC drawn and the cascode source filter at 1.27 pF
      - 2.73
      - 0.395
      - 14.4, 24.1
-     - 
+     -
    * - 3 + 9 mA, ff
      - 88.1
      - 0.161
@@ -448,7 +448,7 @@ With the output stage and the DAC drawn and the cascode source filter at 1.27 pF
      - 2.51
      - 0.430
      - 14.8, 26.1
-     - 
+     -
    * - 1 + 9 mA, tt
      - 70.5
      - 0.347
@@ -472,7 +472,7 @@ With the output stage and the DAC drawn and the cascode source filter at 1.27 pF
      - 0.85
      - 0.496
      - 11.6, 8.5
-     - 
+     -
    * - 1 + 9 mA, ff
      - 63.4
      - 0.205
