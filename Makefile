@@ -12,7 +12,7 @@ DRAWN := $(filter-out draw,$(basename $(notdir $(wildcard layout/*.tcl))))
 GDS := $(DRAWN:%=build/layout/%.gds)
 PACKAGES := build/python-packages
 
-.PHONY: tb eye ac noise mc model longeye crossings range transfer stimulus plots datasheet test check signoff $(SIGNOFF_RUNS) layout drc lvs pex
+.PHONY: tb eye ac noise mc model longeye crossings range traces transfer stimulus plots datasheet test check signoff $(SIGNOFF_RUNS) layout drc lvs pex
 
 # whole channel at one corner; the laser-current record stays in build/tb/CORNER.
 # signoff sim exits 1 when a row misses (printed above, and make check judges it), so exit 1
@@ -69,6 +69,22 @@ RANGE := benches/range/range.toml
 JOBS ?= $(shell nproc)
 range: $(GDS) $(PACKAGES)
 	signoff sim $(RANGE) eye_8ma_4ma eye_3ma_9ma eye_1ma_9ma --corner tt,ss,ss_cold,ff -j $(JOBS) --out build/range
+
+# the eye through both board traces, outside CI, with records and tables in build/traces: each
+# trace at its code at the four corners, every EQ code through each trace at tt, and code 3 with
+# no trace at tt; then each trace's insertion loss. Every run goes ahead, and the target fails at
+# the end if any row missed.
+TRACES := benches/traces/traces.toml
+traces: $(GDS) $(PACKAGES)
+	@status=0; \
+	signoff sim $(TRACES) eye_trace6 eye_trace12 --corner tt,ss,ss_cold,ff -j $(JOBS) --out build/traces/corners || status=1; \
+	signoff sim $(TRACES) eye_trace6 eye_trace12 --corner tt --at eqcode=0,1,2,3 -j $(JOBS) --out build/traces/codes || status=1; \
+	signoff sim $(TRACES) eye_eq3 --corner tt --out build/traces/eq3 || status=1; \
+	mkdir -p build/traces/loss; \
+	(cd benches/traces && ngspice -b loss.sp) > build/traces/loss/loss.log 2>&1 || status=1; \
+	grep -E '^(loss|delay)[0-9]+_[0-9a-z_]+ = [0-9.]+$$' build/traces/loss/loss.log | tee build/traces/loss/figures.txt; \
+	test $$(wc -l < build/traces/loss/figures.txt) -eq 8 || status=1; \
+	exit $$status
 
 # every MOD and BIAS code at one corner, outside CI, with the table in build/transfer/CORNER;
 # each corner has its own run folder, so two corners can run at once

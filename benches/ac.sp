@@ -1,5 +1,5 @@
 saadrv LA ac: pads to the output-pair gates, with the output stage, its DACs and the VCSEL as the load
-.param modcode=5 biascode=2
+.param modcode=5 biascode=2 eqcode=0
 .include load/board.spice
 
 .include load/ac_source.spice

@@ -1,5 +1,5 @@
 saadrv eye at 5.12 Gb/s: PRBS7, 200 mVpp at the pads, 6 mA modulation, 4 mA bias
-.param modcode=5 biascode=2
+.param modcode=5 biascode=2 eqcode=0
 .csparam tstop=71n
 .include load/board.spice
 .include stim/prbs7_5g12.spice

@@ -1,5 +1,5 @@
 saadrv eye at the lowest modulation: PRBS7 at 2.56 Gb/s, 200 mVpp at the pads, 1 mA modulation, 2 mA bias
-.param modcode=0 biascode=0
+.param modcode=0 biascode=0 eqcode=0
 .csparam tstop=121n
 .include load/board.spice
 .include stim/prbs7_2g56.spice

@@ -1,5 +1,5 @@
 saadrv eye from a PRBS7 that starts on a zero: 2.56 Gb/s, 200 mVpp at the pads, 6 mA modulation, 4 mA bias
-.param modcode=5 biascode=2
+.param modcode=5 biascode=2 eqcode=0
 .csparam tstop=121n
 .include load/board.spice
 .include stim/prbs7_2g56_zero.spice

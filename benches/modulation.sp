@@ -1,5 +1,5 @@
 saadrv modulation: settled laser current at +/-100 mV DC at the pads, 2 mA and 8 mA modulation, 4 mA bias
-.param modcode=1 biascode=2
+.param modcode=1 biascode=2 eqcode=0
 .include load/board.spice
 
 * DC-coupled source, 50 ohm per side, common mode moved to the corner's VCM below

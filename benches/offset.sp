@@ -1,5 +1,5 @@
-saadrv LA offset: input at the pads where the LA's differential output crosses zero, DC-coupled at VCM
-.param modcode=5 biascode=2
+saadrv LA offset: input at the pads where the LA's differential output crosses zero, DC-coupled at VCM, at EQ codes 0 and 3
+.param modcode=5 biascode=2 eqcode=0
 .include load/board.spice
 
 * DC-COUPLED SOURCE, 50 OHM PER SIDE
@@ -12,28 +12,44 @@ rsp srcp inb 50
 rsn srcn inn_b 50
 
 .control
-save xrig.xdut.vcm padp padn xrig.xdut.gatep xrig.xdut.gaten
+save xrig.xdut.vcm padp padn xrig.xdut.gatep xrig.xdut.gaten vddb
 op
 let value = v(xrig.xdut.vcm)
 set vcm_v = $&value
 alter vcmsrc dc = $vcm_v
+let high = v(vddb)
+set high_v = $&high
 
-* Coarse sweep, then a fine one around its crossing. The extracted blocks have a device a
-* finger, and every point needs gmin stepping (1.3 s a point at tt), so the sweeps are kept
-* short. The coarse one spans about 15 times the offset sigma, where the LA is still linear, and a
-* sample outside it fails its measure rather than reading zero.
-dc vdiff -15m 15m 5m
-let out = v(xrig.xdut.gatep) - v(xrig.xdut.gaten)
-meas dc coarse when out=0 cross=1
-let start = coarse - 0.2m
-let stop = coarse + 0.2m
-set fine_start = $&start
-set fine_stop = $&stop
-dc vdiff $fine_start $fine_stop 100u
-let out = v(xrig.xdut.gatep) - v(xrig.xdut.gaten)
-let pad = v(padp) - v(padn)
-meas dc pad_at_zero find pad when out=0 cross=1
-let offset_mv = 1000*pad_at_zero
-echo "offset_mv = $&offset_mv"
+* Three coarse points, then three fine ones about their crossing. The extracted blocks have a
+* device a finger, and every point needs gmin stepping (1.3 s a point at tt), so the sweeps are
+* kept short. The coarse span is about 10 times the offset sigma at code 0 and 4 times at code 3,
+* where the LA is still linear, and a sample outside it fails its measure rather than reading zero.
+foreach code 0 3
+  if $code = 0
+    alter veq0 dc = 0
+    alter veq1 dc = 0
+    dc vdiff -10m 10m 10m
+  else
+    alter veq0 dc = $high_v
+    alter veq1 dc = $high_v
+    dc vdiff -20m 20m 20m
+  end
+  let out = v(xrig.xdut.gatep) - v(xrig.xdut.gaten)
+  meas dc coarse when out=0 cross=1
+  let start = coarse - 0.1m
+  let stop = coarse + 0.1m
+  set fine_start = $&start
+  set fine_stop = $&stop
+  dc vdiff $fine_start $fine_stop 100u
+  let out = v(xrig.xdut.gatep) - v(xrig.xdut.gaten)
+  let pad = v(padp) - v(padn)
+  meas dc pad_at_zero find pad when out=0 cross=1
+  let offset_mv = 1000*pad_at_zero
+  if $code = 0
+    echo "offset_mv = $&offset_mv"
+  else
+    echo "offset3_mv = $&offset_mv"
+  end
+end
 .endc
 .end

@@ -1,5 +1,5 @@
 saadrv power: PRBS7 at 2.56 Gb/s, 8 mA modulation, 4 mA bias, supply power averaged over one pattern
-.param modcode=7 biascode=2
+.param modcode=7 biascode=2 eqcode=0
 .include load/board.spice
 .include stim/prbs7_2g56.spice
 xsource srcp srcn 0 prbs7_2g56

@@ -1,5 +1,5 @@
 saadrv transfer: settled laser current and OUT cascode margin at all 64 MOD and BIAS codes, +/-100 mV DC at the pads
-.param modcode=0 biascode=0
+.param modcode=0 biascode=0 eqcode=0
 .include load/board.spice
 
 * DC-COUPLED SOURCE, 50 OHM PER SIDE

@@ -64,6 +64,8 @@ PINS = {
     "bias0": ("in", "Bias word, LSB. The current is (code + 2) mA, static CMOS levels on VDD"),
     "bias1": ("in", "Bias word, bit 1"),
     "bias2": ("in", "Bias word, MSB"),
+    "eq0": ("in", "Equaliser word, LSB. Code 0 is flat and codes 1 to 3 add boost at 1.28 GHz for lossy input traces, static CMOS levels on VDD"),
+    "eq1": ("in", "Equaliser word, MSB"),
     "iref": ("in", "Reference current into the pin, {iref}"),
     "vdd": ("supply", "LA, DACs and references"),
     "vdda": ("supply", "VCSEL anode supply. It carries the dummy load and the VCASC replica"),

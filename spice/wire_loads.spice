@@ -1,7 +1,12 @@
 * LA RUNS
-.subckt la_wires inp inn pk1p pk1n pk2p pk2n cm2 vss
-cwinp inp vss 20f       $ pads to the termination and stage 1
+.subckt la_wires inp inn ctlep ctlen pk0p pk0n cm0 pk1p pk1n pk2p pk2n cm2 vss
+cwinp inp vss 20f       $ pads to the termination and the equaliser
 cwinn inn vss 20f
+cwctlep ctlep vss 15f   $ equaliser to stage 1
+cwctlen ctlen vss 15f
+cwpk0p pk0p vss 15f     $ equaliser to its spirals
+cwpk0n pk0n vss 15f
+cwcm0 cm0 vss 10f
 cwpk1p pk1p vss 15f     $ la_core to the spirals
 cwpk1n pk1n vss 15f
 cwpk2p pk2p vss 15f

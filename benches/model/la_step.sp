@@ -1,5 +1,5 @@
 saadrv model LA step: 200 mVpp at the pads, one rise and one fall, output-pair gates
-.param modcode=5 biascode=2
+.param modcode=5 biascode=2 eqcode=0
 .include ../load/board.spice
 
 * SOURCE

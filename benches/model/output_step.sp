@@ -1,5 +1,5 @@
 saadrv model output stage: gate ramps through 10 ohm, DACs, bond wires and VCSEL as the load
-.param modcode=5 biascode=2 gate_cm=1.23 gate_half=0.65 gate_ramp=80p
+.param modcode=5 biascode=2 eqcode=0 gate_cm=1.23 gate_half=0.65 gate_ramp=80p
 .include ../load/bondpad.spice
 .include ../load/vcsel.spice
 .include ../load/iref.spice

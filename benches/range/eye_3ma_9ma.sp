@@ -1,5 +1,5 @@
 saadrv eye at a range end: PRBS7 at 2.56 Gb/s, 200 mVpp at the pads, 3 mA modulation, 9 mA bias
-.param modcode=2 biascode=7
+.param modcode=2 biascode=7 eqcode=0
 .csparam tstop=121n
 .include ../load/board.spice
 .include ../stim/prbs7_2g56.spice

@@ -1,5 +1,5 @@
 saadrv eye at a range end: PRBS7 at 2.56 Gb/s, 200 mVpp at the pads, 8 mA modulation, 4 mA bias
-.param modcode=7 biascode=2
+.param modcode=7 biascode=2 eqcode=0
 .csparam tstop=121n
 .include ../load/board.spice
 .include ../stim/prbs7_2g56.spice

@@ -1,0 +1,8 @@
+saadrv eye at EQ code 3 with no trace: PRBS7 at 2.56 Gb/s, 200 mVpp at the pads, 6 mA modulation, 4 mA bias
+.param modcode=5 biascode=2 eqcode=3
+.csparam tstop=121n
+.include ../load/board.spice
+.include ../stim/prbs7_2g56.spice
+xsource srcp srcn 0 prbs7_2g56
+.include ../load/eye_control.spice
+.end

@@ -121,3 +121,19 @@ The other end of the range pays for it. `make range` on three extracted blocks g
 ## Cascode operating point on the extracted output stage
 `make transfer` read the OUT cascode's Vds and Vdsat from `@m.xrig.xdut.xout.xcascout...`, a name that extraction renumbers finger by finger. A copy of the cascode driven from the channel's nets by voltage-controlled sources at the top of the deck gave a singular matrix, because ngspice made new nodes of the hierarchical names instead of joining the channel's.
 Fix: the deck reads the terminal voltages after the op with the input high and sets a copy of the cascode, standing apart from the channel, to them through plain sources, and the copy settles in the next op. On the schematic the copy's Vds and Vdsat agree with the device's own to 3 uV at every setting tried (`transfer`, tt).
+
+## Equaliser pole on the LA input
+The first equaliser had plain 62 ohm loads. Into stage 1's input (about 1 pF with the pair's own drains) that pole sat near 2.6 GHz, and on the extracted LA, whose own response at ss falls slowly from 2.1 GHz, the bandwidth from the pads to the gates fell to 1.37 GHz at ss (`ac`, ss). A 45 ohm load gave 1.53 GHz with only 19.4 dB, and a fixed zero at code 0 (a 20 ohm short with up to 4 pF a side) moved it by less than 0.04 GHz (scratch runs on the `ac` deck, ss, extracted LA).
+Fix: a 2.88 nH spiral over each 62 ohm load (3.5 turns of 14 um metal5, 210 um across). The equaliser's own pole moves past 5 GHz and `ac` reads 2.34 GHz and 23.4 dB at ss.
+
+## Equaliser load mismatch
+Each load was first one res_high_po of 11.46 x 0.9 um. On one mismatch sample the offset was -3.7 mV at code 0 and -16.7 mV at code 3, and ideal loads in the same sample gave -0.2 and -0.5 mV (`offset`, tt, sample 3, scratch copies that kept every device so the draws stayed the same). The loads follow the equaliser's gain, so their mismatch is multiplied by the degeneration at code 3.
+Fix: each load is ten segments of 5.73 x 9.6 um in parallel (550 um2 against 10 um2). Three samples then gave an offset sigma of 0.37 mV at code 0 and 1.07 mV at code 3 (`offset`, tt).
+
+## Code 3 boost as a low shelf
+With 6 pF across the sources and 328 ohm at code 3, the zero sat at 81 MHz and the boost at 1.28 GHz was 12.3 dB, but the response through the 12 dB trace rose by 3.5 dB at 320 MHz before it fell, and the eye through that trace had 0.41 UI of total jitter with 149 ps of DJ (`eye_trace12`, tt, eye height 89.0 %). A linear model of the pulse response (the measured pads-to-gates response at code 0, the trace's S21 and the degeneration's zero and pole) gave 120 ps of DJ for that setting and 15 ps for 200 ohm with 3 pF.
+Fix: unit capacitors of 1 pF across the sources (2 pF a side), 200 ohm at code 3 and about 125 and 145 ohm at codes 1 and 2. The code 3 boost is now 8.3 dB at tt, because the least jitter through the trace comes with less than its 12 dB of loss: the LA's own roll-off and limiting take the rest.
+
+## Boost step at ss
+With 157 ohm at both codes 1 and 2, code 2 added only 1.88 dB over code 1 at ss and 2.13 dB at tt (`boost`), against the own row's 2 dB.
+Fix: code 1 drops to 125 ohm, and its boost by about 1 dB.
