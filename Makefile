@@ -138,6 +138,8 @@ EYE_TITLE = PRBS7 at 2.56 Gb/s, 6 mA modulation, 4 mA bias, $(1) (signoff run $(
 plots: $(GDS)
 	$(PYTHON) -m eye.plot $(call SIGNOFF_EYE,tt) --out doc/eye_tt.png --title "$(call EYE_TITLE,tt)"
 	$(PYTHON) -m eye.plot $(call SIGNOFF_EYE,ss) --out doc/eye_ss.png --title "$(call EYE_TITLE,ss)"
+	$(PYTHON) -m eye.plot build/signoff/saadrv/spec/eye_trace12/tt/eye.dat --data-start 24e-9 --out doc/eye_trace12_tt.png \
+	    --title "Through the 12 dB trace at EQ code 3, PRBS7 at 2.56 Gb/s, 6 mA on 4 mA, tt (signoff run $(CONFIG))"
 	@for cell in $(DRAWN); do \
 	    $(PYTHON_EXE) layout/plot.py build/layout/$$cell.gds --out doc/$${cell}_layout.png && \
 	    $(PYTHON_EXE) layout/size.py build/layout/$$cell.gds > build/layout/$${cell}_size.txt || exit 1; \

@@ -4,5 +4,6 @@ saadrv eye from a PRBS7 that starts on a zero: 2.56 Gb/s, 200 mVpp at the pads, 
 .include load/board.spice
 .include stim/prbs7_2g56_zero.spice
 xsource srcp srcn 0 prbs7_2g56_zero
+.include load/coupling.spice
 .include load/eye_control.spice
 .end

@@ -35,7 +35,17 @@ MODEL_BENCHES = ("model", "model_gain")     # command benches that run the real-
 MODEL_GAIN_ROW = "model_gain"
 LONGEYE_FIGURES = ("eye_height_pct", "dj_ps", "rise_ps", "fall_ps", "amplitude_ma", "bits")
 EYE_CORNERS = ("tt", "ss")
+EQ_CODES = range(4)
+BOOST_FIGURES = (*(f"{kind}{code}_db" for code in EQ_CODES for kind in ("dc", "boost")), "step_min_db")
+BOOST_PLOT_CORNERS = ("tt", "ss")
+TRACE_EYE = "eye_trace12"     # the 12 dB board trace at EQ code 3
+TRACE_EYE_CORNER = "tt"
 LONGEYE_CORNERS = ("tt", "ss")
+EQ_CODES = range(4)
+BOOST_FIGURES = (*(f"{kind}{code}_db" for code in EQ_CODES for kind in ("dc", "boost")), "step_min_db")
+BOOST_PLOT_CORNERS = ("tt", "ss")
+TRACE_EYE = "eye_trace12"     # the 12 dB board trace at EQ code 3
+TRACE_EYE_CORNER = "tt"
 TRANSFER_CORNER = "tt"
 EYE_FIGURES = ("amplitude_ma", "eye_height_pct")
 # eye.measure runs as each eye bench's post step, and signoff keeps a step's output in
@@ -892,6 +902,46 @@ def plot_response(responses, core, out):
     save(figure, out, "the ac bench of the la_core sign-off run")
 
 
+# Each code's record is tied to the run by its gain at 10 MHz, which the bench prints as dc<code>_db.
+def read_boost(build, config, values):
+    spec = Path(build) / f"signoff/{config.name}/spec"
+    logs = read_bench_logs(spec, config, values, "boost", list(config.corners), BOOST_FIGURES, "run.log")
+    curves = {}
+    for corner in BOOST_PLOT_CORNERS:
+        curves[corner] = []
+        for code in EQ_CODES:
+            path = spec / f"boost/{corner}/boost{code}.dat"
+            frequency, gain = read_response(path)
+            at_10meg = float(np.interp(np.log10(10e6), np.log10(frequency), gain))
+            printed = logs[corner][f"dc{code}_db"]
+            if abs(at_10meg - printed) > GAIN_MATCH_DB:
+                raise DatasheetError(f"{path}: {at_10meg:.4f} dB at 10 MHz, the run's dc{code}_db at {corner} is {printed:.4f} dB")
+            curves[corner].append((frequency, gain))
+    return logs, curves
+
+
+def boost_table(logs):
+    corners = list(logs)
+    rows = [[str(code), *(number(logs[corner][f"boost{code}_db"]) for corner in corners),
+             *(number(logs[corner][f"dc{code}_db"]) for corner in corners)] for code in EQ_CODES]
+    header = ["EQ code", *(f"Boost, {corner} (dB)" for corner in corners), *(f"DC gain, {corner} (dB)" for corner in corners)]
+    return markdown_table(header, rows)
+
+
+def plot_boost(curves, channel, out):
+    figure, axes = plt.subplots(figsize=(6, 3.6))
+    styles = ("-", "--", ":", "-.")
+    for style, (corner, responses) in zip(styles, curves.items()):
+        for code, (frequency, gain) in zip(EQ_CODES, responses):
+            axes.semilogx(frequency, gain, style, color=f"C{code}", linewidth=1, label=f"code {code}, {corner}")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("gain, pads to output-pair gates (dB)")
+    axes.set_title(f"Equaliser codes (signoff run {channel.path}, boost at {', '.join(curves)})", fontsize=8)
+    axes.grid(alpha=0.3, which="both")
+    axes.legend(fontsize=7, ncol=2)
+    save(figure, out, "the boost bench of the channel sign-off run")
+
+
 def plot_transfer(points, out):
     bias_code = code_of(TRANSFER_BIAS_MA, 2)
     mod_code = code_of(TRANSFER_MOD_MA, 1)
@@ -1028,6 +1078,9 @@ def generate(build, doc, root=ROOT):
         need_file(doc / f"eye_{corner}.png", "eye plot (make plots)")
     for block in blocks:
         need_file(doc / f"{block.cell}_layout.png", "layout picture (make plots)")
+    need_file(channel_spec / f"{TRACE_EYE}/{TRACE_EYE_CORNER}/eye.dat", "trace eye record of the sign-off run")
+    need_file(doc / f"{TRACE_EYE}_{TRACE_EYE_CORNER}.png", "trace eye plot (make plots)")
+    boost_logs, boost_curves = read_boost(build, channel, channel_values)
     logs = read_model(build, channel, channel_values)
     longeye = read_longeye(build)
     transfer = read_transfer(build / f"transfer/{TRANSFER_CORNER}/transfer.csv")
@@ -1038,16 +1091,19 @@ def generate(build, doc, root=ROOT):
     amplitudes = read_amplitudes(build, channel, channel_values, root)
 
     plot_response(responses, la.config, doc / "la_response.png")
+    plot_boost(boost_curves, channel, doc / "boost.png")
     plot_transfer(transfer, doc / f"transfer_{TRANSFER_CORNER}.png")
     for corner in LONGEYE_CORNERS:
         shutil.copyfile(build / f"longeye/{corner}/eye.png", doc / f"longeye_{corner}.png")
 
     model_gain = channel_values[channel.row(MODEL_GAIN_ROW).name]
-    text = document(channel, blocks, results, pending, corners, logs, model_gain, longeye, transfer, amplitudes, ports, iref)
+    text = document(channel, blocks, results, pending, corners, logs, model_gain, longeye, transfer, amplitudes, ports, iref,
+                    boost_logs)
     (doc / "datasheet.md").write_text("\n".join(text).rstrip() + "\n")
 
 
-def document(channel, blocks, results, pending, corners, logs, model_gain, longeye, transfer, amplitudes, ports, iref):
+def document(channel, blocks, results, pending, corners, logs, model_gain, longeye, transfer, amplitudes, ports, iref,
+             boost_logs):
     run_channel = f"`signoff run {channel.path}`"
     la = block_named(blocks, LA_CELL)
     held = {row.name for row in channel.rows}
@@ -1129,6 +1185,27 @@ def document(channel, blocks, results, pending, corners, logs, model_gain, longe
         "",
         f"Gain from the pads to the output-pair gates on the extracted core, from the ac bench of {la.run} at "
         f"{series(la.config.corners)}.",
+        "",
+        "## Equaliser",
+        "",
+        "A CML pair with split tails sits between the termination and the LA. Its sources are joined by a resistor "
+        "network and by switched MIM units, which EQ[1:0] sets. Code 0 shorts the sources and is flat, and codes 1 to 3 "
+        "trade DC gain for boost. The boost is the gain at 1.28 GHz over the gain at 10 MHz, and the DC gain the gain "
+        f"at 10 MHz, both from the pads to the output-pair gates, on the boost bench of {run_channel}.",
+        "",
+        *boost_table(boost_logs),
+        "",
+        "![Equaliser codes](boost.png)",
+        "",
+        f"Gain from the pads to the output-pair gates at each EQ code, from the boost bench of {run_channel} at "
+        f"{series(BOOST_PLOT_CORNERS)}.",
+        "",
+        f"![Laser current eye through the 12 dB trace at {TRACE_EYE_CORNER}]({TRACE_EYE}_{TRACE_EYE_CORNER}.png)",
+        "",
+        f"Laser current eye through the 12 dB board trace at EQ code 3, {TRACE_EYE_CORNER}, from the {TRACE_EYE} "
+        f"bench of {run_channel}. The trace is a bench model of RLGC sections whose loss rises with frequency as a "
+        "PCB trace's does, about 12 dB at 1.28 GHz (`make traces` prints it), with 200 mVpp from the source at its "
+        "input.",
         "",
         "## Layout",
         "",

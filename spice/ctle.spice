@@ -40,16 +40,16 @@ xrcma vdd cm0 vss sky130_fd_pr__res_high_po w=5.73 l=2.13    $ two 194 ohm segme
 xrcmb vdd cm0 vss sky130_fd_pr__res_high_po w=5.73 l=2.13
 
 * DEGENERATION RESISTORS
-* Code 3 leaves r3 alone (200 ohm, 1 + gm Rs/2 near 3.3). Code 1 adds ra across it (125 ohm) and
+* Code 3 leaves r3 alone (200 ohm, 1 + gm Rs/2 near 3.3). Code 1 adds ra across it (117 ohm) and
 * code 2 rb (145 ohm), each through a switch on an inverted bit, and code 0 shorts the sources.
 * Each arm is split about its switch, so the switch sits at the sources' common mode. Rs and the
 * unit capacitance were set for the least jitter through the board traces, not for the most boost.
-xr3p sp m3 vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-xr3n m3 sn vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-xrapa sp ma vss sky130_fd_pr__res_high_po w=5.73 l=4.3    $ two 318 ohm segments a half
-xrapb sp ma vss sky130_fd_pr__res_high_po w=5.73 l=4.3
-xrana mb sn vss sky130_fd_pr__res_high_po w=5.73 l=4.3
-xranb mb sn vss sky130_fd_pr__res_high_po w=5.73 l=4.3
+xr3p sp m3 vss sky130_fd_pr__res_high_po w=5.73 l=0.51    $ 0.5 is the generator's least length, whose cell fails DRC
+xr3n m3 sn vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrapa sp ma vss sky130_fd_pr__res_high_po w=5.73 l=3.36    $ two 264 ohm segments a half
+xrapb sp ma vss sky130_fd_pr__res_high_po w=5.73 l=3.36
+xrana mb sn vss sky130_fd_pr__res_high_po w=5.73 l=3.36
+xranb mb sn vss sky130_fd_pr__res_high_po w=5.73 l=3.36
 xsa ma eq1b mb vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4    $ on at codes 0 and 1
 xrbp sp mc vss sky130_fd_pr__res_high_po w=5.73 l=3.13
 xrbn md sn vss sky130_fd_pr__res_high_po w=5.73 l=3.13

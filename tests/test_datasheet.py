@@ -270,3 +270,37 @@ def test_generator_stops_without_a_run(tmp_path):
     assert result.returncode == 1
     assert "datasheet: missing values of the sign-off run" in result.stderr
     assert not (tmp_path / "doc/datasheet.md").exists()
+
+
+# EQUALISER
+
+def test_boost_figures_land_in_their_code_and_corner(run):
+    channel, values, _, _ = read_both(run)
+    logs, curves = datasheet.read_boost(run, channel, values)
+    lines = datasheet.boost_table(logs)
+    assert table_row(lines, "3")["Boost, ss (dB)"] == "7.34"
+    assert table_row(lines, "1")["DC gain, tt (dB)"] == "18.3"
+    assert table_row(lines, "0")["Boost, tt (dB)"] == "-0.535"
+    assert sorted(curves) == ["ss", "tt"] and len(curves["tt"]) == 4
+
+
+def test_boost_record_of_another_run_fails(run):
+    channel, values, _, _ = read_both(run)
+    record = spec_folder(run, "channel") / "boost/ss/boost2.dat"
+    record.write_text(record.read_text().replace("6.2", "7.2"))
+    with pytest.raises(DatasheetError, match="dc2_db at ss"):
+        datasheet.read_boost(run, channel, values)
+
+
+def test_boost_log_that_disagrees_with_the_values_fails(run):
+    channel, values, _, _ = read_both(run)
+    replace_line(spec_folder(run, "channel") / "boost/tt/run.log", "step_min_db", "step_min_db = 1.9")
+    with pytest.raises(DatasheetError, match="step_min_db = 1.9"):
+        datasheet.read_boost(run, channel, values)
+
+
+def test_missing_boost_figure_fails(run):
+    channel, values, _, _ = read_both(run)
+    replace_line(spec_folder(run, "channel") / "boost/ss/run.log", "boost3_db", None)
+    with pytest.raises(DatasheetError, match="no boost3_db"):
+        datasheet.read_boost(run, channel, values)

@@ -1,6 +1,5 @@
-* AC COUPLING AND NOISE INPUT
-ccoupp srcp inb_ac 100n
-ccoupn srcn inn_b 100n
+* NOISE INPUT
+* The deck brings the data to inb_ac and inn_b, through its own coupling capacitors.
 vnoise inb_ac inb dc 0 ac 1
 
 .control

@@ -4,5 +4,6 @@ saadrv eye at EQ code 3 with no trace: PRBS7 at 2.56 Gb/s, 200 mVpp at the pads,
 .include ../load/board.spice
 .include ../stim/prbs7_2g56.spice
 xsource srcp srcn 0 prbs7_2g56
+.include ../load/coupling.spice
 .include ../load/eye_control.spice
 .end

@@ -80,3 +80,14 @@ figure = "model_gain.gain_db"
 min = 18
 unit = "dB"
 about = "Model LA gain"
+
+[[bench]]
+name = "boost"
+deck = "benches/boost.sp"
+
+[[spec]]
+name = "boost_step"
+figure = "boost.step_min_db"
+min = 2
+unit = "dB"
+about = "Boost step"

@@ -1,19 +1,21 @@
 # saadrv
 
-saadrv is a single-channel 2.56 Gb/s VCSEL driver hard IP for SKY130. A 100 ohm terminated CML input feeds a two-stage NMOS limiting amplifier (LA) with shunt inductive peaking. The LA steers a thin-oxide NMOS pair under g5v0d10v5 cascodes, which switches the modulation current between the VCSEL cathode and an on-chip dummy load on the anode supply. Two cascoded mirror DACs set the modulation current (1 to 8 mA) and the laser bias current (2 to 9 mA) from 3-bit pin words, referenced to a 100 uA bench current at IREF.
+saadrv is a single-channel 2.56 Gb/s VCSEL driver hard IP for SKY130. A 100 ohm terminated CML input feeds a continuous-time linear equaliser (CTLE) for lossy board traces, set by a 2-bit pin word, and then a two-stage NMOS limiting amplifier (LA) with shunt inductive peaking. The LA steers a thin-oxide NMOS pair under g5v0d10v5 cascodes, which switches the modulation current between the VCSEL cathode and an on-chip dummy load on the anode supply. Two cascoded mirror DACs set the modulation current (1 to 8 mA) and the laser bias current (2 to 9 mA) from 3-bit pin words, referenced to a 100 uA bench current at IREF.
 
 ```
-          VDD                  VDD                      VDDA          VDDA (board)
-           |                    |                         |               |
-       L1, R1            Rcm, cm2, L2, R2              dummy R         bond wire
-INP --+    |                    |                         |               |
-      Rt [stage 1] --------> [stage 2] --- gates ---> [NMOS pair       VCSEL
-INN --+   NMOS CML            NMOS CML                 g5v0d10v5] --------+ OUT
-      |    | I1                 | I2                   |      |
-     VCM  tail mirrors from nbias                   mod DAC  bias DAC
-                                                      (tail) (OUT cascode source)
+          VDD        VDD                  VDD                      VDDA          VDDA (board)
+           |          |                    |                         |               |
+           |       L1, R1            Rcm, cm2, L2, R2              dummy R         bond wire
+INP --+  Rcm, L0, RL  |                    |                         |               |
+      Rt [CTLE] -> [stage 1] --------> [stage 2] --- gates ---> [NMOS pair       VCSEL
+INN --+  Rs, Cs      NMOS CML            NMOS CML                 g5v0d10v5] --------+ OUT
+      |  EQ[1:0]      | I1                 | I2                   |      |
+     VCM  tails mirrored from nbias                            mod DAC  bias DAC
+                                                               (tail) (OUT cascode source)
            bias_gen: nbias = (VDD - Vgs)/R_ref, ndac and ncasc from IREF, VCASC from VDDA
 ```
+
+The CTLE is an NMOS CML pair with split tails, 2 mA a side, into 62 ohm loads under 2.88 nH spirals, which keep the pole of stage 1's input capacitance past 5 GHz. Its sources are joined by a resistor network and three switched MIM units a side. Code 0 shorts the sources and is flat, while codes 1 to 3 put 117, 145 and 200 ohm and one, two and three 1 pF units across them, so each code trades DC gain for boost at 1.28 GHz. Two inverters make the complements of EQ0 and EQ1 for the resistor switches. The degeneration at code 3 was set for the least jitter through a 12 dB trace rather than for the largest boost. Each load is ten res_high_po segments, because the loads' mismatch is multiplied by the degeneration at the top code.
 
 The bias DAC feeds the source of the OUT-side cascode, so that cascode never turns off between bits, and a 50 uA mirror holds the dummy side's source below 1.3 V while that side is off. A 1.27 pF MIM on that source filters the charge that the tail's capacitance draws through the on side at each gate crossing, which at 1 mA of modulation is as large as the step. The modulation DAC's cascodes are thin-oxide on their own gate bias (ncasc), set by a replica on a triode copy of a unit mirror, which keeps its compliance between 0.23 and 0.29 V at the pair's tail. Each DAC has nine units, each its own device: the always-on unit, a spare whose enable is a port (on in the bias DAC, off in the modulation DAC), and the binary 1, 2 and 4. The LA tails follow a res_high_po replica, so the stage 2 common mode tracks the output pair's Vgs. Stage 1 runs 2.5 mA a side into 250 ohm and stage 2 4.8 mA into 125 ohm, with 3.5 nH and 1.83 nH metal5 spirals whose capacitance to substrate is part of their model.
 
@@ -27,6 +29,7 @@ VDD and VDDA each carry 108 pF of cap_mim_m3_1 in series with res_high_po sectio
 | OUT | out | VCSEL cathode; the anode goes to the board's VDDA |
 | MOD[2:0] | in | Modulation current, (code + 1) mA; static CMOS levels on VDD |
 | BIAS[2:0] | in | Laser bias current, (code + 2) mA; static CMOS levels on VDD |
+| EQ[1:0] | in | Equaliser setting for lossy input traces, code 0 flat; static CMOS levels on VDD |
 | IREF | in | 100 uA reference current into the pin |
 | VDD | supply | 1.71 to 1.89 V, LA and references |
 | VDDA | supply | 3.3 to 3.6 V, the VCSEL anode supply, carries the dummy load and the VCASC replica |

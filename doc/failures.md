@@ -132,8 +132,8 @@ Fix: each load is ten segments of 5.73 x 9.6 um in parallel (550 um2 against 10 
 
 ## Code 3 boost as a low shelf
 With 6 pF across the sources and 328 ohm at code 3, the zero sat at 81 MHz and the boost at 1.28 GHz was 12.3 dB, but the response through the 12 dB trace rose by 3.5 dB at 320 MHz before it fell, and the eye through that trace had 0.41 UI of total jitter with 149 ps of DJ (`eye_trace12`, tt, eye height 89.0 %). A linear model of the pulse response (the measured pads-to-gates response at code 0, the trace's S21 and the degeneration's zero and pole) gave 120 ps of DJ for that setting and 15 ps for 200 ohm with 3 pF.
-Fix: unit capacitors of 1 pF across the sources (2 pF a side), 200 ohm at code 3 and about 125 and 145 ohm at codes 1 and 2. The code 3 boost is now 8.3 dB at tt, because the least jitter through the trace comes with less than its 12 dB of loss: the LA's own roll-off and limiting take the rest.
+Fix: unit capacitors of 1 pF across the sources (2 pF a side), 200 ohm at code 3 and 117 and 145 ohm at codes 1 and 2. The code 3 boost is now 9.2 dB at tt on the drawn equaliser, because the least jitter through the trace comes with less than its 12 dB of loss: the LA's own roll-off and limiting take the rest.
 
 ## Boost step at ss
 With 157 ohm at both codes 1 and 2, code 2 added only 1.88 dB over code 1 at ss and 2.13 dB at tt (`boost`), against the own row's 2 dB.
-Fix: code 1 drops to 125 ohm, and its boost by about 1 dB.
+Fix: code 1 dropped to 125 ohm, which gave 2.82 dB at tt and 2.65 dB at ss on the schematic. The drawn equaliser has about 145 fF more on each source than its schematic, which lifts code 1 most, and the step fell to 2.12 dB at ss (`signoff run signoff/ctle.toml`). Code 1 is now 117 ohm, and the extracted step is at least 2.43 dB (ss).

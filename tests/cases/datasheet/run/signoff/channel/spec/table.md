@@ -13,3 +13,4 @@
 | OUT capacitance | at most 0.6 | 0.57 | pF | ss | 0.52 | 0.57 | met on the schematic |
 | Mod DAC compliance | at most 0.3 | 0.31183 | V | ss | 0.25897 | 0.31183 | missed on the schematic |
 | Model LA gain | at least 18 | 21.4 | dB | ss | 21.4 | 22.9 | met on the model |
+| Boost step | at least 2 | 2.6457 | dB | ss | 2.6457 | 2.8176 | met on the schematic |
