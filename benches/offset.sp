@@ -20,27 +20,33 @@ alter vcmsrc dc = $vcm_v
 let high = v(vddb)
 set high_v = $&high
 
-* Three coarse points, then three fine ones about their crossing. The extracted blocks have a
+* Five coarse points, then five fine ones about their crossing. The extracted blocks have a
 * device a finger, and every point needs gmin stepping (1.3 s a point at tt), so the sweeps are
-* kept short. The coarse span is about 10 times the offset sigma at code 0 and 4 times at code 3,
-* where the LA is still linear, and a sample outside it fails its measure rather than reading zero.
+* kept short. The coarse span is about 7 times the offset sigma in EMF at code 0 (2.2 mV at the
+* pads) and 5 times at code 3 (4.6 mV), where the LA is still linear, and a sample outside it
+* fails its measure rather than reading zero. The fine span covers the coarse interpolation's
+* error, which reached 0.1 mV at code 3 with 20 mV steps.
 foreach code 0 3
   if $code = 0
     alter veq0 dc = 0
     alter veq1 dc = 0
-    dc vdiff -10m 10m 10m
+    dc vdiff -30m 30m 15m
+    set half_span = 0.3m
   else
     alter veq0 dc = $high_v
     alter veq1 dc = $high_v
-    dc vdiff -20m 20m 20m
+    dc vdiff -50m 50m 25m
+    set half_span = 0.5m
   end
   let out = v(xrig.xdut.gatep) - v(xrig.xdut.gaten)
   meas dc coarse when out=0 cross=1
-  let start = coarse - 0.1m
-  let stop = coarse + 0.1m
+  let start = coarse - $half_span
+  let stop = coarse + $half_span
+  let step = $half_span/2
   set fine_start = $&start
   set fine_stop = $&stop
-  dc vdiff $fine_start $fine_stop 100u
+  set fine_step = $&step
+  dc vdiff $fine_start $fine_stop $fine_step
   let out = v(xrig.xdut.gatep) - v(xrig.xdut.gaten)
   let pad = v(padp) - v(padn)
   meas dc pad_at_zero find pad when out=0 cross=1

@@ -1115,6 +1115,7 @@ def document(channel, blocks, results, pending, corners, logs, model_gain, longe
         "# saadrv datasheet",
         "",
         "saadrv is a single-channel 2.56 Gb/s VCSEL driver hard IP for SKY130. A 100 ohm terminated CML input feeds a "
+        "continuous-time linear equaliser for lossy board traces, set by a 2-bit pin word, and then a "
         "two-stage NMOS limiting amplifier (LA) with shunt inductive peaking. The LA steers a thin-oxide NMOS pair under "
         "g5v0d10v5 cascodes, which switches the modulation current between the VCSEL cathode at OUT and an on-chip dummy "
         "load on the anode supply. Two cascoded mirror DACs set the modulation current (1 to 8 mA) and the laser bias "

@@ -104,7 +104,7 @@ mirror draw m3 $bit_x(eq1) 4.0 [expr {$bit_x(eq1) + 0.6}] [expr {$mim_y + 2*$uni
 # mirrored, with a dummy column at each end tied to the top ring. The rows face each other with
 # their output heads, which a metal1 bridge joins column by column under one output strap; pk0 runs
 # over the outer heads and rises at the dummy column to the top edge.
-set load_l 9.6
+set load_l 6.62
 set load_h [expr {$load_l + 4.16}]
 set yu [expr {$yl + $load_h + 0.48}]
 set top [expr {max($yu + $load_h + 1.7, $mim_y + 3*$unit_pitch + 1.5)}]
@@ -452,7 +452,7 @@ foreach {bit x} [list 0 [expr {$xc - 26.0}] 1 [expr {$xc - 22.0}]] {
 
 # COMMON-MODE RESISTORS
 # Two segments in parallel, vdd on the upper heads, cm0 on the lower ones
-set cm_l 2.13
+set cm_l 2.43
 set yc [expr {16.25 - $cm_l - 4.16}]
 foreach {name x} [list xrcma [expr {$xc + 1.0}] xrcmb [expr {$xc + 7.21}]] {
     place $name $x $yc sky130_fd_pr__res_high_po_5p73 w 5.73 l $cm_l guard 0

@@ -10,34 +10,36 @@ xmtp sp nbias vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=32    $ 8x the nbia
 xmtn sn nbias vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=32
 
 * LOADS
-* 62 ohm a side under a 2.88 nH spiral, so the pole of stage 1's 0.8 pF moves past 5 GHz and the
-* extracted LA keeps 2.3 GHz at ss. Each load is ten 620 ohm segments: one 11 um2 load resistor
-* gave 3.7 mV of offset at code 0 and 17 mV at code 3 on one mismatch sample.
-xrlp0 pk0p outp vss sky130_fd_pr__res_high_po w=5.73 l=9.6
-xrlp1 pk0p outp vss sky130_fd_pr__res_high_po w=5.73 l=9.6
-xrlp2 pk0p outp vss sky130_fd_pr__res_high_po w=5.73 l=9.6
-xrlp3 pk0p outp vss sky130_fd_pr__res_high_po w=5.73 l=9.6
-xrlp4 pk0p outp vss sky130_fd_pr__res_high_po w=5.73 l=9.6
-xrlp5 pk0p outp vss sky130_fd_pr__res_high_po w=5.73 l=9.6
-xrlp6 pk0p outp vss sky130_fd_pr__res_high_po w=5.73 l=9.6
-xrlp7 pk0p outp vss sky130_fd_pr__res_high_po w=5.73 l=9.6
-xrlp8 pk0p outp vss sky130_fd_pr__res_high_po w=5.73 l=9.6
-xrlp9 pk0p outp vss sky130_fd_pr__res_high_po w=5.73 l=9.6
-xrln0 pk0n outn vss sky130_fd_pr__res_high_po w=5.73 l=9.6
-xrln1 pk0n outn vss sky130_fd_pr__res_high_po w=5.73 l=9.6
-xrln2 pk0n outn vss sky130_fd_pr__res_high_po w=5.73 l=9.6
-xrln3 pk0n outn vss sky130_fd_pr__res_high_po w=5.73 l=9.6
-xrln4 pk0n outn vss sky130_fd_pr__res_high_po w=5.73 l=9.6
-xrln5 pk0n outn vss sky130_fd_pr__res_high_po w=5.73 l=9.6
-xrln6 pk0n outn vss sky130_fd_pr__res_high_po w=5.73 l=9.6
-xrln7 pk0n outn vss sky130_fd_pr__res_high_po w=5.73 l=9.6
-xrln8 pk0n outn vss sky130_fd_pr__res_high_po w=5.73 l=9.6
-xrln9 pk0n outn vss sky130_fd_pr__res_high_po w=5.73 l=9.6
+* 45 ohm a side under a 1.5 nH spiral, so the pole of stage 1's 0.8 pF sits past 5 GHz and the
+* extracted LA keeps about 2 GHz at ss. The gain at code 0 is near 0 dB on purpose: 62 ohm gave
+* 2.8 dB more at ss_cold, the LA then swung the output-pair gates harder, and the 1 mA eye fell
+* from 71 to 63 %. Each load is ten 450 ohm segments: one 11 um2 load resistor gave 3.7 mV of
+* offset at code 0 and 17 mV at code 3 on one mismatch sample.
+xrlp0 pk0p outp vss sky130_fd_pr__res_high_po w=5.73 l=6.62
+xrlp1 pk0p outp vss sky130_fd_pr__res_high_po w=5.73 l=6.62
+xrlp2 pk0p outp vss sky130_fd_pr__res_high_po w=5.73 l=6.62
+xrlp3 pk0p outp vss sky130_fd_pr__res_high_po w=5.73 l=6.62
+xrlp4 pk0p outp vss sky130_fd_pr__res_high_po w=5.73 l=6.62
+xrlp5 pk0p outp vss sky130_fd_pr__res_high_po w=5.73 l=6.62
+xrlp6 pk0p outp vss sky130_fd_pr__res_high_po w=5.73 l=6.62
+xrlp7 pk0p outp vss sky130_fd_pr__res_high_po w=5.73 l=6.62
+xrlp8 pk0p outp vss sky130_fd_pr__res_high_po w=5.73 l=6.62
+xrlp9 pk0p outp vss sky130_fd_pr__res_high_po w=5.73 l=6.62
+xrln0 pk0n outn vss sky130_fd_pr__res_high_po w=5.73 l=6.62
+xrln1 pk0n outn vss sky130_fd_pr__res_high_po w=5.73 l=6.62
+xrln2 pk0n outn vss sky130_fd_pr__res_high_po w=5.73 l=6.62
+xrln3 pk0n outn vss sky130_fd_pr__res_high_po w=5.73 l=6.62
+xrln4 pk0n outn vss sky130_fd_pr__res_high_po w=5.73 l=6.62
+xrln5 pk0n outn vss sky130_fd_pr__res_high_po w=5.73 l=6.62
+xrln6 pk0n outn vss sky130_fd_pr__res_high_po w=5.73 l=6.62
+xrln7 pk0n outn vss sky130_fd_pr__res_high_po w=5.73 l=6.62
+xrln8 pk0n outn vss sky130_fd_pr__res_high_po w=5.73 l=6.62
+xrln9 pk0n outn vss sky130_fd_pr__res_high_po w=5.73 l=6.62
 
 * Common-mode drop. The tails copy (VDD - Vgs)/R_ref, so the output common mode follows the
 * nbias diode's Vgs like the LA's cm2 and sits near stage 1's old input common mode (1.25 V).
-xrcma vdd cm0 vss sky130_fd_pr__res_high_po w=5.73 l=2.13    $ two 194 ohm segments, 97 ohm
-xrcmb vdd cm0 vss sky130_fd_pr__res_high_po w=5.73 l=2.13
+xrcma vdd cm0 vss sky130_fd_pr__res_high_po w=5.73 l=2.43    $ two 211 ohm segments, 106 ohm
+xrcmb vdd cm0 vss sky130_fd_pr__res_high_po w=5.73 l=2.43
 
 * DEGENERATION RESISTORS
 * Code 3 leaves r3 alone (200 ohm, 1 + gm Rs/2 near 3.3). Code 1 adds ra across it (117 ohm) and

@@ -9,8 +9,8 @@ xctle inp inn ctlep ctlen pk0p pk0n cm0 eq0 eq1 nbias vdd vss ctle
 xla ctlep ctlen gatep gaten pk1p pk1n cm2 pk2p pk2n nbias vdd vss la_core
 
 * PEAKING INDUCTORS
-xl0p cm0 pk0p vss peaking_inductor turns=3.5 width=14 spacing=2 outer=210    $ 2.88 nH, 4.5 ohm at DC
-xl0n cm0 pk0n vss peaking_inductor turns=3.5 width=14 spacing=2 outer=210
+xl0p cm0 pk0p vss peaking_inductor turns=2.5 width=20 spacing=2 outer=210    $ 1.50 nH, 2.3 ohm at DC
+xl0n cm0 pk0n vss peaking_inductor turns=2.5 width=20 spacing=2 outer=210
 xl1p vdd pk1p vss peaking_inductor turns=3.5 width=18 spacing=2 outer=260    $ 3.50 nH, 4.3 ohm at DC, 0.52 pF to substrate
 xl1n vdd pk1n vss peaking_inductor turns=3.5 width=18 spacing=2 outer=260
 xl2p cm2 pk2p vss peaking_inductor turns=2.5 width=25 spacing=2 outer=258    $ 1.83 nH, 2.2 ohm at DC, 0.45 pF to substrate

@@ -15,7 +15,7 @@ INN --+  Rs, Cs      NMOS CML            NMOS CML                 g5v0d10v5] ---
            bias_gen: nbias = (VDD - Vgs)/R_ref, ndac and ncasc from IREF, VCASC from VDDA
 ```
 
-The CTLE is an NMOS CML pair with split tails, 2 mA a side, into 62 ohm loads under 2.88 nH spirals, which keep the pole of stage 1's input capacitance past 5 GHz. Its sources are joined by a resistor network and three switched MIM units a side. Code 0 shorts the sources and is flat, while codes 1 to 3 put 117, 145 and 200 ohm and one, two and three 1 pF units across them, so each code trades DC gain for boost at 1.28 GHz. Two inverters make the complements of EQ0 and EQ1 for the resistor switches. The degeneration at code 3 was set for the least jitter through a 12 dB trace rather than for the largest boost. Each load is ten res_high_po segments, because the loads' mismatch is multiplied by the degeneration at the top code.
+The CTLE is an NMOS CML pair with split tails, 2 mA a side, into 45 ohm loads under 1.5 nH spirals, which keep the pole of stage 1's input capacitance past 5 GHz. Its gain at code 0 is near 0 dB, because more gain there drives the LA harder, and the larger swing at the output-pair gates costs the 1 mA eye. Its sources are joined by a resistor network and three switched MIM units a side. Code 0 shorts the sources and is flat, while codes 1 to 3 put 117, 145 and 200 ohm and one, two and three 1 pF units across them, so each code trades DC gain for boost at 1.28 GHz. Two inverters make the complements of EQ0 and EQ1 for the resistor switches. The degeneration at code 3 was set for the least jitter through a 12 dB trace rather than for the largest boost. Each load is ten res_high_po segments, because the loads' mismatch is multiplied by the degeneration at the top code.
 
 The bias DAC feeds the source of the OUT-side cascode, so that cascode never turns off between bits, and a 50 uA mirror holds the dummy side's source below 1.3 V while that side is off. A 1.27 pF MIM on that source filters the charge that the tail's capacitance draws through the on side at each gate crossing, which at 1 mA of modulation is as large as the step. The modulation DAC's cascodes are thin-oxide on their own gate bias (ncasc), set by a replica on a triode copy of a unit mirror, which keeps its compliance between 0.23 and 0.29 V at the pair's tail. Each DAC has nine units, each its own device: the always-on unit, a spare whose enable is a port (on in the bias DAC, off in the modulation DAC), and the binary 1, 2 and 4. The LA tails follow a res_high_po replica, so the stage 2 common mode tracks the output pair's Vgs. Stage 1 runs 2.5 mA a side into 250 ohm and stage 2 4.8 mA into 125 ohm, with 3.5 nH and 1.83 nH metal5 spirals whose capacitance to substrate is part of their model.
 

@@ -123,8 +123,12 @@ The other end of the range pays for it. `make range` on three extracted blocks g
 Fix: the deck reads the terminal voltages after the op with the input high and sets a copy of the cascode, standing apart from the channel, to them through plain sources, and the copy settles in the next op. On the schematic the copy's Vds and Vdsat agree with the device's own to 3 uV at every setting tried (`transfer`, tt).
 
 ## Equaliser pole on the LA input
-The first equaliser had plain 62 ohm loads. Into stage 1's input (about 1 pF with the pair's own drains) that pole sat near 2.6 GHz, and on the extracted LA, whose own response at ss falls slowly from 2.1 GHz, the bandwidth from the pads to the gates fell to 1.37 GHz at ss (`ac`, ss). A 45 ohm load gave 1.53 GHz with only 19.4 dB, and a fixed zero at code 0 (a 20 ohm short with up to 4 pF a side) moved it by less than 0.04 GHz (scratch runs on the `ac` deck, ss, extracted LA).
-Fix: a 2.88 nH spiral over each 62 ohm load (3.5 turns of 14 um metal5, 210 um across). The equaliser's own pole moves past 5 GHz and `ac` reads 2.34 GHz and 23.4 dB at ss.
+The first equaliser had plain 62 ohm loads. Into stage 1's input (about 1 pF with the pair's own drains) that pole sat near 2.6 GHz, and on the extracted LA, whose own response at ss falls slowly from 2.1 GHz, the bandwidth from the pads to the gates fell to 1.37 GHz at ss (`ac`, ss). A 45 ohm load gave 1.53 GHz with only 19.4 dB, and a fixed zero at code 0 (a 22 or 32 ohm short with up to 2 pF a side) moved it by less than 0.04 GHz (scratch runs on the `ac` deck, ss, extracted LA).
+Fix: a 2.88 nH spiral over each 62 ohm load (3.5 turns of 14 um metal5, 210 um across). The equaliser's own pole moved past 5 GHz and `ac` read 2.34 GHz and 23.4 dB at ss. The next entry took the loads to 45 ohm under 1.5 nH spirals (2.5 turns of 20 um, 210 um across), and `ac` on the drawn equaliser reads 2.05 GHz and 20.5 dB at ss.
+
+## 1 mA eye with the equaliser's gain
+With 62 ohm loads the equaliser had 2.8 dB of gain at code 0 at ss_cold. The LA, driven harder, swung the output-pair gates by 1.66 V peak to peak against 1.51 V without the equaliser, and the 1 mA eye fell from 71.2 to 63.0 % at ss_cold (`eye_1ma`, ss_cold, scratch copies with the equaliser in the path and bypassed; the landed channel read 70.6 %). A 2.09 nH spiral on the same loads gave 64.6 %.
+Fix: 45 ohm loads under 1.5 nH spirals, which bring the code 0 gain near 0 dB (72.6 % in the same scratch run).
 
 ## Equaliser load mismatch
 Each load was first one res_high_po of 11.46 x 0.9 um. On one mismatch sample the offset was -3.7 mV at code 0 and -16.7 mV at code 3, and ideal loads in the same sample gave -0.2 and -0.5 mV (`offset`, tt, sample 3, scratch copies that kept every device so the draws stayed the same). The loads follow the equaliser's gain, so their mismatch is multiplied by the degeneration at code 3.
