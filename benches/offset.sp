@@ -20,9 +20,9 @@ alter vcmsrc dc = $vcm_v
 let high = v(vddb)
 set high_v = $&high
 
-* Five coarse points, then five fine ones about their crossing. The extracted blocks have a
+* Three coarse points, then three fine ones about their crossing. The extracted blocks have a
 * device a finger, and every point needs gmin stepping (1.3 s a point at tt), so the sweeps are
-* kept short. The coarse span is about 7 times the offset sigma in EMF at code 0 (2.2 mV at the
+* kept short. The coarse span is about 4.5 times the offset sigma in EMF at code 0 (2.2 mV at the
 * pads) and 5 times at code 3 (4.6 mV), where the LA is still linear, and a sample outside it
 * fails its measure rather than reading zero. The fine span covers the coarse interpolation's
 * error, which reached 0.1 mV at code 3 with 20 mV steps.
@@ -30,19 +30,19 @@ foreach code 0 3
   if $code = 0
     alter veq0 dc = 0
     alter veq1 dc = 0
-    dc vdiff -30m 30m 15m
-    set half_span = 0.3m
+    dc vdiff -20m 20m 20m
+    set half_span = 0.5m
   else
     alter veq0 dc = $high_v
     alter veq1 dc = $high_v
-    dc vdiff -50m 50m 25m
-    set half_span = 0.5m
+    dc vdiff -45m 45m 45m
+    set half_span = 1m
   end
   let out = v(xrig.xdut.gatep) - v(xrig.xdut.gaten)
   meas dc coarse when out=0 cross=1
   let start = coarse - $half_span
   let stop = coarse + $half_span
-  let step = $half_span/2
+  let step = $half_span
   set fine_start = $&start
   set fine_stop = $&stop
   set fine_step = $&step
