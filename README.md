@@ -167,7 +167,7 @@ make check       # pytest, then signoff run on each configuration in signoff/
 
 Each target that simulates a drawn block builds that block's GDS first, from `layout/CELL.tcl`, when it is missing or older than its script, and each target that runs the measurement code installs its packages first. CI runs both in one make (`make -j6 tb check`), so the eye of `make tb`, pytest and the sign-off run of each configuration go side by side. `make datasheet` then writes doc/datasheet.md from the run that `make check` leaves, with `make transfer`, `make range` and `make longeye`.
 
-Other targets: `make eye CORNER=ss` (eye height, jitter and edges of that corner's record), `make ac`, `make noise`, `make mc` (offset over 50 mismatch samples), `make layout` (every drawn block anew, build/layout/CELL.gds), `make drc`, `make lvs`, `make pex` (each drawn block's checks and extraction through its own configuration, then `ac` and `eye` of the channel at CORNER), `make crossings` (the crossings of the specification's ranges, outside CI; it fails while any row misses there), `make range` (the eye at the ends of the guaranteed range at the four corners, outside CI, records in build/range; it fails while any row misses there), `make transfer CORNER=ss` (every MOD and BIAS code at that corner, outside CI), `make model CORNER=ss` and `make longeye CORNER=ss` (the model bench, and PRBS15 on the model), `make test`, `make stimulus` (regenerates the PRBS sources in `benches/stim/`) and `make plots` (the eye diagrams of the last sign-off run and the layout pictures above, which need matplotlib and KLayout's Python module in `PYTHON_EXE`).
+Other targets: `make eye CORNER=ss` (eye height, jitter and edges of that corner's record), `make ac`, `make noise`, `make mc` (offset over 50 mismatch samples), `make layout` (every drawn block anew, build/layout/CELL.gds), `make drc`, `make lvs`, `make pex` (each drawn block's checks and extraction through its own configuration, then `ac` and `eye` of the channel at CORNER), `make crossings` (the crossings of the specification's ranges, outside CI; it fails while any row misses there), `make range` (the eye at the ends of the guaranteed range at the four corners, outside CI, records in build/range; it fails while any row misses there), `make traces` (the eye through both board traces at the four corners and at every EQ code, outside CI, records in build/traces; it fails while any row misses there), `make transfer CORNER=ss` (every MOD and BIAS code at that corner, outside CI), `make model CORNER=ss` and `make longeye CORNER=ss` (the model bench, and PRBS15 on the model), `make test`, `make stimulus` (regenerates the PRBS sources in `benches/stim/`) and `make plots` (the eye diagrams of the last sign-off run and the layout pictures above, which need matplotlib and KLayout's Python module in `PYTHON_EXE`).
 
 Tools: ngspice, Magic, netgen, KLayout, Icarus Verilog, Python 3 with the packages in `requirements.txt`, the SKY130 kit under `PDK_ROOT`, and `signoff`, the sign-off command. `signoff run` ends with one verdict line, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on `signoff/pending`.
 
@@ -175,17 +175,18 @@ Tools: ngspice, Magic, netgen, KLayout, Icarus Verilog, Python 3 with the packag
 
 | Path | Contents |
 |---|---|
-| `spice/` | One subcircuit a file: input_term, la_core, peaking_inductor, output_stage, current_dac, bias_gen, and the top level saadrv. `wire_loads.spice` holds the estimated loads of the runs between blocks and `supply_decap.spice` the damped decoupling, both included by the top level and by the block benches that need them |
-| `benches/` | ngspice decks: ac, eye, eye_1ma, eye5g, eye_zero, modulation, offset, power, noise, outcap, compliance, transfer |
+| `spice/` | One subcircuit a file: input_term, ctle, la_core, peaking_inductor, output_stage, current_dac, bias_gen, and the top level saadrv. `wire_loads.spice` holds the estimated loads of the runs between blocks and `supply_decap.spice` the damped decoupling, both included by the top level and by the block benches that need them |
+| `benches/` | ngspice decks: ac, boost, eye, eye_1ma, eye5g, eye_trace12, eye_zero, modulation, offset, power, noise, outcap, compliance, transfer |
 | `benches/crossings/` | The configuration and the extra eye deck for `make crossings` |
 | `benches/range/` | The configuration and the eye decks for `make range` |
+| `benches/traces/` | The configuration, the 6 dB trace and code 3 eye decks, and the insertion loss deck for `make traces` |
 | `benches/transfer/` | The configuration and the table script for `make transfer` |
 | `benches/model/` | The model's block simulations besides the `ac` deck: LA step, output stage |
-| `benches/load/` | Bench models: bond wire and pad, VCSEL, IREF source, the channel board |
+| `benches/load/` | Bench models: bond wire and pad, VCSEL, IREF source, the channel board, the two lossy board traces |
 | `benches/stim/` | PRBS7 sources, generated by `eye.prbs` |
 | `eye/` | PRBS7 and PRBS15 generator, the eye measurement run after each eye bench and on the model, and the eye plot |
 | `model/` | The real-number model and its testbench, the model bench and the model gain bench, its fits, and the long eye |
-| `layout/` | One Magic script a drawn block (la_core, output_stage, current_dac), the drawing procs they share (`draw.tcl`), and the scripts that draw a block's picture and read its size |
+| `layout/` | One Magic script a drawn block (ctle, la_core, output_stage, current_dac), the drawing procs they share (`draw.tcl`), and the scripts that draw a block's picture and read its size |
 | `signoff/` | The sign-off configurations (the channel, and one for each drawn block), the locked limits and the pending list |
-| `tests/` | pytest cases and the planted faults, six patches: one to a circuit, three to layout scripts, and two to a circuit and its layout script together |
+| `tests/` | pytest cases and the planted faults, seven patches: one to a circuit, three to layout scripts, and three to a circuit and its layout script together |
 | `doc/` | The datasheet and its generator, design review with the project's budgets and the crossings, design failures, plots |
