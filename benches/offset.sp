@@ -25,7 +25,9 @@ set high_v = $&high
 * kept short. The coarse span is about 4.5 times the offset sigma in EMF at code 0 (2.2 mV at the
 * pads) and 5 times at code 3 (4.6 mV), where the LA is still linear, and a sample outside it
 * fails its measure rather than reading zero. The fine span covers the coarse interpolation's
-* error, which reached 0.1 mV at code 3 with 20 mV steps.
+* error, which reached 0.1 mV at code 3 with 20 mV steps. The fine sweep stops half a step past
+* its third point, because the bounds pass through printed values and a stop rounded low drops
+* the last point, which lost the crossing at one code or the other in 12 of 50 samples.
 foreach code 0 3
   if $code = 0
     alter veq0 dc = 0
@@ -41,7 +43,7 @@ foreach code 0 3
   let out = v(xrig.xdut.gatep) - v(xrig.xdut.gaten)
   meas dc coarse when out=0 cross=1
   let start = coarse - $half_span
-  let stop = coarse + $half_span
+  let stop = coarse + 1.5*$half_span
   let step = $half_span
   set fine_start = $&start
   set fine_stop = $&stop

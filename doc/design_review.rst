@@ -52,14 +52,23 @@ These are the project's own budgets. They are tighter than the specification's l
      - 5 % worst, and 10 % in every mismatch sample
      - ``modulation_2ma_mismatch``, ``modulation_8ma_mismatch`` (20 samples at tt)
    * - Input offset sigma
-     - 3 mV
+     - 3 mV at code 0
      -
    * - CI on a clean clone
      - 30 minutes of wall time and 240 CPU-minutes on 8 cores, with every drawn block extracted. Longer runs are recorded make targets (R15)
      -
    * - VDD power at 8 mA modulation
-     - 20 mW at tt (stage 1 5.0 mA, stage 2 4.8 mA, references and the VCM divider 0.8 mA), against 19.1 mW from ``power``. It was 13 mW until stage 1 doubled its current for a smaller spiral (R13)
+     - 27 mW at tt (the equaliser 4.0 mA, stage 1 5.0 mA, stage 2 4.8 mA, references and the VCM divider 0.8 mA), against the specification's 30 mW (R14). It was 20 mW until the equaliser, and 13 mW until stage 1 doubled its current for a smaller spiral (R13)
      -
+   * - Equaliser boost at 1.28 GHz
+     - each EQ code at least 2 dB over the one below at every corner
+     - ``boost_step`` in ``saadrv.toml`` and ``ctle.toml``
+   * - Eye through the 12 dB board trace at EQ code 3
+     - the specification's 70 % and 0.25 UI at every corner
+     - ``eye_trace12_height``, ``eye_trace12_jitter`` at tt and ss; every corner in ``make traces``
+   * - Input offset sigma at EQ code 3
+     - the specification's 5 mV
+     - ``offset_sigma_eq3`` (50 samples at tt)
 
 Findings
 --------
