@@ -19,7 +19,7 @@ The CTLE is an NMOS CML pair with split tails, 2 mA a side, into 45 ohm loads un
 
 The bias DAC feeds the source of the OUT-side cascode, so that cascode never turns off between bits, and a 50 uA mirror holds the dummy side's source below 1.3 V while that side is off. A 1.27 pF MIM on that source filters the charge that the tail's capacitance draws through the on side at each gate crossing, which at 1 mA of modulation is as large as the step. The modulation DAC's cascodes are thin-oxide on their own gate bias (ncasc), set by a replica on a triode copy of a unit mirror, which keeps its compliance between 0.23 and 0.29 V at the pair's tail. Each DAC has nine units, each its own device: the always-on unit, a spare whose enable is a port (on in the bias DAC, off in the modulation DAC), and the binary 1, 2 and 4. The LA tails follow a res_high_po replica, so the stage 2 common mode tracks the output pair's Vgs. Stage 1 runs 2.5 mA a side into 250 ohm and stage 2 4.8 mA into 125 ohm, with 3.5 nH and 1.83 nH metal5 spirals whose capacitance to substrate is part of their model.
 
-VDD and VDDA each carry 108 pF of cap_mim_m3_1 in series with res_high_po sections, 4.4 ohm on VDD and 2.9 ohm on VDDA at tt. Plain decoupling would form a tank near 1 GHz with each pin's 1.5 nH wire, and the dummy current, which switches on the VDDA pin every bit, would ring it. The MIM takes 54,000 um2 a supply (60 plates of 30 x 30 um), 0.108 mm2 for both. That is far more than the three drawn blocks together (25,728 um2), so the MIM is meant to sit over the blocks, clear of the spirals. The resistors are 50 segments of 5.73 x 0.5 um.
+VDD and VDDA each carry 108 pF of cap_mim_m3_1 in series with res_high_po sections, 4.4 ohm on VDD and 2.9 ohm on VDDA at tt. Plain decoupling would form a tank near 1 GHz with each pin's 1.5 nH wire, and the dummy current, which switches on the VDDA pin every bit, would ring it. The MIM takes 54,000 um2 a supply (60 plates of 30 x 30 um), 0.108 mm2 for both. That is far more than the four drawn blocks together (42,421 um2), so the MIM is meant to sit over the blocks, clear of the spirals. The resistors are 50 segments of 5.73 x 0.5 um.
 
 ## Pins
 
@@ -39,45 +39,63 @@ Settings whose bias plus modulation exceeds 12 mA are outside the guaranteed ran
 
 ## Results
 
-The LA core, the output stage and the current DAC are drawn and extracted, and every whole-channel bench simulates their extracted netlists (both DAC instances share the drawn cell). The other blocks (input termination, bias_gen, the supply decoupling) are transistor-level schematics with junction areas, the runs between blocks are estimated wire loads, and the peaking inductors, bond wires and VCSEL are lumped models. Each drawn block has its own configuration, which checks DRC and LVS and judges one row on the block extracted with the others as schematics: the LA gain and bandwidth (`signoff/la_core.toml`), the OUT capacitance (`signoff/output_stage.toml`) and the mod DAC compliance (`signoff/current_dac.toml`). Every other figure comes from `signoff run signoff/saadrv.toml`, on three extracted blocks. The figures come from one `signoff run` of each configuration on a clean clone. The corners are tt (1.8 V, 27 C), ss (1.71 V, 85 C, high R and C), ss_cold (1.71 V, -20 C, high R and C) and ff (1.89 V, -20 C, low R and C), with VDDA at 3.3 V (3.6 V at ff).
+The equaliser, the LA core, the output stage and the current DAC are drawn and extracted, and every whole-channel bench simulates their extracted netlists (both DAC instances share the drawn cell). The other blocks (input termination, bias_gen, the supply decoupling) are transistor-level schematics with junction areas, the runs between blocks are estimated wire loads, and the peaking inductors, bond wires, VCSEL and board traces are lumped models. Each drawn block has its own configuration, which checks DRC and LVS and judges one row on the block extracted with the others as schematics: the boost step (`signoff/ctle.toml`), the LA gain and bandwidth (`signoff/la_core.toml`), the OUT capacitance (`signoff/output_stage.toml`) and the mod DAC compliance (`signoff/current_dac.toml`). Every other figure comes from `signoff run signoff/saadrv.toml`, on four extracted blocks, with the equaliser at code 0 unless a row names another code. The figures come from one `signoff run` of each configuration on a clean clone. The corners are tt (1.8 V, 27 C), ss (1.71 V, 85 C, high R and C), ss_cold (1.71 V, -20 C, high R and C) and ff (1.89 V, -20 C, low R and C), with VDDA at 3.3 V (3.6 V at ff).
 
 | Figure | Limit | tt | ss | ss_cold | ff | View |
 |---|---|---|---|---|---|---|
-| LA gain, pads to output-pair gates (dB) | >= 18 | 23.0 | 21.8 | 24.3 | 25.2 | extracted LA core |
-| LA -3 dB bandwidth (GHz) | >= 1.5 | 4.37 | 2.25 | 2.44 | 5.19 | extracted LA core |
-| Eye height at the eye centre, share of the amplitude (%) | >= 70 | 89.3 | 87.7 | 88.4 | 89.8 | channel, three extracted blocks |
-| Total jitter (UI) | <= 0.25 | 0.033 | 0.042 | 0.032 | 0.029 | channel, three extracted blocks |
-| Laser current rise, 20-80 % (ps) | <= 120 | 57.4 | 69.8 | 53.0 | 53.1 | channel, three extracted blocks |
-| Laser current fall, 20-80 % (ps) | <= 120 | 65.5 | 79.9 | 63.3 | 55.8 | channel, three extracted blocks |
-| Modulation error at 2 mA (%) | <= 10 | 0.40 | 0.63 | 0.63 | 0.06 | channel, three extracted blocks |
-| Modulation error at 8 mA (%) | <= 10 | 0.19 | 0.49 | 0.13 | 0.56 | channel, three extracted blocks |
-| Input noise, 10 MHz to 3 GHz, from .noise (mV rms) | <= 0.5 (stretch) | 0.097 | 0.121 | 0.090 | 0.079 | channel, three extracted blocks |
-| Eye height at 1 mA modulation, 2 mA bias (%), own row | >= 70 | 78.7 | 77.8 | 70.6 | 86.8 | channel, three extracted blocks |
-| Total jitter at 1 mA modulation, 2 mA bias (UI), own row | <= 0.25 | 0.046 | 0.055 | 0.024 | 0.121 | channel, three extracted blocks |
-| On-chip VDD ripple in the eye run (mV peak to peak), own row | <= 50 | 24.3 | 22.0 | 24.3 | 27.7 | channel, three extracted blocks |
-| On-chip VDDA ripple in the eye run (mV peak to peak), own row | <= 50 | 41.4 | 42.3 | 42.5 | 38.7 | channel, three extracted blocks |
+| LA gain, pads to output-pair gates (dB) | >= 18 | 22.5 | 20.5 | 24.2 | 26.3 | channel, four extracted blocks |
+| LA -3 dB bandwidth (GHz) | >= 1.5 | 5.02 | 2.05 | 2.23 | 6.02 | channel, four extracted blocks |
+| Eye height at the eye centre, share of the amplitude (%) | >= 70 | 90.2 | 89.2 | 89.9 | 90.6 | channel, four extracted blocks |
+| Total jitter (UI) | <= 0.25 | 0.031 | 0.050 | 0.040 | 0.027 | channel, four extracted blocks |
+| Laser current rise, 20-80 % (ps) | <= 120 | 58.0 | 72.2 | 53.7 | 55.0 | channel, four extracted blocks |
+| Laser current fall, 20-80 % (ps) | <= 120 | 66.4 | 82.5 | 64.7 | 56.5 | channel, four extracted blocks |
+| Modulation error at 2 mA (%) | <= 10 | 0.40 | 0.63 | 0.63 | 0.06 | channel, four extracted blocks |
+| Modulation error at 8 mA (%) | <= 10 | 0.19 | 0.53 | 0.13 | 0.56 | channel, four extracted blocks |
+| Input noise, 10 MHz to 3 GHz, from .noise (mV rms) | <= 0.5 (stretch) | 0.148 | 0.194 | 0.139 | 0.111 | channel, four extracted blocks |
+| Eye through the 12 dB trace at EQ code 3 (%), own row | >= 70 | 93.8 | 80.2 | - | - | channel, four extracted blocks |
+| Total jitter through the 12 dB trace at EQ code 3 (UI), own row | <= 0.25 | 0.165 | 0.223 | - | - | channel, four extracted blocks |
+| Least boost that an EQ code adds over the one below (dB), own row | >= 2 | 2.77 | 2.51 | 2.76 | 2.73 | channel, four extracted blocks |
+| Eye height at 1 mA modulation, 2 mA bias (%), own row | >= 70 | 80.9 | 83.2 | 74.6 | 89.0 | channel, four extracted blocks |
+| Total jitter at 1 mA modulation, 2 mA bias (UI), own row | <= 0.25 | 0.043 | 0.078 | 0.026 | 0.120 | channel, four extracted blocks |
+| On-chip VDD ripple in the eye run (mV peak to peak), own row | <= 50 | 24.4 | 22.0 | 24.7 | 27.4 | channel, four extracted blocks |
+| On-chip VDDA ripple in the eye run (mV peak to peak), own row | <= 50 | 41.9 | 42.4 | 42.9 | 39.1 | channel, four extracted blocks |
 | OUT capacitance at 2 GHz (pF), own row | <= 0.6 | 0.490 | 0.543 | 0.501 | 0.424 | extracted output stage, DACs as schematics |
-| Output-pair gate common mode (V), own row | 1.15 to 1.30 | 1.239 | 1.208 | 1.210 | 1.265 | channel, three extracted blocks |
-| Lowest tail in the eye run (V), own row | >= 0.35 | 0.370 | 0.331 | 0.318 | 0.414 | channel, three extracted blocks (missed, listed) |
+| Output-pair gate common mode (V), own row | 1.15 to 1.30 | 1.240 | 1.211 | 1.212 | 1.266 | channel, four extracted blocks |
+| Lowest tail in the eye run (V), own row | >= 0.35 | 0.368 | 0.322 | 0.315 | 0.421 | channel, four extracted blocks (missed, listed) |
 | Mod DAC compliance at 6 mA (V), own row | <= 0.30 | 0.259 | 0.292 | 0.238 | 0.235 | extracted DAC, bias_gen as schematic |
-| Off-side pair drain (V), own row | <= 1.3 | 0.998 | 1.136 | 0.996 | 0.889 | channel, three extracted blocks |
-| Model gain from a 10 mVpp step (dB), own row | >= 18 | 22.97 | 21.74 | 24.20 | 25.20 | model |
-| Model rise against the transistors (%) | <= 15 at tt | 11.3 | - | - | - | model and channel |
+| Off-side pair drain (V), own row | <= 1.3 | 0.998 | 1.136 | 0.996 | 0.890 | channel, four extracted blocks |
+| Model gain from a 10 mVpp step (dB), own row | >= 18 | 22.50 | 20.49 | 24.18 | 26.25 | model |
+| Model rise against the transistors (%) | <= 15 at tt | 11.2 | - | - | - | model and channel |
 
-At tt only: input-referred offset sigma 1.02 mV over 50 fixed-seed mismatch samples with every extracted finger drawn on its own (limit 5 mV), VDD power 19.2 mW at 8 mA modulation (limit 30 mW), anode power 40.8 mW (reported), rise and fall 8.1 ps apart (own row, at most 10 ps), the modulation error at most 1.16 % at 2 mA and 1.29 % at 8 mA over 20 mismatch samples with every drawn DAC finger on its own (own rows, 10 % in every sample), and at 5.12 Gb/s an eye height of 95.7 % with 0.149 UI of total jitter (stretch). The model's rise is compared with the transistors at tt alone (`model_rise`), so the `model` bench runs at tt only.
+The LA rows hold in `signoff/la_core.toml` too, with the equaliser as its schematic: 22.5, 20.6, 24.3 and 26.3 dB and 5.39, 2.16, 2.38 and 6.34 GHz. The boost step on the extracted equaliser alone (`signoff/ctle.toml`) is at least 2.49 dB, at ss.
 
-![Laser current eye at tt](doc/eye_tt.png) The eye benches run PRBS7 at 6 mA modulation and 4 mA bias from a source of 400 mV differential EMF behind 50 ohm a side, which puts 200.5 mVpp at the pads at tt (213.9 at ss, 211.7 at ss_cold, 187.5 at ff, as the termination follows the resistor corner). Jitter adds 14.07 times the RJ estimated from `.noise` to the measured DJ, because ngspice devices are silent in a transient. The one and zero levels are the means over the central 20 % of the eye, half a UI from the mean crossing, and the eye height is the opening at that centre. The laser current rings at about 4 GHz after each edge, and levels taken at the phase of widest opening sat on that ringing (design failures, Model edges against the transistors).
+At tt only: input-referred offset sigma OFFSET0 mV at code 0 and OFFSET3 mV at code 3 over 50 fixed-seed mismatch samples with every extracted finger drawn on its own (limit 5 mV at both, the code 3 row own), VDD power 26.4 mW at 8 mA modulation (limit 30 mW, the project's budget 27 mW with the equaliser), anode power 40.8 mW (reported), rise and fall 8.5 ps apart (own row, at most 10 ps), the modulation error at most 2.18 % at 2 mA and 1.44 % at 8 mA over 20 mismatch samples with every drawn DAC finger on its own (own rows, 10 % in every sample), and at 5.12 Gb/s an eye height of 95.3 % with 0.149 UI of total jitter (stretch). The model's rise is compared with the transistors at tt alone (`model_rise`), so the `model` bench runs at tt only.
 
-Drawing the output stage and the DAC cost the eye 3 to 4 points at every corner and slowed the tt edges from 54.1 and 62.4 ps to 57.4 and 65.5 ps (`signoff run signoff/saadrv.toml` before and after). The drawn DAC puts 0.43 pF more on the pair's tail than its schematic did, most of it the unit cascodes' own source and drain strips side by side, and the cascode source filter grew from 1 to 1.27 pF to hold the 1 mA eye at ss_cold. The 6 mA eye is 87.7 % at ss, under the project's 88 % budget and over the specification's 70 % (design failures, Tail capacitance of the drawn DAC).
+### Equaliser
+
+The boost is the gain at 1.28 GHz over the gain at 10 MHz, from the pads to the output-pair gates, on four extracted blocks (the `boost` bench of `signoff run signoff/saadrv.toml`). It includes the LA's own roll-off, which is why code 0 reads below 0 dB at the slow corners.
+
+| EQ code | Boost tt (dB) | Boost ss (dB) | Boost ss_cold (dB) | Boost ff (dB) | DC gain tt (dB) | DC gain ss (dB) |
+|---|---|---|---|---|---|---|
+| 0 | -0.76 | -1.63 | -1.49 | 0.05 | 22.5 | 20.5 |
+| 1 | 2.72 | 2.42 | 2.77 | 2.78 | 15.6 | 14.0 |
+| 2 | 5.49 | 4.93 | 5.53 | 5.71 | 14.5 | 13.0 |
+| 3 | 8.50 | 7.51 | 8.43 | 9.33 | 12.6 | 11.2 |
+
+Through the 12 dB trace at code 3 the eye is 93.8 % open with 0.165 UI of jitter at tt and 80.2 % with 0.223 UI at ss, where the laser edges slow to 132 and 155 ps, because the LA no longer limits fully on 200 mVpp less 12 dB of loss. The eye through both traces at every corner and every code is recorded in doc/design_review.rst (section Board traces, `make traces`).
+
+![Laser current eye at tt](doc/eye_tt.png) The eye benches run PRBS7 at 6 mA modulation and 4 mA bias from a source of 400 mV differential EMF behind 50 ohm a side, which puts 203.4 mVpp at the pads at tt (218.9 at ss, 216.2 at ss_cold, 187.0 at ff, as the termination follows the resistor corner). Jitter adds 14.07 times the RJ estimated from `.noise` to the measured DJ, because ngspice devices are silent in a transient. The one and zero levels are the means over the central 20 % of the eye, half a UI from the mean crossing, and the eye height is the opening at that centre. The laser current rings at about 4 GHz after each edge, and levels taken at the phase of widest opening sat on that ringing (design failures, Model edges against the transistors).
+
+Drawing the output stage and the DAC cost the eye 3 to 4 points at every corner and slowed the tt edges from 54.1 and 62.4 ps to 57.4 and 65.5 ps (`signoff run signoff/saadrv.toml` before and after). The drawn DAC puts 0.43 pF more on the pair's tail than its schematic did, most of it the unit cascodes' own source and drain strips side by side, and the cascode source filter grew from 1 to 1.27 pF to hold the 1 mA eye at ss_cold. The 6 mA eye is 87.7 % at ss, under the project's 88 % budget and over the specification's 70 % (design failures, Tail capacitance of the drawn DAC). With the equaliser in the path at code 0 the 6 mA eye reads 90.2, 89.2, 89.9 and 90.6 % at tt, ss, ss_cold and ff, against 89.3, 87.7, 88.4 and 89.8 % on three extracted blocks without it, and the 1 mA eye 80.9, 83.2, 74.6 and 89.0 % against 78.7, 77.8, 70.6 and 86.8 %.
 
 ### Modulation at the eye centre
 
-The amplitude at the eye centre (the difference of the one and zero level means) is under the setting at every corner, while the settled currents are within 1 % of it. The table gives it in mA with its signed error against the setting in %, on three extracted blocks.
+The amplitude at the eye centre (the difference of the one and zero level means) is under the setting at every corner, while the settled currents are within 1 % of it. The table gives it in mA with its signed error against the setting in %, on four extracted blocks.
 
 | Setting, modulation on bias | tt | ss | ss_cold | ff | Run |
 |---|---|---|---|---|---|
-| 1 on 2 mA | 0.852 (-14.8) | 0.858 (-14.2) | 0.824 (-17.6) | 0.872 (-12.8) | `eye_1ma`, `signoff run signoff/saadrv.toml` |
-| 6 on 4 mA | 5.43 (-9.5) | 5.39 (-10.1) | 5.56 (-7.4) | 5.43 (-9.4) | `eye`, `signoff run signoff/saadrv.toml` |
+| 1 on 2 mA | 0.855 (-14.5) | 0.891 (-10.9) | 0.838 (-16.2) | 0.876 (-12.4) | `eye_1ma`, `signoff run signoff/saadrv.toml` |
+| 6 on 4 mA | 5.45 (-9.2) | 5.45 (-9.2) | 5.60 (-6.7) | 5.45 (-9.1) | `eye`, `signoff run signoff/saadrv.toml` |
 | 8 on 4 mA | 7.26 (-9.3) | 7.15 (-10.6) | 7.50 (-6.2) | 7.26 (-9.3) | `eye_8ma_4ma`, `make range` |
 
 Settled, the modulation is 1.006, 6.005 and 7.985 mA at tt and 1.008, 6.010 and 7.961 mA at ss for the same three settings (`make transfer`), and the modulation bench's error is at most 0.63 % at 2 mA and 0.56 % at 8 mA over the four corners. Before the output stage and the DAC were drawn, the eye-centre amplitude was 5.6 % under the setting at 6 mA and 16 % under it at 1 mA at ss_cold, against 7.4 and 17.6 % now. The tail's charge at each crossing, recharged through the newly-on side and slowed by the cascode source filter, is what the architecture names as the cause, and a segmented pair as the cure (doc/design_review.rst, R22).
@@ -103,13 +121,18 @@ The tail of the output pair still dips below its own 0.35 V bar at the gate cros
 
 ## Layout
 
-Three blocks are drawn, each by one Magic script in `layout/` that places the kit's generated devices at explicit coordinates (the drawing procs they share are in `layout/draw.tcl`). The pictures show the conductors only and are written by `layout/plot.py` from `make plots`. Sizes and wiring come from the clean-clone sign-off run of each block's configuration.
+Four blocks are drawn, each by one Magic script in `layout/` that places the kit's generated devices at explicit coordinates (the drawing procs they share are in `layout/draw.tcl`). The pictures show the conductors only and are written by `layout/plot.py` from `make plots`. Sizes and wiring come from the clean-clone sign-off run of each block's configuration.
 
 | Block | Size (um) | Area (um2) | Extracted wiring (fF) | Devices after extraction |
 |---|---|---|---|---|
+| ctle | 191.2 x 87.3 | 16693 | 1393 | 256 |
 | la_core | 78.5 x 55.0 | 4318 | 471 | one a finger |
 | output_stage | 47.0 x 72.0 | 3384 | 426 | 90 |
 | current_dac | 110.6 x 163.0 | 18026 | 2054 | 94 |
+
+![Equaliser layout](doc/ctle_layout.png)
+
+`layout/ctle.tcl` mirrors the p side about the block's centre line. At each edge a column of three MIM units (each two 20 x 25 um plates, 2 pF a side) hangs on the metal4 trunk of sp or sn, with each unit's switch beside it. The core runs from the top: the loads (ten segments a side in two rows of five, mirrored about the centre line, with a dummy column at each end), the input pair as one ABBAABBA row of six-finger groups with dummies at the ends, the degeneration row (the short switches at its ends, then rb, ra and r3, each side mirrored, the arm switches on the centre line), and the tails as ABBA over BAAB. The bit inverters and the common-mode resistors share the foot, where the pins are. Each capacitor unit's top plate sits over its bottom plate on metal4, which the extraction counts as about 96 fF a unit more than the MIM itself (5 %).
 
 ![LA core layout](doc/la_core_layout.png)
 

@@ -24,6 +24,7 @@ A 5 nH stage 2 inductor gave a 74 % overshoot of the gate differential at tt whe
 - `save @v.x...[i]` does not make `i(v.x...)` available after an operating point. The benches save `v.x...#branch`.
 - A fixed source EMF put 92 to 107 mV at the pads in the DC modulation test, because the termination follows the resistor corner. The bench now scales the EMF from one trial so the pads see +/-100 mV at every corner.
 - After a failed `op`, ngspice leaves an empty plot behind, and a `let` that fails keeps any older vector of its name, so the transfer deck could have printed one setting's current as the next one's. Each figure there has its own vector, and the deck stops at an op whose plot is empty.
+- The offset deck's fine sweep takes its bounds from printed values, and a stop rounded low dropped its last point, so the crossing was lost in 12 of 50 samples (`signoff run signoff/saadrv.toml`, tt, at code 0 or code 3). The fine sweep now stops half a step past its third point.
 - ngspice's transient fallback for the operating point reports success on a circuit that has not settled. In a trial with gmin and source stepping turned off, it gave laser currents near 0.4 nA at every setting (`transfer`, tt). The transfer table refuses a run whose log shows that fallback.
 
 ## Stage 1 spiral resonating in band
