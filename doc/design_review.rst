@@ -178,7 +178,7 @@ Findings
      - serious
      - The gain and bandwidth rows hold at code 0. The CTLE current is set from the code-0 gain, VDD power (27 mW at tt and 8 mA) and the offset together, and the offset at code 3 gets its own row. The CTLE (``spice/ctle.spice``) runs 2 mA a side, the most that the power budget leaves, into 45 ohm loads under 1.5 nH spirals, and its degeneration is set by EQ[1:0] (117, 145 and 200 ohm with one, two and three 1 pF units at codes 1 to 3, the sources shorted at code 0).
      - ``power`` at tt with the CTLE, ``ac`` at ss at code 0, ``offset`` over 50 samples at code 3.
-     - Met. ``power`` at tt with the first-cut CTLE read 26.5 mW before any sizing, and 26.4 mW in the sign-off run on four extracted blocks. ``ac`` at code 0 reads 22.5, 20.5, 24.2 and 26.3 dB and 5.02, 2.05, 2.23 and 6.02 GHz at tt, ss, ss_cold and ff. The offset sigma over 50 samples at tt is OFFSET0 mV at code 0 and OFFSET3 mV at code 3 (``offset_sigma_eq3``, 5 mV). The first cut failed three ways on the way there, each recorded in design failures: plain 62 ohm loads left 1.37 GHz at ss (Equaliser pole on the LA input), one 11 um2 load resistor a side gave 17 mV of offset at code 3 on one sample (Equaliser load mismatch), and 2.8 dB of gain at code 0 took the 1 mA eye at ss_cold from 71 to 63 % (1 mA eye with the equaliser's gain). The code 3 offset is near its bar because the LA's own offset (1.0 mV) is referred through the CTLE's DC gain at code 3, which the 1 mA eye holds near -10 dB.
+     - Met. ``power`` at tt with the first-cut CTLE read 26.5 mW before any sizing, and 26.4 mW in the sign-off run on four extracted blocks. ``ac`` at code 0 reads 22.5, 20.5, 24.2 and 26.3 dB and 5.02, 2.05, 2.23 and 6.02 GHz at tt, ss, ss_cold and ff. The offset sigma over 50 samples at tt is 2.05 mV at code 0 (1.02 mV before the CTLE) and 4.05 mV at code 3 (``offset_sigma_eq3``, 5 mV). The first cut failed three ways on the way there, each recorded in design failures: plain 62 ohm loads left 1.37 GHz at ss (Equaliser pole on the LA input), one 11 um2 load resistor a side gave 17 mV of offset at code 3 on one sample (Equaliser load mismatch), and 2.8 dB of gain at code 0 took the 1 mA eye at ss_cold from 71 to 63 % (1 mA eye with the equaliser's gain). The code 3 offset is near its bar because the LA's own offset (1.0 mV) is referred through the CTLE's DC gain at code 3, which the 1 mA eye holds near -10 dB.
    * - R15
      - CI took 101 CPU-minutes and 27 minutes on 8 cores, of which the model bench and its fault reruns took about 43 CPU-minutes, because the stage 2 half-load fault reran a whole transistor eye at every corner. Drawing the DAC and the output stage multiplies the device count of every whole-channel run.
      - serious
@@ -492,6 +492,84 @@ With the output stage and the DAC drawn and the cascode source filter at 1.27 pF
      - eye
 
 The 8 + 4 and 3 + 9 mA ends stay open beyond 83 %, and the tail at 8 + 4 mA misses as before. The 1 + 9 mA end now misses the eye at ss and ff (64.8 and 63.4 %), the jitter at tt (0.347 UI) and the rise at tt and ss (138.5 and 193.0 ps), where the schematic blocks gave 74.9 % or more, 0.243 UI and 141.1 ps. The filter grew to 1.27 pF for the 1 mA eye at 2 mA of bias, and the drawn bias DAC puts 0.43 pF more on the same node, because its output is the OUT cascode source. The creep through that filter is what slowed the 1 + 9 mA rise before (design failures, Slow rise at 1 mA on 9 mA of bias), and no run separated the two additions. Each miss is listed in ``signoff/pending``. VDDA ripples by 50 to 56 mV at 8 + 4 mA. The amplitude at the eye centre is 6 to 11 % under the setting at 8 mA, against 0.1 to 0.6 % for the settled modulation error at 8 mA in the sign-off run.
+
+Board traces
+------------
+
+``make traces`` ran once, on four extracted blocks, with PRBS7 at 2.56 Gb/s, 6 mA of modulation and 4 mA of bias, and 200 mVpp from the source at each trace's input. The traces are the bench models in ``benches/load/trace.spice``, whose insertion loss the same target prints: LOSS6 dB at 0.64, 1.28 and 2.56 GHz through the 6 dB trace and LOSS12 dB through the 12 dB trace, with DELAY6 and DELAY12 ns of delay at 100 MHz. Each trace runs at its best code, 2 for the 6 dB trace and 3 for the 12 dB trace.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ss_cold
+     - ff
+   * - Eye through the 6 dB trace at code 2 (%)
+     - 93.7
+     - 93.5
+     - 92.0
+     - 91.1
+   * - Total jitter through the 6 dB trace at code 2 (UI)
+     - 0.113
+     - 0.139
+     - 0.149
+     - 0.092
+   * - Eye through the 12 dB trace at code 3 (%)
+     - 93.8
+     - 80.2
+     - 90.2
+     - 95.5
+   * - Total jitter through the 12 dB trace at code 3 (UI)
+     - 0.165
+     - 0.223
+     - 0.249
+     - 0.160
+   * - Laser rise and fall through the 12 dB trace (ps)
+     - 99.9, 128.2
+     - 131.8, 154.9
+     - 84.5, 126.7
+     - 72.7, 95.2
+
+Every row holds at every corner, and the jitter through the 12 dB trace at ss_cold (0.2491 UI) is within 0.001 UI of its bar. Through that trace at the slow corners the laser edges slow past 120 ps and the amplitude at the eye centre falls to 5.15 mA at ss, because 200 mVpp less 12 dB of loss no longer drives the LA into full limiting with the equaliser's DC gain near -10 dB at code 3. The edge rows of the specification judge the channel at its pads, not through a trace, so these edges are recorded and not held.
+
+Every EQ code through each trace at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - EQ code
+     - 6 dB trace, eye (%)
+     - 6 dB trace, jitter (UI)
+     - 12 dB trace, eye (%)
+     - 12 dB trace, jitter (UI)
+   * - 0
+     - 92.6
+     - 0.242
+     - not finished
+     - not finished
+   * - 1
+     - 92.7
+     - 0.154
+     - not finished
+     - not finished
+   * - 2
+     - 93.7
+     - 0.113
+     - not finished
+     - not finished
+   * - 3
+     - not finished
+     - not finished
+     - 93.8 (the 12 dB trace at code 3 above)
+     - 0.165
+
+Five of the eight code runs did not finish: ngspice had not ended after the bench's 40 minutes, because that part of the target ran its eight decks at once on a machine that was also running the channel's sign-off run (a load near 26 on 8 cores), where a trace eye takes 13 to 14 minutes beside a few other runs. The trace benches now allow 60 minutes. Through the 6 dB trace the jitter falls from 0.242 UI at code 0 to 0.113 UI at code 2, its chosen code, while the eye height hardly moves, because the LA limits the amplitude and the trace's loss shows as crossing spread.
+
+EQ3_TEXT
+
+Every figure above comes from ``make traces`` (``signoff sim benches/traces/traces.toml`` with ``--corner tt,ss,ss_cold,ff``, then ``--at eqcode=0,1,2,3`` at tt, then the code 3 deck with no trace at tt, then ``benches/traces/loss.sp``), which took TRACES_TIME on 8 cores beside other runs.
 
 Crossings
 ---------

@@ -1,7 +1,9 @@
 .subckt ctle inp inn outp outn pk0p pk0n cm0 eq0 eq1 nbias vdd vss
 
 * INPUT PAIR
-* 2 mA a side at gm/Id near 12. The CTLE's 7 mW is what VDD power leaves at tt and 8 mA (26.5 of 27 mW).
+* 2 mA a side at gm/Id near 12, set from three numbers together: VDD power at tt and 8 mA (26.4 of
+* 27 mW), the code 0 gain and bandwidth to the gates (20.5 dB and 2.05 GHz at ss, four blocks
+* extracted) and the offset sigma at code 3 (4.05 of 5 mV).
 xm1p outn inp sp vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24
 xm1n outp inn sn vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24
 
