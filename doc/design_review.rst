@@ -496,7 +496,7 @@ The 8 + 4 and 3 + 9 mA ends stay open beyond 83 %, and the tail at 8 + 4 mA miss
 Board traces
 ------------
 
-``make traces`` ran once, on four extracted blocks, with PRBS7 at 2.56 Gb/s, 6 mA of modulation and 4 mA of bias, and 200 mVpp from the source at each trace's input. The traces are the bench models in ``benches/load/trace.spice``, whose insertion loss the same target prints: LOSS6 dB at 0.64, 1.28 and 2.56 GHz through the 6 dB trace and LOSS12 dB through the 12 dB trace, with DELAY6 and DELAY12 ns of delay at 100 MHz. Each trace runs at its best code, 2 for the 6 dB trace and 3 for the 12 dB trace.
+``make traces`` ran once, on four extracted blocks, with PRBS7 at 2.56 Gb/s, 6 mA of modulation and 4 mA of bias, and 200 mVpp from the source at each trace's input. The traces are the bench models in ``benches/load/trace.spice``, whose insertion loss the same target prints: 3.91, 6.00 and 10.32 dB at 0.64, 1.28 and 2.56 GHz through the 6 dB trace and 7.83, 12.00 and 20.64 dB through the 12 dB trace, with 2.16 and 4.31 ns of delay at 100 MHz. Each trace runs at its best code, 2 for the 6 dB trace and 3 for the 12 dB trace.
 
 .. list-table::
    :header-rows: 1
@@ -562,14 +562,14 @@ Every EQ code through each trace at tt:
    * - 3
      - not finished
      - not finished
-     - 93.8 (the 12 dB trace at code 3 above)
+     - 93.8 (from the corner run above)
      - 0.165
 
 Five of the eight code runs did not finish: ngspice had not ended after the bench's 40 minutes, because that part of the target ran its eight decks at once on a machine that was also running the channel's sign-off run (a load near 26 on 8 cores), where a trace eye takes 13 to 14 minutes beside a few other runs. The trace benches now allow 60 minutes. Through the 6 dB trace the jitter falls from 0.242 UI at code 0 to 0.113 UI at code 2, its chosen code, while the eye height hardly moves, because the LA limits the amplitude and the trace's loss shows as crossing spread.
 
-EQ3_TEXT
+At code 3 with no trace, a setting error with too much boost, the eye at tt is 89.1 % open with 0.088 UI of jitter (33 ps of DJ, against 11 ps at code 0), and its rise and fall are 53.2 and 70.8 ps, so the limiting LA hides most of the overboost.
 
-Every figure above comes from ``make traces`` (``signoff sim benches/traces/traces.toml`` with ``--corner tt,ss,ss_cold,ff``, then ``--at eqcode=0,1,2,3`` at tt, then the code 3 deck with no trace at tt, then ``benches/traces/loss.sp``), which took TRACES_TIME on 8 cores beside other runs.
+Every figure above comes from ``make traces`` (``signoff sim benches/traces/traces.toml`` with ``--corner tt,ss,ss_cold,ff``, then ``--at eqcode=0,1,2,3`` at tt, then the code 3 deck with no trace at tt, then ``benches/traces/loss.sp``), which took 81 minutes on 8 cores beside the channel's sign-off run, and ended with exit status 2 because of the five runs that did not finish.
 
 Crossings
 ---------

@@ -82,7 +82,7 @@ The boost is the gain at 1.28 GHz over the gain at 10 MHz, from the pads to the 
 | 2 | 5.49 | 4.93 | 5.53 | 5.71 | 14.5 | 13.0 |
 | 3 | 8.50 | 7.51 | 8.43 | 9.33 | 12.6 | 11.2 |
 
-Through the 12 dB trace at code 3 the eye is 93.8 % open with 0.165 UI of jitter at tt and 80.2 % with 0.223 UI at ss, where the laser edges slow to 132 and 155 ps, because the LA no longer limits fully on 200 mVpp less 12 dB of loss. The eye through both traces at every corner and every code is recorded in doc/design_review.rst (section Board traces, `make traces`).
+Through the 12 dB trace at code 3 the eye is 93.8 % open with 0.165 UI of jitter at tt and 80.2 % with 0.223 UI at ss, where the laser edges slow to 132 and 155 ps, because the LA no longer limits fully on 200 mVpp less 12 dB of loss. `make traces` holds the eye through both traces at every corner, where every row is met (through the 12 dB trace the jitter reaches 0.249 UI at ss_cold), and runs every code through each trace at tt, where five of the eight runs did not finish within the 40 minutes that the benches then allowed. Both are recorded in doc/design_review.rst (section Board traces).
 
 ![Laser current eye at tt](doc/eye_tt.png) The eye benches run PRBS7 at 6 mA modulation and 4 mA bias from a source of 400 mV differential EMF behind 50 ohm a side, which puts 203.4 mVpp at the pads at tt (218.9 at ss, 216.2 at ss_cold, 187.0 at ff, as the termination follows the resistor corner). Jitter adds 14.07 times the RJ estimated from `.noise` to the measured DJ, because ngspice devices are silent in a transient. The one and zero levels are the means over the central 20 % of the eye, half a UI from the mean crossing, and the eye height is the opening at that centre. The laser current rings at about 4 GHz after each edge, and levels taken at the phase of widest opening sat on that ringing (design failures, Model edges against the transistors).
 
