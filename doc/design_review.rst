@@ -184,7 +184,7 @@ Findings
      - serious
      - The model's own gain moved to a short command bench, ``model_gain``, which runs the block fits and the model's 10 mVpp step and no transistor eye, and the stage 2 half-load model fault reruns only that bench. The ``model`` bench now runs at tt alone, where ``model_rise`` holds it. The drawn DAC units have few long fingers (mirrors 6 of 60 um, cascodes 2 of 84 um), so the extracted DAC has 94 devices and the output stage 90. The model's block fits run the LA ac beside the LA step, which stops 1 ns after its last edge, and CI runs pytest and ``make tb`` beside the sign-off runs.
      - A clean-clone ``.ci/run``, its time recorded per bench.
-     - Met with three extracted blocks. A clean-clone ``.ci/run`` with an empty HOME took 24 minutes 3 seconds on 8 cores (``make -j6 tb check``). In that run the channel's spec check took 1022 s and its faults check 398 s, pytest 234 s and the drawn blocks' own configurations 13 to 69 s, all beside each other. Timed from the files of each run folder of the spec check, ``eye`` took 33.9 minutes at four corners, ``eye_1ma`` 23.8, the 50 offset samples 21.7, ``model_gain`` 16.2, ``model`` 10.7 at tt and the 24 ``modulation`` runs 5.1, about 122 minutes in all. The first clean-clone run on three extracted blocks took 32 minutes: ``make tb`` and pytest ran ahead of the sign-off runs, the configurations one after another, and the faults check took 614 s, because the stage 2 half-load model fault reruns ``model_gain`` at every corner, two corners at a time, and each corner ran the LA ac, a 12 ns LA step and the output step in turn. The LA step now stops 1 ns after its last edge and runs beside the LA ac (the same fitted parameters at tt), the offset sweeps are shorter (the same offsets on the first two samples), and ``make tb``, pytest and the four configurations run side by side. All three clean-clone runs gave the same figures, row for row. With the equaliser drawn (four extracted blocks, 256 more devices, among them 208 thin nfet fingers) and the trace eyes and the code 3 offset in CI, a clean-clone ``.ci/run`` no longer fits. Its channel spec check took 2214 s (36.9 minutes) on 8 cores, and the run had used 273 CPU-minutes when it was stopped in the channel's faults check, with ``make traces`` running beside it from its 30th minute (that run's offset rows were not measured, because the fine sweep lost its last point, design failures, Bench faults). Missed, and listed in ``signoff/pending`` as ``ci_wall_time``. The equaliser's fingers are the first place to cut: its 48 pair, 64 tail, 32 short and 48 capacitor-switch fingers could be a quarter as many, longer ones, as the DAC units were (R15 above).
+     - Met with three extracted blocks. A clean-clone ``.ci/run`` with an empty HOME took 24 minutes 3 seconds on 8 cores (``make -j6 tb check``). In that run the channel's spec check took 1022 s and its faults check 398 s, pytest 234 s and the drawn blocks' own configurations 13 to 69 s, all beside each other. Timed from the files of each run folder of the spec check, ``eye`` took 33.9 minutes at four corners, ``eye_1ma`` 23.8, the 50 offset samples 21.7, ``model_gain`` 16.2, ``model`` 10.7 at tt and the 24 ``modulation`` runs 5.1, about 122 minutes in all. The first clean-clone run on three extracted blocks took 32 minutes: ``make tb`` and pytest ran ahead of the sign-off runs, the configurations one after another, and the faults check took 614 s, because the stage 2 half-load model fault reruns ``model_gain`` at every corner, two corners at a time, and each corner ran the LA ac, a 12 ns LA step and the output step in turn. The LA step now stops 1 ns after its last edge and runs beside the LA ac (the same fitted parameters at tt), the offset sweeps are shorter (the same offsets on the first two samples), and ``make tb``, pytest and the four configurations run side by side. All three clean-clone runs gave the same figures, row for row. With the equaliser drawn (four extracted blocks, 256 more devices, among them 208 thin nfet fingers) and the trace eyes and the code 3 offset in CI, a clean-clone ``.ci/run`` no longer fits. Its channel spec check took 2214 s (36.9 minutes) on 8 cores, and the run had used 273 CPU-minutes when it was stopped in the channel's faults check, with ``make traces`` running beside it from its 30th minute (that run's offset rows were not measured, because the fine sweep lost its last point, design failures, Bench faults). A second ``signoff run signoff/saadrv.toml`` in the same clone, after the fix and beside ``make traces`` on a machine loaded about three times over, measured both offset rows on all 50 samples (2.05 and 4.05 mV) but lost the eye at tt and at one more corner to the 40-minute time-out of the eye bench, which now allows 60 minutes. Missed, and listed in ``signoff/pending`` as ``ci_wall_time``. The equaliser's fingers are the first place to cut: its 48 pair, 64 tail, 32 short and 48 capacitor-switch fingers could be a quarter as many, longer ones, as the DAC units were (R15 above).
    * - R16
      - A unit mirror at Vov near 0.15 V loses about 1.3 % of its current per mV of source drop, so a thin metal1 source bus tapped at one end would leave the far units about 27 % low, and capacitance-only extraction would hide it.
      - serious
