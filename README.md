@@ -39,7 +39,7 @@ Settings whose bias plus modulation exceeds 12 mA are outside the guaranteed ran
 
 ## Results
 
-The equaliser, the LA core, the output stage and the current DAC are drawn and extracted, and every whole-channel bench simulates their extracted netlists (both DAC instances share the drawn cell). The other blocks (input termination, bias_gen, the supply decoupling) are transistor-level schematics with junction areas, the runs between blocks are estimated wire loads, and the peaking inductors, bond wires, VCSEL and board traces are lumped models. Each drawn block has its own configuration, which checks DRC and LVS and judges one row on the block extracted with the others as schematics: the boost step (`signoff/ctle.toml`), the LA gain and bandwidth (`signoff/la_core.toml`), the OUT capacitance (`signoff/output_stage.toml`) and the mod DAC compliance (`signoff/current_dac.toml`). Every other figure comes from `signoff run signoff/saadrv.toml`, on four extracted blocks, with the equaliser at code 0 unless a row names another code. The figures come from one `signoff run` of each configuration on a clean clone. The corners are tt (1.8 V, 27 C), ss (1.71 V, 85 C, high R and C), ss_cold (1.71 V, -20 C, high R and C) and ff (1.89 V, -20 C, low R and C), with VDDA at 3.3 V (3.6 V at ff).
+The equaliser, the LA core, the output stage and the current DAC are drawn and extracted, and every whole-channel bench simulates their extracted netlists (both DAC instances share the drawn cell). The other blocks (input termination, bias_gen, the supply decoupling) are transistor-level schematics with junction areas, the runs between blocks are estimated wire loads, and the peaking inductors, bond wires, VCSEL and board traces are lumped models. Each drawn block has its own configuration, which checks DRC and LVS and judges one row on the block extracted with the others as schematics: the boost step (`signoff/ctle.toml`), the LA gain and bandwidth (`signoff/la_core.toml`), the OUT capacitance (`signoff/output_stage.toml`) and the mod DAC compliance (`signoff/current_dac.toml`). Every other figure comes from `signoff run signoff/saadrv.toml`, on four extracted blocks, with the equaliser at code 0 unless a row names another code. The figures come from one `signoff run` of each configuration on a clean clone, except the two offset figures, which come from a second run of `signoff/saadrv.toml` after a fix to the offset deck's sweep (doc/design_review.rst, R15). The corners are tt (1.8 V, 27 C), ss (1.71 V, 85 C, high R and C), ss_cold (1.71 V, -20 C, high R and C) and ff (1.89 V, -20 C, low R and C), with VDDA at 3.3 V (3.6 V at ff).
 
 | Figure | Limit | tt | ss | ss_cold | ff | View |
 |---|---|---|---|---|---|---|
