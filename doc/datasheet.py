@@ -873,6 +873,12 @@ def read_response(path):
     return data[:, 0], 20 * np.log10(data[:, 1])
 
 
+def match_at_10meg(path, frequency, gain, expected, what):
+    at_10meg = float(np.interp(np.log10(10e6), np.log10(frequency), gain))
+    if abs(at_10meg - expected) > GAIN_MATCH_DB:
+        raise DatasheetError(f"{path}: {at_10meg:.4f} dB at 10 MHz, the run's {what} is {expected:.4f} dB")
+
+
 # A record left by another run would not match the table, so each one is checked against the
 # la_gain row, which the ac bench reads at 10 MHz.
 def read_responses(build, core, core_values):
@@ -883,9 +889,7 @@ def read_responses(build, core, core_values):
         path = Path(build) / f"signoff/{core.name}/spec/ac/{corner}/ac.dat"
         frequency, gain = read_response(path)
         expected = core_values["la_gain"][corner][0]
-        at_10meg = float(np.interp(np.log10(10e6), np.log10(frequency), gain))
-        if abs(at_10meg - expected) > GAIN_MATCH_DB:
-            raise DatasheetError(f"{path}: {at_10meg:.4f} dB at 10 MHz, the run's la_gain at {corner} is {expected:.4f} dB")
+        match_at_10meg(path, frequency, gain, expected, f"la_gain at {corner}")
         responses[corner] = (frequency, gain)
     return responses
 
@@ -912,10 +916,7 @@ def read_boost(build, config, values):
         for code in EQ_CODES:
             path = spec / f"boost/{corner}/boost{code}.dat"
             frequency, gain = read_response(path)
-            at_10meg = float(np.interp(np.log10(10e6), np.log10(frequency), gain))
-            printed = logs[corner][f"dc{code}_db"]
-            if abs(at_10meg - printed) > GAIN_MATCH_DB:
-                raise DatasheetError(f"{path}: {at_10meg:.4f} dB at 10 MHz, the run's dc{code}_db at {corner} is {printed:.4f} dB")
+            match_at_10meg(path, frequency, gain, logs[corner][f"dc{code}_db"], f"dc{code}_db at {corner}")
             curves[corner].append((frequency, gain))
     return logs, curves
 
