@@ -13,7 +13,8 @@ xbias_gen iref nbias ndac ncasc vcasc vdd vdda 0 bias_gen
 vb0 b0 0 {vdd}
 vb1 b1 0 0
 vb2 b2 0 {vdd}
-xdac tail b0 b1 b2 0 ndac ncasc vdd 0 current_dac
+* every group's output on the swept node, the spare off on vss as in the channel
+xdac tail 0 tail tail tail b0 b1 b2 0 ndac ncasc vdd 0 current_dac
 vtail tail 0 dc 0.8
 
 .control

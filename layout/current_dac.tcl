@@ -109,7 +109,7 @@ via via2 56.1 0.85 75.1 1.15
 # is grown to the least metal1 area. Sixteen metal2 straps alternate source and drain up the
 # fingers, so no point of a strip is more than 5.3 um of metal1 from a strap of its own net.
 # Source straps hang on a metal2 spine from the mirror's drain strap, drain straps feed the
-# out riser (48 source via1, 24 drain via1 and 112 via2 cuts a unit).
+# riser (48 source via1, 24 drain via1 and 112 via2 cuts a unit).
 set yc 69.5
 foreach {name column gate w} $units {
     set x [expr {$xa + $pitch*$column}]
@@ -144,7 +144,7 @@ foreach {name column gate w} $units {
         }
     }
     draw m2 [expr {$x + 0.935}] 67.9 [expr {$x + 2.935}] [expr {$yc + 3.065 + 5.25*14 + 0.6}]
-    draw m3 [expr {$x + 6.1}] [expr {$yc + 3.065 + 5.25 - 0.6}] [expr {$x + 9.2}] 163.0
+    draw m3 [expr {$x + 6.1}] [expr {$yc + 3.065 + 5.25 - 0.6}] [expr {$x + 9.2}] 151.9
 }
 
 # ncasc strap over the top gate contacts, out to the left edge on metal3 over the tap ties
@@ -153,14 +153,50 @@ via via1 [expr {$xa + 5.0}] [expr {$yc + 84.7}] [expr {$xa + 5.5}] [expr {$yc + 
 via via2 [expr {$xa + 5.0}] [expr {$yc + 84.7}] [expr {$xa + 5.5}] [expr {$yc + 85.1}]
 draw m3 0.0 [expr {$yc + 84.7}] [expr {$xa + 5.5}] [expr {$yc + 85.1}]
 
-# OUT LINE
-# Metal3, 8 um wide over the tops of the 3.1 um risers, with the pin at its centre. Worked from
-# the drawn metal at 47 mohm/sq with 9 mA in, by the same sheet solve: the line drops 0.56 mV
-# to the end risers (9.4 um steps), and each riser drops up to 0.64 mV down to its lowest drain
-# strap at 1 mA, so the farthest drain sits 1.20 mV below the pin and the centre one 0.77 mV.
-# The risers stand beside the cascodes, not over them: over the source strips they added
-# 5 fF a unit between out and the unit's drain node.
-draw m3 [expr {$xa + 6.1}] 155.0 [expr {$xa + $pitch*8 + 9.2}] 163.0
+# OUT LINES
+# One output a group. The single units' risers run on to their pins at the top edge. The pairs'
+# and quads' risers end in via3 on their own metal4 line above the ring, the two 2.9 um apart,
+# crossing other risers only at right angles. Both line pins sit in the gaps beside the centre
+# riser. The lines are wide for their current, because a few fF more on a tail cost less than the
+# compliance that a narrow line's drop takes: at 0.34 and 0.6 um they dropped 7.3 mV.
+# The risers stand beside the cascodes, not over them. Over the source strips they added 5 fF
+# a unit between the output and the unit's drain node.
+# Worked from the drawn metal at 47 mohm/sq and 3.4 ohm a via3 cut, with 1 mA a unit. A riser
+# drops 0.56 mV from its top drain strap to its lowest, and its via3 field (about 35 cuts)
+# 0.1 mV. The extracted benches carry no wire resistance, so these drops come on top of their
+# compliance. The 6 mA DAC's output resistance is 9.1 to 11.9 kohm over the corners (compliance
+# bench), 55 to 72 kohm a unit, so 2 mV between two units moves their currents apart by 0.003 %.
+set ytop 163.0
+
+# base, 0 and spare, each alone on its output, 0.73 mV from the pin to the lowest drain strap
+foreach column {3 4 5} {
+    set x [expr {$xa + $pitch*$column}]
+    draw m3 [expr {$x + 6.1}] 151.9 [expr {$x + 9.2}] $ytop
+}
+
+# group risers up to their metal4 line
+proc out_line {columns y1 y2} {
+    global xa pitch
+    foreach column $columns {
+        set x [expr {$xa + $pitch*$column}]
+        draw m3 [expr {$x + 6.1}] 151.9 [expr {$x + 9.2}] $y2
+        via via3 [expr {$x + 6.2}] [expr {$y1 + 0.005}] [expr {$x + 9.1}] [expr {$y2 - 0.005}]
+    }
+    set x1 [expr {$xa + $pitch*[lindex $columns 0] + 6.1}]
+    set x2 [expr {$xa + $pitch*[lindex $columns end] + 9.2}]
+    draw m4 $x1 $y1 $x2 $y2
+}
+
+# out1, 2.0 um, 1.4 ohm end to end. The pin riser and its via3 field drop 0.63 mV at 2 mA, and
+# the line 0.55 mV to xc1b and 0.77 mV to xc1a, so the two drains sit 1.8 and 2.1 mV below the pin.
+out_line {1 7} 155.0 157.0
+draw m3 72.9 155.0 75.0 $ytop
+via via3 72.975 155.005 74.925 156.995
+
+# out2, 2.5 um, 1.5 ohm end to end. From the pin the line drops 0.53 mV to xc2b, 0.88 mV to xc2a
+# and xc2c and 1.24 mV to xc2d, so the four drains sit 1.2 to 1.9 mV below the pin.
+out_line {0 2 6 8} 159.9 162.4
+draw m4 64.25 162.4 64.85 $ytop
 
 # SWITCHES
 # One row a bit, left to right: inverter n, off n, gate n, then in the well gate p and inverter p.
@@ -265,7 +301,11 @@ pin spare m2 0.0 39.3 0.5 39.7
 pin vdd m2 0.0 17.4 0.5 17.8
 pin ndac m3 19.2 0.0 19.8 0.5
 pin ncasc m3 0.0 154.2 0.5 154.6
-pin out m3 64.25 162.5 74.25 163.0
+pin outbase m3 58.3 162.5 61.4 163.0
+pin outspare m3 77.1 162.5 80.2 163.0
+pin out0 m3 67.7 162.5 70.8 163.0
+pin out1 m3 72.9 162.5 75.0 163.0
+pin out2 m4 64.25 162.5 64.85 163.0
 pin vss m3 55.615 0.0 75.615 0.5
 
 select top cell

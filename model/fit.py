@@ -149,9 +149,9 @@ def ringing(time, value, start, final, stop):
 
 def loop_guess(time, value, edges):
     """Log-decrement guesses of the edges (start, final, stop) that ring cleanly. An edge whose second
-    extremum outgrows its first (the output stage's fall with the cascode source filter, and both edges
-    with a halved gate swing) gives none. With no clean edge the guess is the loop of the bench's own
-    elements, and the least-squares grid about it still fits both edges."""
+    extremum outgrows its first (both edges with a halved gate swing, for one) gives none. With no
+    clean edge the guess is the loop of the bench's own elements, and the least-squares grid about it
+    still fits both edges."""
     guesses = []
     for start, final, stop in edges:
         try:

@@ -1,4 +1,4 @@
-.subckt current_dac out b0 b1 b2 spare ndac ncasc vdd vss
+.subckt current_dac outbase outspare out0 out1 out2 b0 b1 b2 spare ndac ncasc vdd vss
 
 * BIT SWITCHES
 * Each bit ties its unit gates to ndac or pulls them to vss. Switching the gates, not the
@@ -47,17 +47,17 @@ xunit2c m2c gate2 vss vss sky130_fd_pr__nfet_01v8 w=360 l=1 nf=6 ad=52.2 as=69.6
 xunit2d m2d gate2 vss vss sky130_fd_pr__nfet_01v8 w=360 l=1 nf=6 ad=52.2 as=69.6 pd=361.74 ps=482.32
 
 * UNIT CASCODES
-* L = 0.18 lowers Vdsat at 1 mA without a wide device. Their drains load the pair's tail
-* (mod DAC) and the OUT cascode source (bias DAC), so more width buys little compliance
-* and costs eye height at ss.
-xcbase out ncasc mbase vss sky130_fd_pr__nfet_01v8 w=168 l=0.18 nf=2 ad=25.2 as=49.56 pd=168.6 ps=337.18
-xcspare out ncasc mspare vss sky130_fd_pr__nfet_01v8 w=168 l=0.18 nf=2 ad=25.2 as=49.56 pd=168.6 ps=337.18
-xc0 out ncasc m0 vss sky130_fd_pr__nfet_01v8 w=168 l=0.18 nf=2 ad=25.2 as=49.56 pd=168.6 ps=337.18
-xc1a out ncasc m1a vss sky130_fd_pr__nfet_01v8 w=168 l=0.18 nf=2 ad=25.2 as=49.56 pd=168.6 ps=337.18
-xc1b out ncasc m1b vss sky130_fd_pr__nfet_01v8 w=168 l=0.18 nf=2 ad=25.2 as=49.56 pd=168.6 ps=337.18
-xc2a out ncasc m2a vss sky130_fd_pr__nfet_01v8 w=168 l=0.18 nf=2 ad=25.2 as=49.56 pd=168.6 ps=337.18
-xc2b out ncasc m2b vss sky130_fd_pr__nfet_01v8 w=168 l=0.18 nf=2 ad=25.2 as=49.56 pd=168.6 ps=337.18
-xc2c out ncasc m2c vss sky130_fd_pr__nfet_01v8 w=168 l=0.18 nf=2 ad=25.2 as=49.56 pd=168.6 ps=337.18
-xc2d out ncasc m2d vss sky130_fd_pr__nfet_01v8 w=168 l=0.18 nf=2 ad=25.2 as=49.56 pd=168.6 ps=337.18
+* L = 0.18 lowers Vdsat at 1 mA without a wide device. Each group has its own output, so the mod
+* DAC puts a group's drains on its own pair segment's tail only, and the bias DAC joins them all
+* on the OUT cascode source. More width buys little compliance and costs eye height at ss.
+xcbase outbase ncasc mbase vss sky130_fd_pr__nfet_01v8 w=168 l=0.18 nf=2 ad=25.2 as=49.56 pd=168.6 ps=337.18
+xcspare outspare ncasc mspare vss sky130_fd_pr__nfet_01v8 w=168 l=0.18 nf=2 ad=25.2 as=49.56 pd=168.6 ps=337.18
+xc0 out0 ncasc m0 vss sky130_fd_pr__nfet_01v8 w=168 l=0.18 nf=2 ad=25.2 as=49.56 pd=168.6 ps=337.18
+xc1a out1 ncasc m1a vss sky130_fd_pr__nfet_01v8 w=168 l=0.18 nf=2 ad=25.2 as=49.56 pd=168.6 ps=337.18
+xc1b out1 ncasc m1b vss sky130_fd_pr__nfet_01v8 w=168 l=0.18 nf=2 ad=25.2 as=49.56 pd=168.6 ps=337.18
+xc2a out2 ncasc m2a vss sky130_fd_pr__nfet_01v8 w=168 l=0.18 nf=2 ad=25.2 as=49.56 pd=168.6 ps=337.18
+xc2b out2 ncasc m2b vss sky130_fd_pr__nfet_01v8 w=168 l=0.18 nf=2 ad=25.2 as=49.56 pd=168.6 ps=337.18
+xc2c out2 ncasc m2c vss sky130_fd_pr__nfet_01v8 w=168 l=0.18 nf=2 ad=25.2 as=49.56 pd=168.6 ps=337.18
+xc2d out2 ncasc m2d vss sky130_fd_pr__nfet_01v8 w=168 l=0.18 nf=2 ad=25.2 as=49.56 pd=168.6 ps=337.18
 
 .ends current_dac

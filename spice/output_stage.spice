@@ -1,12 +1,22 @@
-.subckt output_stage inp inn out tail ibias ndac vcasc vdda vss
+.subckt output_stage inp inn out tail tail0 tail1 tail2 ibias ndac vcasc vdda vss
 
-* STEERING PAIR
-* The width trades tail headroom against the LA load and the rise/fall asymmetry. Drawn as one row of
-* 48 fingers of 5 um, units of two fingers around their drain, ABBA, dummies on their own diffusion
-* at the ends. The kit's strips beside 0.15 um gates are 0.33 um wide (0.31 um at the row's ends):
-* twelve drain strips a side, and 25 source strips on the tail (41.05 um2), split evenly here.
-xpairp ibias inp tail vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=19.8 as=20.525 pd=127.92 ps=133.21
-xpairn dummys inn tail vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=19.8 as=20.525 pd=127.92 ps=133.21
+* STEERING PAIR, ONE SEGMENT A MOD DAC GROUP
+* Each segment sits on its own tail with its own DAC group (tail: the always-on 1 mA; tail0, tail1,
+* tail2: the 1, 2 and 4 mA bits), so an off group's unit cascodes leave the on tails and the tail's
+* capacitance follows the setting. Every segment runs 20 um a side per mA: the 6 mA setting keeps
+* the density of the former 120 um pair, and 8 mA gains 33 % of width for its tail. An off segment's
+* tail floats up under its gates and loads the LA with little more than overlap.
+* Fingers of 5 um in units of two around their drain, ABBA blocks of 1 mA, sources shared within a
+* segment: a segment of n units a side has 2n drain strips and 2n + 1 source strips, all 0.33 um
+* wide but the two at its ends (0.31 um), split evenly between its two devices.
+xpairp ibias inp tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=3.3 as=4.025 pd=21.32 ps=26.61
+xpairn dummys inn tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=3.3 as=4.025 pd=21.32 ps=26.61
+xpair0p ibias inp tail0 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=3.3 as=4.025 pd=21.32 ps=26.61
+xpair0n dummys inn tail0 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=3.3 as=4.025 pd=21.32 ps=26.61
+xpair1p ibias inp tail1 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=6.6 as=7.325 pd=42.64 ps=47.93
+xpair1n dummys inn tail1 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=6.6 as=7.325 pd=42.64 ps=47.93
+xpair2p ibias inp tail2 vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=13.2 as=13.925 pd=85.28 ps=90.57
+xpair2n dummys inn tail2 vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=13.2 as=13.925 pd=85.28 ps=90.57
 
 * CASCODES
 * The bias current joins at the OUT cascode source, so this cascode never turns off and its
@@ -21,14 +31,6 @@ xcascdummy dummy vcasc dummys vss sky130_fd_pr__nfet_g5v0d10v5 w=360 l=0.5 nf=18
 * 50 uA from ndac keeps the dummy cascode on while the dummy side is off. Without it the
 * pair drain floats up to about 1.5 V at ss, above the 1.3 V allowed for the thin pair.
 xhold dummys ndac vss vss sky130_fd_pr__nfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
-
-* OUT CASCODE SOURCE FILTER
-* The tail follows the higher gate through each crossing and overshoot, and the on side
-* charges the tail's capacitance on the way, in pulses as large as the 1 mA step. With the
-* cascode's 1/gm this MIM filters that pulse, most at the lowest currents. The drawn mod DAC
-* put 0.43 pF more on the tail than its schematic had (mostly the unit cascodes' own strip
-* coupling), and the 1 mA eye at ss_cold fell to 69.8 %, so the MIM grew from 1 to 1.27 pF.
-xcibias ibias vss sky130_fd_pr__cap_mim_m3_1 w=30 l=20.5     $ 1.27 pF
 
 * DUMMY LOAD
 * About 125 ohm, keeps the dummy cascode saturated at 8 mA. Two standard 5.73 um segments of 3.15 um

@@ -17,9 +17,11 @@ xl2p cm2 pk2p vss peaking_inductor turns=2.5 width=25 spacing=2 outer=258    $ 1
 xl2n cm2 pk2n vss peaking_inductor turns=2.5 width=25 spacing=2 outer=258
 
 * OUTPUT STAGE AND DACS
-xout gatep gaten out tail ibias ndac vcasc vdda vss output_stage
-xmod tail mod0 mod1 mod2 vss ndac ncasc vdd vss current_dac          $ spare unit off, 1 mA at code 0
-xbias ibias bias0 bias1 bias2 vdd ndac ncasc vdd vss current_dac     $ spare unit on, 2 mA at code 0
+xout gatep gaten out tail tail0 tail1 tail2 ibias ndac vcasc vdda vss output_stage
+* Mod DAC: each group on its own pair segment; the spare unit is off and its drain sits on vss,
+* so it loads no tail. Bias DAC: every group and the spare on the OUT cascode source.
+xmod tail vss tail0 tail1 tail2 mod0 mod1 mod2 vss ndac ncasc vdd vss current_dac
+xbias ibias ibias ibias ibias ibias bias0 bias1 bias2 vdd ndac ncasc vdd vss current_dac
 
 * REFERENCES
 xbias_gen iref nbias ndac ncasc vcasc vdd vdda vss bias_gen
@@ -28,7 +30,7 @@ xbias_gen iref nbias ndac ncasc vcasc vdd vdda vss bias_gen
 * The block benches include wire_loads.spice too, so these runs stay in every bench after a
 * drawn block's own estimates give way to its extraction.
 xwla inp inn ctlep ctlen pk0p pk0n cm0 pk1p pk1n pk2p pk2n cm2 vss la_wires
-xwout gatep gaten out tail ibias vss output_wires
+xwout gatep gaten out tail tail0 tail1 tail2 ibias vss output_wires
 xwbias nbias ndac ncasc vcasc vss bias_wires
 
 * SUPPLY DECOUPLING

@@ -15,11 +15,14 @@ cwcm2 cm2 vss 10f
 .ends la_wires
 
 * OUTPUT STAGE RUNS
-.subckt output_wires gatep gaten out tail ibias vss
+.subckt output_wires gatep gaten out tail tail0 tail1 tail2 ibias vss
 cwgatep gatep vss 20f   $ la_core to the output-pair gates
 cwgaten gaten vss 20f
 cwout out vss 23f       $ OUT to its pad, 200 um of 2.5 um metal3
-cwtail tail vss 30f     $ mod DAC to the pair's tail
+cwtail tail vss 8f      $ mod DAC groups to their pair segments' tails, widths by current
+cwtail0 tail0 vss 8f
+cwtail1 tail1 vss 10f
+cwtail2 tail2 vss 14f
 cwibias ibias vss 20f   $ bias DAC to the OUT cascode source
 .ends output_wires
 

@@ -7,7 +7,9 @@ save v.xrig.xlaser.vlaser#branch padp padn xrig.xdut.tail xrig.xdut.gatep xrig.x
 tran 5p $&tstop 0 5p
 set wr_singlescale
 set wr_vecnames
-wrdata eye.dat i(v.xrig.xlaser.vlaser) v(padp,padn) v(xrig.xdut.tail)
+* The mod DAC sits on the on-chip vss, which the VSS wire bounces by tens of mV at 8 mA, so
+* the tail is written against it.
+wrdata eye.dat i(v.xrig.xlaser.vlaser) v(padp,padn) v(xrig.xdut.tail,xrig.vss)
 
 * on-chip supply ripple while data runs
 let vdd_chip = v(xrig.vdd) - v(xrig.vss)
