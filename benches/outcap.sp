@@ -26,7 +26,7 @@ vinn inn 0 0.95
 xbias iref nbias ndac ncasc vcasc vdd vdda 0 bias_gen
 xmoddac tail 0 tail0 tail1 tail2 mod0 mod1 mod2 0 ndac ncasc vdd 0 current_dac
 xbiasdac ibias ibias ibias ibias ibias bias0 bias1 bias2 vdd ndac ncasc vdd 0 current_dac
-xout inp inn out tail tail0 tail1 tail2 ibias ndac vcasc vdda 0 output_stage
+xout inp inn out tail tail0 tail1 tail2 mod0 mod1 mod2 ibias ndac vcasc vdd vdda 0 output_stage
 
 * RUNS BETWEEN THE BLOCKS
 * The gate runs sit on the held inputs and change nothing here.

@@ -214,7 +214,7 @@ def test_compose_drops_the_netlist_cells_and_sets_parameters(tmp_path):
     assert lines[0].startswith("saadrv model output stage")
     assert lines[1:3] == [f".include {tmp_path / 'header.spice'}", f".include {netlist}"]
     assert ".param modcode=5 biascode=2 eqcode=0 gate_cm=1.23 gate_half=0.6 gate_ramp=9e-11" in lines
-    assert ".subckt output_stage inp inn out tail tail0 tail1 tail2 ibias ndac vcasc vdda vss" in lines  # not in the netlist
+    assert ".subckt output_stage inp inn out tail tail0 tail1 tail2 mod0 mod1 mod2 ibias ndac vcasc vdd vdda vss" in lines  # not in the netlist
     assert ".subckt bondpad board pad gnd" in lines
     assert not any(line.startswith(".include ../") for line in lines)
     assert lines[-1] == ".end"

@@ -11,7 +11,7 @@ saadrv model output stage: gate ramps through 10 ohm, DACs, bond wires and VCSEL
 .include ../../spice/supply_decap.spice
 
 * OUTPUT STAGE, DACS AND REFERENCE
-xout gatep gaten out tail tail0 tail1 tail2 ibias ndac vcasc vdda vss output_stage
+xout gatep gaten out tail tail0 tail1 tail2 mod0 mod1 mod2 ibias ndac vcasc vdd vdda vss output_stage
 xmod tail vss tail0 tail1 tail2 mod0 mod1 mod2 vss ndac ncasc vdd vss current_dac
 xbias ibias ibias ibias ibias ibias bias0 bias1 bias2 vdd ndac ncasc vdd vss current_dac
 xbias_gen iref nbias ndac ncasc vcasc vdd vdda vss bias_gen

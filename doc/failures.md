@@ -142,3 +142,14 @@ Fix: unit capacitors of 1 pF across the sources (2 pF a side), 200 ohm at code 3
 ## Boost step at ss
 With 157 ohm at both codes 1 and 2, code 2 added only 1.88 dB over code 1 at ss and 2.13 dB at tt (`boost`), against the own row's 2 dB.
 Fix: code 1 dropped to 125 ohm, which gave 2.82 dB at tt and 2.65 dB at ss on the schematic. The drawn equaliser has about 145 fF more on each source than its schematic, which lifts code 1 most, and the step fell to 2.12 dB at ss (`signoff run signoff/ctle.toml`). Code 1 is now 117 ohm, and the extracted step is at least 2.43 dB (ss).
+
+## Narrow output runs of the split DAC and the pair's tails
+The first drawing of the DAC with one output a group ran the 2 and 4 mA lines on metal4 at 0.34 and 0.6 um, the least that held a via3 row and the current density. Worked from the drawn metal, their drains sat up to 7.3 mV below the pins. The first tail tracks under the segmented pair were metal3 at 0.3 um (0.6 um for the 4 mA tail), and the far source strip of the 4 mA segment sat 14.3 mV above its pin. Every mV there comes off the DAC's headroom under the tail, and no bench sees it, because the extraction keeps capacitance only.
+Fix: the DAC lines are 2.0 and 2.5 um (drains within 1.2 to 2.1 mV of their pins) and the tail tracks 0.6 to 2.4 um (3.7 to 7.4 mV from the far source strip to the pin), for a few fF each. Both are worked beside the metal in the layout scripts.
+
+## Tail measured against the board ground
+The eye decks wrote the tail against the board's ground, while the mod DAC sits on the on-chip vss, which the VSS wire moves by up to 52 mV at 8 + 4 mA at ss_cold (a scratch copy of `eye_8ma_4ma` with the schematic output stage and DAC, every tail and vss saved). In that run the lowest tail read 0.274 V against ground and 0.305 V against vss. The decks now write the tail against vss, so `tail_min_v` is what the DAC's output devices see. Figures recorded before this change are against ground.
+
+## Off segments pumping charge at high bias
+With the segmented pair, an off segment's tail floats. At 9 mA of bias the OUT cascode carries 10 to 12 mA, so its source (ibias) sits near 0.58 V at ss, under the high gate less Vt. The off segment's p side then conducts between its tail and ibias whenever its gate is high, and its n side charges the tail from dummys whenever its gate is high. In a run with the nodes saved (1 + 9 mA at ss, every block extracted), the floating tails moved between 0.69 and 0.58 V each bit, ibias followed them down by 28 mV over 600 ps, and the laser current crept from 9.52 to 10.05 mA over the same time. `make range` read 42.5 % of eye, 0.974 UI of jitter and a 327 ps rise at 1 + 9 mA at ss, 65.8 % and 140 ps at tt, and a 131 ps rise at 3 + 9 mA at tt. The same charge took part of the amplitude at the low settings: with the gates of the off segments tied to vss in a scratch copy, 1 + 9 mA at ss gave 96.4 % and 51.5 ps.
+Fix: each segment's gates are reached through a CMOS transmission gate from the LA, and an off segment's gates are pulled to vss (the always-on segment has a transmission gate too, so every segment sees the same RC). The switches load the LA, and the bandwidth at ss came down from 1.95 GHz to 1.49 GHz with 4 um n and 6 um p per mA (schematic output stage, `ac`), under the specification's 1.5 GHz. At 2 um n and 3 um p per mA it reads 1.57 GHz, and the stage 2 spiral went from 1.83 to 2.14 nH (2.5 turns of 25 um, 280 um across), which gives 1.61 GHz at ss and 1.65 dB of peaking at ff.
