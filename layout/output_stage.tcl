@@ -147,10 +147,10 @@ via via2 [sx $px 1] [expr {$pyd + 3.75}] [sx $last 31] [expr {$pyd + 4.9}]
 # The channel's metal2 tracks carry vdd, mod0n, mod1n, mod2n, mod0, mod1, mod2 and vss, top down.
 # One n-well holds every pfet, with its tap strip in the channel tied to the vdd track.
 #
-# Transmission gates of 2 um n and 3 um p per mA of their segment (2 and 3 um for the always-on
-# segment and bit 0, 4 and 6 um for bit 1, 8 and 12 um in two fingers for bit 2) put the same RC
-# before every segment's gates. The inputs stand next to the pins, so inp and inn run over the
-# eight transmission gates only. The pull-downs and inverters stand past the well, on the way
+# Transmission gates sized per mA of their segment put the same RC before every segment's gates
+# on a side: 3 um n and 3 um p per mA on the A side, 1 um n and 3 um p on the B side, bit 2's in
+# two fingers. The inputs stand next to the pins, so inp and inn run over the eight transmission
+# gates only. The pull-downs and inverters stand past the well, on the way
 # to the pair.
 #
 # Output tracks, metal2 0.3 um at 0.47 um pitch, nested like the tail tracks: above the row gp,
@@ -225,22 +225,22 @@ proc hop_to_track {s edge pad y side} {
 }
 
 # Columns, x from cx. Gate contacts face the channel: the upper row's at the bottom, the lower
-# row's at the top. Widths are a finger's.
-#   x      type nf w  gate   upper  strips        lower  strips
+# row's at the top. Widths are a finger's, upper row then lower row.
+#   x      type nf w    gate   upper  strips        lower  strips
 set columns {
-    0.0    n 1 2  vdd    xbgpn  {inp gp}        xbgnn  {inn gn}
-    1.1    n 1 2  mod0   xs0pn  {inp g0p}       xs0nn  {inn g0n}
-    2.2    n 1 4  mod1   xs1pn  {inp g1p}       xs1nn  {inn g1n}
-    3.3    n 2 4  mod2   xs2pn  {g2p inp g2p}   xs2nn  {g2n inn g2n}
-    4.95   p 2 6  mod2n  xs2pp  {g2p inp g2p}   xs2np  {g2n inn g2n}
-    6.6    p 1 6  mod1n  xs1pp  {inp g1p}       xs1np  {inn g1n}
-    7.7    p 1 3  mod0n  xs0pp  {inp g0p}       xs0np  {inn g0n}
-    8.8    p 1 3  vss    xbgpp  {inp gp}        xbgnp  {inn gn}
-    17.45  n 1 1  mod0n  xoff0p {g0p vss}       xoff0n {g0n vss}
-    18.55  n 1 1  mod1n  xoff1p {g1p vss}       xoff1n {g1n vss}
-    19.65  n 1 1  mod2n  xoff2p {g2p vss}       xoff2n {g2n vss}
+    0.0    n 1 3 1  vdd    xbgpn  {inp gp}        xbgnn  {inn gn}
+    1.1    n 1 3 1  mod0   xs0pn  {inp g0p}       xs0nn  {inn g0n}
+    2.2    n 1 6 2  mod1   xs1pn  {inp g1p}       xs1nn  {inn g1n}
+    3.3    n 2 6 2  mod2   xs2pn  {g2p inp g2p}   xs2nn  {g2n inn g2n}
+    4.95   p 2 6 6  mod2n  xs2pp  {g2p inp g2p}   xs2np  {g2n inn g2n}
+    6.6    p 1 6 6  mod1n  xs1pp  {inp g1p}       xs1np  {inn g1n}
+    7.7    p 1 3 3  mod0n  xs0pp  {inp g0p}       xs0np  {inn g0n}
+    8.8    p 1 3 3  vss    xbgpp  {inp gp}        xbgnp  {inn gn}
+    17.45  n 1 1 1  mod0n  xoff0p {g0p vss}       xoff0n {g0n vss}
+    18.55  n 1 1 1  mod1n  xoff1p {g1p vss}       xoff1n {g1n vss}
+    19.65  n 1 1 1  mod2n  xoff2p {g2p vss}       xoff2n {g2n vss}
 }
-foreach {dx type nf w gate upper up lower down} $columns {
+foreach {dx type nf wu wl gate upper up lower down} $columns {
     set x [expr {$cx + $dx}]
     set device sky130_fd_pr__${type}fet_01v8
     if {$type eq "n"} {
@@ -249,22 +249,22 @@ foreach {dx type nf w gate upper up lower down} $columns {
         lassign {0.325 0.205 0.435 0.5 0.31 0.40 0.42 0.90} first inner outer base single pad1 pad2 far
     }
     if {$nf == 1} {
-        place $upper $x [expr {$yb - $base}] $device w $w l 0.15 nf 1 guard 0 topc 0
-        place $lower $x [expr {$yt - $w - $single}] $device w $w l 0.15 nf 1 guard 0 botc 0
+        place $upper $x [expr {$yb - $base}] $device w $wu l 0.15 nf 1 guard 0 topc 0
+        place $lower $x [expr {$yt - $wl - $single}] $device w $wl l 0.15 nf 1 guard 0 botc 0
         set upad [expr {$x + $pad1}]
         set lpad $upad
         set pitch 0.44
     } else {
         # the kit alternates a two-finger device's contacts: a poly bridge past the middle strip's
         # end joins the far finger to the channel side, and the far contact grows to the least area
-        place $upper $x [expr {$yb - $base}] $device w $w l 0.15 nf 2 guard 0
-        place $lower $x [expr {$yt - $w - $base}] $device w $w l 0.15 nf 2 guard 0
+        place $upper $x [expr {$yb - $base}] $device w $wu l 0.15 nf 2 guard 0
+        place $lower $x [expr {$yt - $wl - $base}] $device w $wl l 0.15 nf 2 guard 0
         set c1 [expr {$x + $pad2 + 0.145}]
         set c2 [expr {$x + $far + 0.145}]
         draw poly $c1 [expr {$yb - 0.45}] [expr {$c2 + 0.075}] [expr {$yb - 0.1}]
         draw poly [expr {$c1 - 0.075}] [expr {$yt + 0.1}] $c2 [expr {$yt + 0.44}]
-        draw m1 [expr {$c2 - 0.19}] [expr {$yb + $w + $inner}] [expr {$c2 + 0.19}] [expr {$yb + $w + $outer}]
-        draw m1 [expr {$c1 - 0.19}] [expr {$yt - $w - $outer}] [expr {$c1 + 0.19}] [expr {$yt - $w - $inner}]
+        draw m1 [expr {$c2 - 0.19}] [expr {$yb + $wu + $inner}] [expr {$c2 + 0.19}] [expr {$yb + $wu + $outer}]
+        draw m1 [expr {$c1 - 0.19}] [expr {$yt - $wl - $outer}] [expr {$c1 + 0.19}] [expr {$yt - $wl - $inner}]
         set upad [expr {$x + $pad2}]
         set lpad [expr {$x + $far}]
         set pitch 0.48
@@ -281,7 +281,7 @@ foreach {dx type nf w gate upper up lower down} $columns {
     tap_via [expr {$lpad + 0.145}] $level($gate)
 
     # strips to their tracks, the upper row's up and the lower row's down
-    foreach row {1 -1} nets [list $up $down] edge [list [expr {$yb + $w}] [expr {$yt - $w}]] {
+    foreach row {1 -1} nets [list $up $down] edge [list [expr {$yb + $wu}] [expr {$yt - $wl}]] {
         for {set j 0} {$j <= $nf} {incr j} {
             set net [lindex $nets $j]
             set s [expr {$x + $first + $pitch*$j}]

@@ -152,4 +152,6 @@ The eye decks wrote the tail against the board's ground, while the mod DAC sits 
 
 ## Off segments pumping charge at high bias
 With the segmented pair, an off segment's tail floats. At 9 mA of bias the OUT cascode carries 10 to 12 mA, so its source (ibias) sits near 0.58 V at ss, under the high gate less Vt. The off segment's p side then conducts between its tail and ibias whenever its gate is high, and its n side charges the tail from dummys whenever its gate is high. In a run with the nodes saved (1 + 9 mA at ss, every block extracted), the floating tails moved between 0.69 and 0.58 V each bit, ibias followed them down by 28 mV over 600 ps, and the laser current crept from 9.52 to 10.05 mA over the same time. `make range` read 42.5 % of eye, 0.974 UI of jitter and a 327 ps rise at 1 + 9 mA at ss, 65.8 % and 140 ps at tt, and a 131 ps rise at 3 + 9 mA at tt. The same charge took part of the amplitude at the low settings: with the gates of the off segments tied to vss in a scratch copy, 1 + 9 mA at ss gave 96.4 % and 51.5 ps.
-Fix: each segment's gates are reached through a CMOS transmission gate from the LA, and an off segment's gates are pulled to vss (the always-on segment has a transmission gate too, so every segment sees the same RC). The switches load the LA, and the bandwidth at ss came down from 1.95 GHz to 1.49 GHz with 4 um n and 6 um p per mA (schematic output stage, `ac`), under the specification's 1.5 GHz. At 2 um n and 3 um p per mA it reads 1.57 GHz, and the stage 2 spiral went from 1.83 to 2.14 nH (2.5 turns of 25 um, 280 um across), which gives 1.61 GHz at ss and 1.65 dB of peaking at ff.
+Fix: each segment's gates are reached through a CMOS transmission gate from the LA, and an off segment's gates are pulled to vss (the always-on segment has a transmission gate too, so every segment sees the same RC). With the schematic output stage, 1 + 9 mA at ss then gave 95.2 % and 54.5 ps, and 1 mA on 2 mA of bias 96.3 % with 0.976 mA at the eye centre at ff (83.3 % and 0.872 mA before), so most of what had looked like the laser loop's ringing at 1 mA was this charge.
+The switches load the LA through their channel charge. With 4 um n and 6 um p per mA the bandwidth at ss came down from 1.95 to 1.49 GHz (schematic output stage, `ac`), under the specification's 1.5 GHz, and with 2 um n and 3 um p per mA to 1.57 GHz. The stage 1 and stage 2 spirals then grew from 3.50 and 1.83 nH to 4.63 and 2.14 nH (3.5 turns of 18 um, 300 um across, and 2.5 turns of 25 um, 280 um across), which gives 1.70 GHz at ss with every block extracted and 1.41 dB of peaking at ff. A larger equaliser spiral gave more (2.12 GHz at 2.08 nH) but changes the boost of every code, and it was not taken.
+The switches cost edge speed. With every block extracted the 6 mA edges are 59.1 and 69.8 ps at tt and 90.4 and 104.6 ps at ss, against 49.3 and 54.7 ps and 56.6 and 66.2 ps without them, and the jitter at ss rose from 0.054 to 0.138 UI. Doubling the switches' p devices took the tt edges only from 51.7 and 61.6 to 48.3 and 58.1 ps (schematic output stage) for 0.11 GHz of the LA's bandwidth.
