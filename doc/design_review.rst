@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed five times, before the first transistor cut, after it landed, once the specification was built and the architecture went beyond it, after the supplies were damped and the range opened, and once more when the macro and the modes were planned, by readers who worked concrete cases through the specification and the architecture. The findings of the last round (R24 to R30) concern the macro, TX_DISABLE and the segmented pair, and enter the table with the work that builds them. The table gives each failing case, its severity, the fix, the test or run that covers it, and where it stands now. Figures name the bench and corner, and come from ``signoff sim signoff/saadrv.toml BENCH --corner C`` or from ``signoff run`` on a configuration, unless another command is named.
+The architecture was reviewed five times, before the first transistor cut, after it landed, once the specification was built and the architecture went beyond it, after the supplies were damped and the range opened, and once more when the macro and the modes were planned, by readers who worked concrete cases through the specification and the architecture. The findings of the fifth round (R24 to R30) concern the macro, TX_DISABLE and the segmented pair, and a sixth round (R31 to R39) read the four drawn blocks and the plan for the output's cure. Findings enter the table with the work that builds them. The table gives each failing case, its severity, the fix, the test or run that covers it, and where it stands now. Figures name the bench and corner, and come from ``signoff sim signoff/saadrv.toml BENCH --corner C`` or from ``signoff run`` on a configuration, unless another command is named.
 
 Budgets
 -------
@@ -226,13 +226,49 @@ Findings
      - moderate
      - A segmented pair whose tail capacitance follows the setting, weighed once the output stage and DACs are drawn. No row is added until then.
      - The amplitude at the eye centre against the setting at 1, 6 and 8 mA at every corner on three extracted blocks, and the tt edges before and after drawing.
-     - Recorded, open. On three extracted blocks the amplitude at the eye centre is 0.852, 0.858, 0.824 and 0.872 mA at 1 mA (14.8, 14.2, 17.6 and 12.8 % under the setting) at tt, ss, ss_cold and ff (``eye_1ma``), 5.43, 5.39, 5.56 and 5.43 mA at 6 mA (9.5, 10.1, 7.4 and 9.4 % under, ``eye``), and 7.26, 7.15, 7.50 and 7.26 mA at 8 mA (9.3, 10.6, 6.2 and 9.3 % under, ``eye_8ma_4ma`` of ``make range``). Settled, the same settings give 1.006, 6.005 and 7.985 mA at tt (``make transfer``). The tt edges were 54.1 and 62.4 ps before the drawing and are 57.4 and 65.5 ps after it (``eye``, both from ``signoff run signoff/saadrv.toml`` on a clean clone).
+     - Met at 1 and 6 mA at tt, ss and ss_cold, open at ff (R37). Before the redesign: On three extracted blocks the amplitude at the eye centre is 0.852, 0.858, 0.824 and 0.872 mA at 1 mA (14.8, 14.2, 17.6 and 12.8 % under the setting) at tt, ss, ss_cold and ff (``eye_1ma``), 5.43, 5.39, 5.56 and 5.43 mA at 6 mA (9.5, 10.1, 7.4 and 9.4 % under, ``eye``), and 7.26, 7.15, 7.50 and 7.26 mA at 8 mA (9.3, 10.6, 6.2 and 9.3 % under, ``eye_8ma_4ma`` of ``make range``). Settled, the same settings give 1.006, 6.005 and 7.985 mA at tt (``make transfer``). The tt edges were 54.1 and 62.4 ps before the drawing and are 57.4 and 65.5 ps after it (``eye``, both from ``signoff run signoff/saadrv.toml`` on a clean clone). The segmented pair with its segment switches (R35) reads 1.020, 1.008, 0.998 and 0.966 mA at 1 mA and 5.891, 6.003, 5.929 and 5.564 mA at 6 mA at tt, ss, ss_cold and ff, so the own rows ``amplitude_1ma`` and ``amplitude_6ma`` (5 %) hold but for 6 mA at ff, which is listed. The cause that the trials found is the mod DAC's capacitance on the tail at 1 mA (R31), which the filter only hid, charge pumped by the off segments at high bias once the pair was segmented (design failures, Off segments pumping charge at high bias), and the laser loop's ringing at 6 and 8 mA (R37). The filter's creep explains the 1 mA figures only. Section Output redesign has the runs.
    * - R23
      - On a fresh clone the README's first command, ``make tb``, stopped at once: ``signoff sim`` found no ``build/layout/la_core.gds``, because ``tb`` did not build the layout that the channel configuration simulates. The same held for ``eye``, ``ac``, ``noise``, ``mc``, ``model`` and ``longeye``, and CI never ran ``make tb``.
      - serious
      - Each drawn block's GDS is a file target built from its script, which every target that simulates it depends on, and ``make tb`` installs the Python packages first (a stamp file on ``requirements.txt``). ``.ci/run`` runs ``make tb`` and ``make check`` in one make on its clean clone.
      - ``.ci/run`` on a clean clone with an empty HOME; ``make tb`` alone on a fresh clone with an empty HOME.
      - Met. ``make tb`` alone on a fresh clone with an empty HOME drew the three blocks, installed the packages and wrote build/tb/tt in 5 minutes 9 seconds (eye 89.3 % at tt). The clean-clone ``.ci/run`` runs ``make -j6 tb check``, and its ``make tb`` wrote the same record.
+   * - R30
+     - One current density for every segment moves the 6 mA setting to the landed 8 mA density, where the tail falls to 0.277 V at ss_cold, and removing the filter alone gives back 53.1 ps of fall at tt, not under 50 ps.
+     - moderate
+     - The density is chosen against the tail row and the LA's load together, at 20 um a side per mA, the landed 6 mA density, so the 8 mA setting gains width. The edge target is the unfiltered 45.5 and 53.1 ps or better.
+     - ``eye`` at ss_cold for the lowest tail, ``ac`` at ss.
+     - Density met: on the drawn segments without their switches the tail at 6 mA read 0.316 V against vss at ss_cold (the landed 0.315 V was read against the board ground, design failures, Tail measured against the board ground), and ``ac`` 1.885 GHz at ss. The edge target was met by the segments alone (49.3 and 54.7 ps at tt) and is missed with their switches (61.1 and 67.8 ps at tt, 91.9 and 103.3 ps at ss), which the range at high bias needs (section Output redesign).
+   * - R31
+     - R22's cause holds at 1 mA only, and its filter hides it. At ss_cold the 1 mA jitter with the filter out and the DAC's capacitance in is 0.58 UI, and 0.010 UI with both out; the filter costs about 10 ps an edge.
+     - serious
+     - The cure is split by current (R35, R37) and the filter goes.
+     - ``eye`` and ``eye_1ma`` at every corner with the amplitude at the eye centre as own rows, ``make range``.
+     - Met. The filter is gone, the first trial row was reproduced on the tree before any change (section Output redesign), and the own rows ``amplitude_1ma`` and ``amplitude_6ma`` hold but for 6 mA at ff (R37). A 0.4 pF filter bought 0.005 mA at 1 mA at ff and cost 5 to 10 ps an edge, and was not kept.
+   * - R32
+     - ``ci_wall_time`` cited a spec check taken beside ``make traces`` on a machine loaded three times over, while a clean clone with nothing else running took 20 minutes 45 seconds.
+     - moderate
+     - CI time is measured on a clean clone with nothing else running, and the row holds that figure or goes.
+     - The final commit's clean-clone ``.ci/run``, timed.
+     - Met, and ``ci_wall_time`` is off the list. The clean-clone ``.ci/run`` of the output redesign (``git clone`` of the final commit, an empty HOME, nothing else running on 8 cores) took 16 minutes 46 seconds and 103 CPU-minutes (user and system time of the whole run). In it the channel's spec check took 722 s and its faults check 264 s, pytest 122 s, and the four drawn blocks' own configurations ran beside them.
+   * - R35
+     - A fixed 0.4 pF budget on the tail cannot hold with the 0.30 V compliance row, which needs about 130 um of unit cascode per mA (0.65 to 1.0 pF drawn at 8 mA).
+     - serious
+     - A segmented pair, one segment and tail per mod DAC group, so an off group's units leave the on tails. The DAC's output devices are sized from the compliance row first.
+     - ``compliance`` at ss, a tail ac bench at 1 and 8 mA, ``eye_1ma`` at ss_cold and ff without the filter, the 8 + 4 mA eye in ``make range``.
+     - Met. The DAC keeps its 168 um unit cascodes (0.292 V at ss, ``signoff/current_dac.toml``), and each group has its own output line. ``tailcap`` reads 0.100 pF on the tail at 1 mA and 2.28 pF on the four tails at 8 mA at tt (section Output redesign). The 1 mA eye reads 92.8, 93.4, 94.7 and 92.8 % at tt, ss, ss_cold and ff. Segmenting exposed a fault that the plan's check of floating tails missed: at 9 mA of bias an off segment pumps charge from the dummy side into the OUT cascode source every bit, because that source sits under the high gate less Vt (1 + 9 mA at ss: 42.5 % eye, 327 ps rise). Each segment's gates now come through a transmission gate, with an off segment's gates held at vss (design failures, Off segments pumping charge at high bias). The switches load the LA, so the stage 1 and stage 2 spirals grew to 4.63 and 2.14 nH, and ``ac`` reads 1.698 GHz at ss on every block extracted (1.885 GHz before the switches, 2.05 GHz landed). The spirals' sites grow with them: the six take about 0.43 mm2 against 0.36 mm2, which the macro's area (R34) must absorb.
+   * - R36
+     - The plan's rule for the lowest tail predicts 0.33 to 0.37 V where the transistors give about 0.24 V at 8 + 4 mA at ss_cold once the capacitance goes; the named levers sum to about 80 mV, short of 110 mV.
+     - serious
+     - The stack is worked at the full current, calibrated to the landed tails, with the body effect named; the row stays listed rather than spend the OUT capacitance or the cascode margin.
+     - The worked stack against the landed figures; ``eye`` and the 8 + 4 mA eye at ss and ss_cold; ``ac`` gate common mode at ff; ``outcap`` at ss; ``make transfer CORNER=ss``.
+     - Recorded, open. The stack and each lever's reach are in section Output redesign and beside the pair in ``spice/output_stage.spice``. ``tail_headroom`` stays listed after its fifth attempt with 0.329, 0.289 and 0.283 V at tt, ss and ss_cold (best 0.368, 0.321 and 0.316 V on the segments without their switches). OUT carries 0.541 pF at ss in the channel and 0.531 pF on the output stage's own configuration.
+   * - R37
+     - At 6 and 8 mA the limit case (no DAC on the tail, no filter) is still 3.3 to 4.1 % short at tt, ss and ss_cold and 7.4 % at ff, from the laser loop's ringing, whose trough sits near the eye centre.
+     - serious
+     - Damping the loop at OUT, weighed against the edges and the OUT capacitance row; the bias DAC keeps its capacitance on the OUT cascode source.
+     - The limit-case table; ``eye`` at four corners and the 8 + 4 mA range eye with the amplitude at the eye centre.
+     - Open at ff. A damper of 100 ohm and 0.3 pF from OUT to VDDA took the 6 mA amplitude at ff from 5.52 to 5.93 mA, but any damper that helps puts 0.606 to 0.650 pF on OUT at ss before the drawn wiring, over the 0.6 pF of ``out_capacitance`` (design failures, Laser loop ringing at the eye centre). With the segment switches the amplitude holds within 5 % at tt, ss and ss_cold, and at ff reads 5.564 mA, the limit case's 5.56 mA, listed as ``amplitude_6ma``.
 
 
 Supplies and range
@@ -492,6 +528,124 @@ With the output stage and the DAC drawn and the cascode source filter at 1.27 pF
      - eye
 
 The 8 + 4 and 3 + 9 mA ends stay open beyond 83 %, and the tail at 8 + 4 mA misses as before. The 1 + 9 mA end now misses the eye at ss and ff (64.8 and 63.4 %), the jitter at tt (0.347 UI) and the rise at tt and ss (138.5 and 193.0 ps), where the schematic blocks gave 74.9 % or more, 0.243 UI and 141.1 ps. The filter grew to 1.27 pF for the 1 mA eye at 2 mA of bias, and the drawn bias DAC puts 0.43 pF more on the same node, because its output is the OUT cascode source. The creep through that filter is what slowed the 1 + 9 mA rise before (design failures, Slow rise at 1 mA on 9 mA of bias), and no run separated the two additions. Each miss is listed in ``signoff/pending``. VDDA ripples by 50 to 56 mV at 8 + 4 mA. The amplitude at the eye centre is 6 to 11 % under the setting at 8 mA, against 0.1 to 0.6 % for the settled modulation error at 8 mA in the sign-off run.
+
+Output redesign
+---------------
+
+The amplitude at the eye centre fell short of the setting while the settled currents were within 1 %. Before changing anything we ran the architecture's first trial row again on the landed tree: ``eye`` and ``eye_1ma`` at ss_cold gave 89.9 % with 0.040 UI, 53.7 and 64.7 ps, 5.60 mA and a lowest tail of 0.315 V at 6 mA, and 74.6 % with 0.026 UI and 0.84 mA at 1 mA, the table's figures to the digit.
+
+The stack at ss_cold and 8 + 4 mA was worked from the rising gate down to the DAC's vss before the pair was sized. The run is ``eye_8ma_4ma`` on a scratch copy with the segmented pair and the DAC as schematics, the gates and every tail saved, and the device figures come from an operating point of one segment.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - Node
+     - Voltage
+     - How
+   * - Rising gate, settled high and at the worst crossing
+     - 1.506 and 1.336 V
+     - the run; the gates' common mode averaged 1.184 V
+   * - Segment Vgs at 1 mA per 20 um, source at 0.27 V
+     - 1.012 V
+     - body at vss; 0.967 V with the body on the source (45 mV of body effect)
+   * - The same at 15, 25, 30 and 40 um per mA
+     - 1.059, 0.981, 0.959 and 0.928 V
+     - what the pair's width can buy, before its larger Cgs deepens the dip
+   * - Lowest tail at the worst crossing, against vss
+     - 0.303 V
+     - 1.032 V under the rising gate, 20 mV under the static Vgs: the charge the tail takes at the crossing
+   * - The same against the board ground
+     - 0.274 V
+     - the VSS wire moves vss by up to 52 mV
+   * - Mod DAC compliance
+     - 0.238 V (0.292 V at ss)
+     - ``compliance``
+   * - Drawn drops below the tail
+     - up to 7.4 and 2.1 mV
+     - the tail track and the DAC's output line, worked from the drawn metal
+
+Each lever's reach: the gate common mode moves 8.6 mV at ss for 17 mV at ff (a longer R_ref, scratch copy), so ff reaches the row's 1.30 V first. Width buys 53 mV static from 20 to 30 um per mA but loads the LA and deepens the dip (11 to 18 mV dynamic at 180 to 240 um, design failures, Tail dip at the gate crossings). VCASC would take the OUT cascode's margin, and the body effect is 45 mV, with each isolated well's junctions on its tail. We took 20 um a side per mA for every segment, the landed 6 mA density, and spent none of the three.
+
+The amplitude at the eye centre at 6 and 1 mA, in mA. "Landed" is the four-block sign-off run with the 1.27 pF filter, "segments" the segmented pair without the filter and without its switches, "final" with the switches. The schematic row has the output stage and DAC as schematics, the others every block extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Step
+     - tt
+     - ss
+     - ss_cold
+     - ff
+   * - Landed
+     - 5.45, 0.855
+     - 5.45, 0.891
+     - 5.60, 0.838
+     - 5.45, 0.876
+   * - Segments, schematic
+     - 5.675, 0.886
+     - 5.789, 0.956
+     - 5.742, 0.946
+     - 5.524, 0.872
+   * - Segments, drawn
+     - 5.588, 0.867
+     - 5.746, 0.941
+     - 5.715, 0.938
+     - 5.468, 0.845
+   * - Final
+     - 5.891, 1.020
+     - 6.003, 1.008
+     - 5.929, 0.998
+     - 5.564, 0.966
+
+The 6 mA eye (%), total jitter (UI), and rise and fall (ps), and the 1 mA eye (%) with its jitter (UI):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Step
+     - tt
+     - ss
+     - ss_cold
+     - ff
+   * - Landed, 6 mA
+     - 90.2, 0.031, 58.0 and 66.4
+     - 89.2, 0.050, 72.2 and 82.5
+     - 89.9, 0.040, 53.7 and 64.7
+     - 90.6, 0.027, 55.0 and 56.5
+   * - Segments, 6 mA
+     - 91.2, 0.028, 49.3 and 54.7
+     - 93.6, 0.054, 56.6 and 66.2
+     - 90.5, 0.041, 44.6 and 53.7
+     - 88.6, 0.023, 46.8 and 47.6
+   * - Final, 6 mA
+     - 93.4, 0.082, 61.1 and 67.8
+     - 93.9, 0.143, 91.9 and 103.3
+     - 94.1, 0.147, 83.9 and 90.3
+     - 89.6, 0.049, 44.7 and 48.8
+   * - Landed, 1 mA
+     - 80.9, 0.043
+     - 83.2, 0.078
+     - 74.6, 0.026
+     - 89.0, 0.120
+   * - Segments, 1 mA
+     - 83.4, 0.017
+     - 90.6, 0.013
+     - 87.9, 0.013
+     - 78.9, 0.133
+   * - Final, 1 mA
+     - 92.8, 0.098
+     - 93.4, 0.118
+     - 94.7, 0.110
+     - 92.8, 0.052
+
+The segments alone brought the 6 mA edges to 49.3 and 54.7 ps at tt, but ``make range`` then read 42.5 % of eye and a 327 ps rise at 1 + 9 mA at ss, because the off segments pumped charge into the OUT cascode source at high bias (design failures, Off segments pumping charge at high bias). The segment switches cure that and bring the 1 mA amplitude within 5 % at every corner, and they cost edge speed and jitter: the 6 mA edges are 91.9 and 103.3 ps at ss against the specification's 120 ps and the project's 100 ps budget, and the total jitter 0.143 UI at ss. The switches' sizes differ by side to hold the rise and fall within the 10 ps of ``edge_skew`` (6.7 ps at tt, 10.7 ps with equal sides). Through the 12 dB trace at code 3 the eye at ss reads 71.7 % with 0.233 UI (80.2 % and 0.223 UI landed), inside its rows of 70 % and 0.25 UI with less margin, which the equaliser's top-code work has to win back (R33). Every figure in the three tables comes from ``signoff sim signoff/saadrv.toml eye`` and ``eye_1ma`` at each corner, the landed row from the four-block sign-off run.
+
+The damper and filter trials at ff, on the segments without their switches, are in design failures (Laser loop ringing at the eye centre). ``tailcap`` prints the on tails' capacitance at 2 GHz (Im(Y)/w with every on tail driven, the gates held and OUT fixed): 0.100 pF at 1 mA and 2.28 pF at 8 mA at tt, 0.094 and 1.58 pF at ss_cold (``signoff sim signoff/saadrv.toml tailcap``). A 0.3 V dip then moves 7.6 % of the charge that 1 mA carries in a UI and 21.9 % of what 8 mA carries, against about 100 % at 1 mA for the landed single tail with its 1.2 to 1.4 pF. The segments without their switches read 0.252 pF at 1 mA. Per mA the 8 mA figure is about twice the 1 mA one, and no run separated why.
+
+RANGE_TEXT
 
 Board traces
 ------------

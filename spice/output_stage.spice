@@ -5,6 +5,10 @@
 * tail2: the 1, 2 and 4 mA bits), so an off group's unit cascodes leave the on tails and the tail's
 * capacitance follows the setting. Every segment runs 20 um a side per mA: the 6 mA setting keeps
 * the density of the former 120 um pair, and 8 mA gains 33 % of width for its tail.
+* Worked at ss_cold and 8 + 4 mA: the rising gate is at 1.336 V at the worst crossing, and a
+* segment needs 1.012 V of Vgs at 1 mA per 20 um on a 0.27 V source, so the tail falls to 0.30 V
+* against vss, 65 mV over the DAC's 0.238 V compliance there. 30 um per mA would buy 53 mV static,
+* less once its Cgs deepens the dip, and an isolated p-well 45 mV of body effect.
 * Fingers of 5 um in units of two around their drain, ABBA blocks of 1 mA, sources shared within a
 * segment: a segment of n units a side has 2n drain strips and 2n + 1 source strips, all 0.33 um
 * wide but the two at its ends (0.31 um), split evenly between its two devices.

@@ -17,7 +17,7 @@ INN --+  Rs, Cs      NMOS CML            NMOS CML                 g5v0d10v5] ---
 
 The CTLE is an NMOS CML pair with split tails, 2 mA a side, into 45 ohm loads under 1.5 nH spirals, which keep the pole of stage 1's input capacitance past 5 GHz. Its gain at code 0 is near 0 dB, because more gain there drives the LA harder, and the larger swing at the output-pair gates costs the 1 mA eye. Its sources are joined by a resistor network and three switched MIM units a side. Code 0 shorts the sources and is flat, while codes 1 to 3 put 117, 145 and 200 ohm and one, two and three 1 pF units across them, so each code trades DC gain for boost at 1.28 GHz. Two inverters make the complements of EQ0 and EQ1 for the resistor switches. The degeneration at code 3 was set for the least jitter through a 12 dB trace rather than for the largest boost. Each load is ten res_high_po segments, because the loads' mismatch is multiplied by the degeneration at the top code.
 
-The bias DAC feeds the source of the OUT-side cascode, so that cascode never turns off between bits, and a 50 uA mirror holds the dummy side's source below 1.3 V while that side is off. A 1.27 pF MIM on that source filters the charge that the tail's capacitance draws through the on side at each gate crossing, which at 1 mA of modulation is as large as the step. The modulation DAC's cascodes are thin-oxide on their own gate bias (ncasc), set by a replica on a triode copy of a unit mirror, which keeps its compliance between 0.23 and 0.29 V at the pair's tail. Each DAC has nine units, each its own device: the always-on unit, a spare whose enable is a port (on in the bias DAC, off in the modulation DAC), and the binary 1, 2 and 4. The LA tails follow a res_high_po replica, so the stage 2 common mode tracks the output pair's Vgs. Stage 1 runs 2.5 mA a side into 250 ohm and stage 2 4.8 mA into 125 ohm, with 3.5 nH and 1.83 nH metal5 spirals whose capacitance to substrate is part of their model.
+The bias DAC feeds the source of the OUT-side cascode, so that cascode never turns off between bits, and a 50 uA mirror holds the dummy side's source below 1.3 V while that side is off. The steering pair is split into four segments, one for each modulation DAC group (the always-on 1 mA and the 1, 2 and 4 mA bits), each on its own tail with its own DAC units and all at 20 um a side per mA. The tail's capacitance then follows the setting, because an off group's unit cascodes leave the on tails. Each segment's gates are reached from the LA through a transmission gate, and an off segment's gates are held at vss. Left on the LA, an off segment's floating tail would pump charge from the dummy side into the OUT cascode source at every bit once a high bias pulls that source under the high gate less Vt. The modulation DAC's cascodes are thin-oxide on their own gate bias (ncasc), set by a replica on a triode copy of a unit mirror, which keeps its compliance between 0.23 and 0.29 V at the pair's tail. Each DAC has nine units, each its own device: the always-on unit, a spare whose enable is a port (on in the bias DAC, off in the modulation DAC), and the binary 1, 2 and 4. The LA tails follow a res_high_po replica, so the stage 2 common mode tracks the output pair's Vgs. Stage 1 runs 2.5 mA a side into 250 ohm and stage 2 4.8 mA into 125 ohm, with 4.63 nH and 2.14 nH metal5 spirals whose capacitance to substrate is part of their model. They grew from 3.50 and 1.83 nH to win back the bandwidth that the segment switches take from the LA at ss.
 
 VDD and VDDA each carry 108 pF of cap_mim_m3_1 in series with res_high_po sections, 4.4 ohm on VDD and 2.9 ohm on VDDA at tt. Plain decoupling would form a tank near 1 GHz with each pin's 1.5 nH wire, and the dummy current, which switches on the VDDA pin every bit, would ring it. The MIM takes 54,000 um2 a supply (60 plates of 30 x 30 um), 0.108 mm2 for both. That is far more than the four drawn blocks together (42,421 um2), so the MIM is meant to sit over the blocks, clear of the spirals. The resistors are 50 segments of 5.73 x 0.5 um.
 
@@ -27,7 +27,7 @@ VDD and VDDA each carry 108 pF of cap_mim_m3_1 in series with res_high_po sectio
 |---|---|---|
 | INP, INN | in | CML data, 100 ohm differential termination to an internal VCM of about 1.25 V; AC-couple the source |
 | OUT | out | VCSEL cathode; the anode goes to the board's VDDA |
-| MOD[2:0] | in | Modulation current, (code + 1) mA; static CMOS levels on VDD |
+| MOD[2:0] | in | Modulation current, (code + 1) mA; static CMOS levels on VDD, which also switch the output pair's segments |
 | BIAS[2:0] | in | Laser bias current, (code + 2) mA; static CMOS levels on VDD |
 | EQ[1:0] | in | Equaliser setting for lossy input traces, code 0 flat; static CMOS levels on VDD |
 | IREF | in | 100 uA reference current into the pin |
@@ -39,37 +39,39 @@ Settings whose bias plus modulation exceeds 12 mA are outside the guaranteed ran
 
 ## Results
 
-The equaliser, the LA core, the output stage and the current DAC are drawn and extracted, and every whole-channel bench simulates their extracted netlists (both DAC instances share the drawn cell). The other blocks (input termination, bias_gen, the supply decoupling) are transistor-level schematics with junction areas, the runs between blocks are estimated wire loads, and the peaking inductors, bond wires, VCSEL and board traces are lumped models. Each drawn block has its own configuration, which checks DRC and LVS and judges one row on the block extracted with the others as schematics: the boost step (`signoff/ctle.toml`), the LA gain and bandwidth (`signoff/la_core.toml`), the OUT capacitance (`signoff/output_stage.toml`) and the mod DAC compliance (`signoff/current_dac.toml`). Every other figure comes from `signoff run signoff/saadrv.toml`, on four extracted blocks, with the equaliser at code 0 unless a row names another code. The figures come from one `signoff run` of each configuration on a clean clone, except the two offset figures, which come from a second run of `signoff/saadrv.toml` after a fix to the offset deck's sweep (doc/design_review.rst, R15). The corners are tt (1.8 V, 27 C), ss (1.71 V, 85 C, high R and C), ss_cold (1.71 V, -20 C, high R and C) and ff (1.89 V, -20 C, low R and C), with VDDA at 3.3 V (3.6 V at ff).
+The equaliser, the LA core, the output stage and the current DAC are drawn and extracted, and every whole-channel bench simulates their extracted netlists (both DAC instances share the drawn cell). The other blocks (input termination, bias_gen, the supply decoupling) are transistor-level schematics with junction areas, the runs between blocks are estimated wire loads, and the peaking inductors, bond wires, VCSEL and board traces are lumped models. Each drawn block has its own configuration, which checks DRC and LVS and judges one row on the block extracted with the others as schematics: the boost step (`signoff/ctle.toml`), the LA gain and bandwidth (`signoff/la_core.toml`), the OUT capacitance (`signoff/output_stage.toml`) and the mod DAC compliance (`signoff/current_dac.toml`). Every other figure comes from `signoff run signoff/saadrv.toml`, on four extracted blocks, with the equaliser at code 0 unless a row names another code. The figures come from one `signoff run` of each configuration in the clean-clone `.ci/run` of the output redesign. The corners are tt (1.8 V, 27 C), ss (1.71 V, 85 C, high R and C), ss_cold (1.71 V, -20 C, high R and C) and ff (1.89 V, -20 C, low R and C), with VDDA at 3.3 V (3.6 V at ff).
 
 | Figure | Limit | tt | ss | ss_cold | ff | View |
 |---|---|---|---|---|---|---|
-| LA gain, pads to output-pair gates (dB) | >= 18 | 22.5 | 20.5 | 24.2 | 26.3 | channel, four extracted blocks |
-| LA -3 dB bandwidth (GHz) | >= 1.5 | 5.02 | 2.05 | 2.23 | 6.02 | channel, four extracted blocks |
-| Eye height at the eye centre, share of the amplitude (%) | >= 70 | 90.2 | 89.2 | 89.9 | 90.6 | channel, four extracted blocks |
-| Total jitter (UI) | <= 0.25 | 0.031 | 0.050 | 0.040 | 0.027 | channel, four extracted blocks |
-| Laser current rise, 20-80 % (ps) | <= 120 | 58.0 | 72.2 | 53.7 | 55.0 | channel, four extracted blocks |
-| Laser current fall, 20-80 % (ps) | <= 120 | 66.4 | 82.5 | 64.7 | 56.5 | channel, four extracted blocks |
-| Modulation error at 2 mA (%) | <= 10 | 0.40 | 0.63 | 0.63 | 0.06 | channel, four extracted blocks |
-| Modulation error at 8 mA (%) | <= 10 | 0.19 | 0.53 | 0.13 | 0.56 | channel, four extracted blocks |
-| Input noise, 10 MHz to 3 GHz, from .noise (mV rms) | <= 0.5 (stretch) | 0.148 | 0.194 | 0.139 | 0.111 | channel, four extracted blocks |
-| Eye through the 12 dB trace at EQ code 3 (%), own row | >= 70 | 93.8 | 80.2 | - | - | channel, four extracted blocks |
-| Total jitter through the 12 dB trace at EQ code 3 (UI), own row | <= 0.25 | 0.165 | 0.223 | - | - | channel, four extracted blocks |
-| Least boost that an EQ code adds over the one below (dB), own row | >= 2 | 2.77 | 2.51 | 2.76 | 2.73 | channel, four extracted blocks |
-| Eye height at 1 mA modulation, 2 mA bias (%), own row | >= 70 | 80.9 | 83.2 | 74.6 | 89.0 | channel, four extracted blocks |
-| Total jitter at 1 mA modulation, 2 mA bias (UI), own row | <= 0.25 | 0.043 | 0.078 | 0.026 | 0.120 | channel, four extracted blocks |
-| On-chip VDD ripple in the eye run (mV peak to peak), own row | <= 50 | 24.4 | 22.0 | 24.7 | 27.4 | channel, four extracted blocks |
-| On-chip VDDA ripple in the eye run (mV peak to peak), own row | <= 50 | 41.9 | 42.4 | 42.9 | 39.1 | channel, four extracted blocks |
-| OUT capacitance at 2 GHz (pF), own row | <= 0.6 | 0.490 | 0.543 | 0.501 | 0.424 | extracted output stage, DACs as schematics |
-| Output-pair gate common mode (V), own row | 1.15 to 1.30 | 1.240 | 1.211 | 1.212 | 1.266 | channel, four extracted blocks |
-| Lowest tail in the eye run (V), own row | >= 0.35 | 0.368 | 0.322 | 0.315 | 0.421 | channel, four extracted blocks (missed, listed) |
+| LA gain, pads to output-pair gates (dB) | >= 18 | 22.6 | 20.6 | 24.3 | 26.4 | channel, four extracted blocks |
+| LA -3 dB bandwidth (GHz) | >= 1.5 | 5.52 | 1.70 | 2.48 | 6.25 | channel, four extracted blocks |
+| Eye height at the eye centre, share of the amplitude (%) | >= 70 | 93.4 | 93.9 | 94.1 | 89.6 | channel, four extracted blocks |
+| Total jitter (UI) | <= 0.25 | 0.082 | 0.143 | 0.147 | 0.049 | channel, four extracted blocks |
+| Laser current rise, 20-80 % (ps) | <= 120 | 61.1 | 91.9 | 83.9 | 44.7 | channel, four extracted blocks |
+| Laser current fall, 20-80 % (ps) | <= 120 | 67.8 | 103.3 | 90.3 | 48.8 | channel, four extracted blocks |
+| Modulation error at 2 mA (%) | <= 10 | 0.23 | 0.32 | 0.38 | 0.19 | channel, four extracted blocks |
+| Modulation error at 8 mA (%) | <= 10 | 0.06 | 0.07 | 0.27 | 0.49 | channel, four extracted blocks |
+| Input noise, 10 MHz to 3 GHz, from .noise (mV rms) | <= 0.5 (stretch) | 0.148 | 0.194 | 0.138 | 0.111 | channel, four extracted blocks |
+| Eye through the 12 dB trace at EQ code 3 (%), own row | >= 70 | 89.2 | 71.7 | - | - | channel, four extracted blocks |
+| Total jitter through the 12 dB trace at EQ code 3 (UI), own row | <= 0.25 | 0.122 | 0.233 | - | - | channel, four extracted blocks |
+| Least boost that an EQ code adds over the one below (dB), own row | >= 2 | 2.80 | 2.54 | 2.86 | 2.75 | channel, four extracted blocks |
+| Eye height at 1 mA modulation, 2 mA bias (%), own row | >= 70 | 92.8 | 93.4 | 94.7 | 92.8 | channel, four extracted blocks |
+| Total jitter at 1 mA modulation, 2 mA bias (UI), own row | <= 0.25 | 0.098 | 0.118 | 0.110 | 0.052 | channel, four extracted blocks |
+| Amplitude at the eye centre, 6 mA on 4 mA (mA), own row | 5.7 to 6.3 | 5.891 | 6.003 | 5.929 | 5.564 | channel, four extracted blocks (missed at ff, listed) |
+| Amplitude at the eye centre, 1 mA on 2 mA (mA), own row | 0.95 to 1.05 | 1.020 | 1.008 | 0.998 | 0.966 | channel, four extracted blocks |
+| On-chip VDD ripple in the eye run (mV peak to peak), own row | <= 50 | 27.5 | 23.9 | 25.1 | 30.0 | channel, four extracted blocks |
+| On-chip VDDA ripple in the eye run (mV peak to peak), own row | <= 50 | 35.9 | 36.6 | 33.2 | 35.7 | channel, four extracted blocks |
+| OUT capacitance at 2 GHz (pF), own row | <= 0.6 | 0.470 | 0.531 | 0.463 | 0.400 | extracted output stage, DACs as schematics |
+| Output-pair gate common mode (V), own row | 1.15 to 1.30 | 1.240 | 1.211 | 1.212 | 1.265 | channel, four extracted blocks |
+| Lowest tail in the eye run, against vss (V), own row | >= 0.35 | 0.329 | 0.289 | 0.283 | 0.386 | channel, four extracted blocks (missed, listed) |
 | Mod DAC compliance at 6 mA (V), own row | <= 0.30 | 0.259 | 0.292 | 0.238 | 0.235 | extracted DAC, bias_gen as schematic |
 | Off-side pair drain (V), own row | <= 1.3 | 0.998 | 1.136 | 0.996 | 0.890 | channel, four extracted blocks |
-| Model gain from a 10 mVpp step (dB), own row | >= 18 | 22.50 | 20.49 | 24.18 | 26.25 | model |
-| Model rise against the transistors (%) | <= 15 at tt | 11.2 | - | - | - | model and channel |
+| Model gain from a 10 mVpp step (dB), own row | >= 18 | 22.57 | 20.55 | 24.24 | 26.35 | model |
+| Model rise against the transistors (%) | <= 15 at tt | 2.7 | - | - | - | model and channel |
 
-The LA rows hold in `signoff/la_core.toml` too, with the equaliser as its schematic: 22.5, 20.6, 24.3 and 26.3 dB and 5.39, 2.16, 2.38 and 6.34 GHz. The boost step on the extracted equaliser alone (`signoff/ctle.toml`) is at least 2.49 dB, at ss.
+The LA rows hold in `signoff/la_core.toml` too, with the equaliser and the output stage as their schematics: 22.6, 20.6, 24.4 and 26.4 dB and 5.96, 1.81, 3.39 and 6.49 GHz. The boost step on the extracted equaliser alone (`signoff/ctle.toml`) is at least 2.51 dB, at ss.
 
-At tt only: input-referred offset sigma 2.05 mV at code 0 and 4.05 mV at code 3 over 50 fixed-seed mismatch samples with every extracted finger drawn on its own (limit 5 mV at both, the code 3 row own), VDD power 26.4 mW at 8 mA modulation (limit 30 mW, the project's budget 27 mW with the equaliser), anode power 40.8 mW (reported), rise and fall 8.5 ps apart (own row, at most 10 ps), the modulation error at most 2.18 % at 2 mA and 1.44 % at 8 mA over 20 mismatch samples with every drawn DAC finger on its own (own rows, 10 % in every sample), and at 5.12 Gb/s an eye height of 95.3 % with 0.149 UI of total jitter (stretch). The model's rise is compared with the transistors at tt alone (`model_rise`), so the `model` bench runs at tt only.
+At tt only: input-referred offset sigma 2.05 mV at code 0 and 4.04 mV at code 3 over 50 fixed-seed mismatch samples with every extracted finger drawn on its own (limit 5 mV at both, the code 3 row own), VDD power 26.4 mW at 8 mA modulation (limit 30 mW, the project's budget 27 mW with the equaliser), anode power 40.7 mW (reported), rise and fall 6.7 ps apart (own row, at most 10 ps), the modulation error at most 1.15 % at 2 mA and 1.10 % at 8 mA over 20 mismatch samples with every drawn DAC finger on its own (own rows, 10 % in every sample), and at 5.12 Gb/s an eye height of 91.6 % with 0.219 UI of total jitter (stretch). The model's rise is compared with the transistors at tt alone (`model_rise`), so the `model` bench runs at tt only.
 
 ### Equaliser
 
@@ -77,34 +79,34 @@ The boost is the gain at 1.28 GHz over the gain at 10 MHz, from the pads to the 
 
 | EQ code | Boost tt (dB) | Boost ss (dB) | Boost ss_cold (dB) | Boost ff (dB) | DC gain tt (dB) | DC gain ss (dB) |
 |---|---|---|---|---|---|---|
-| 0 | -0.76 | -1.63 | -1.49 | 0.05 | 22.5 | 20.5 |
-| 1 | 2.72 | 2.42 | 2.77 | 2.78 | 15.6 | 14.0 |
-| 2 | 5.49 | 4.93 | 5.53 | 5.71 | 14.5 | 13.0 |
-| 3 | 8.50 | 7.51 | 8.43 | 9.33 | 12.6 | 11.2 |
+| 0 | -1.27 | -2.28 | -1.97 | -0.27 | 22.6 | 20.6 |
+| 1 | 2.20 | 1.76 | 2.23 | 2.48 | 15.6 | 14.1 |
+| 2 | 5.00 | 4.30 | 5.09 | 5.40 | 14.5 | 13.1 |
+| 3 | 7.99 | 6.86 | 7.95 | 9.00 | 12.6 | 11.3 |
 
-Through the 12 dB trace at code 3 the eye is 93.8 % open with 0.165 UI of jitter at tt and 80.2 % with 0.223 UI at ss, where the laser edges slow to 132 and 155 ps, because the LA no longer limits fully on 200 mVpp less 12 dB of loss. `make traces` holds the eye through both traces at every corner, where every row is met (through the 12 dB trace the jitter reaches 0.249 UI at ss_cold), and runs every code through each trace at tt, where five of the eight runs did not finish within the 40 minutes that the benches then allowed. Both are recorded in doc/design_review.rst (section Board traces).
+Through the 12 dB trace at code 3 the eye is 89.2 % open with 0.122 UI of jitter at tt and 71.7 % with 0.233 UI at ss, where the laser edges slow to 131 and 179 ps, because the LA no longer limits fully on 200 mVpp less 12 dB of loss. Before the output redesign the same run read 80.2 % and 0.223 UI at ss: the segment switches' slower edges took most of that margin. `make traces` holds the eye through both traces at every corner and runs every code through each trace at tt. It has not run on the redesigned output, and its figures in doc/design_review.rst (section Board traces) are from the four-block channel before it.
 
-![Laser current eye at tt](doc/eye_tt.png) The eye benches run PRBS7 at 6 mA modulation and 4 mA bias from a source of 400 mV differential EMF behind 50 ohm a side, which puts 203.4 mVpp at the pads at tt (218.9 at ss, 216.2 at ss_cold, 187.0 at ff, as the termination follows the resistor corner). Jitter adds 14.07 times the RJ estimated from `.noise` to the measured DJ, because ngspice devices are silent in a transient. The one and zero levels are the means over the central 20 % of the eye, half a UI from the mean crossing, and the eye height is the opening at that centre. The laser current rings at about 4 GHz after each edge, and levels taken at the phase of widest opening sat on that ringing (design failures, Model edges against the transistors).
-
-Drawing the output stage and the DAC cost the eye 3 to 4 points at every corner and slowed the tt edges from 54.1 and 62.4 ps to 57.4 and 65.5 ps (`signoff run signoff/saadrv.toml` before and after). The drawn DAC puts 0.43 pF more on the pair's tail than its schematic did, most of it the unit cascodes' own source and drain strips side by side, and the cascode source filter grew from 1 to 1.27 pF to hold the 1 mA eye at ss_cold. The 6 mA eye is 87.7 % at ss, under the project's 88 % budget and over the specification's 70 % (design failures, Tail capacitance of the drawn DAC). With the equaliser in the path at code 0 the 6 mA eye reads 90.2, 89.2, 89.9 and 90.6 % at tt, ss, ss_cold and ff, against 89.3, 87.7, 88.4 and 89.8 % on three extracted blocks without it, and the 1 mA eye 80.9, 83.2, 74.6 and 89.0 % against 78.7, 77.8, 70.6 and 86.8 %.
+![Laser current eye at tt](doc/eye_tt.png) The eye benches run PRBS7 at 6 mA modulation and 4 mA bias from a source of 400 mV differential EMF behind 50 ohm a side, which puts 203.5 mVpp at the pads at tt (219.0 at ss, 216.2 at ss_cold, 187.3 at ff, as the termination follows the resistor corner). Jitter adds 14.07 times the RJ estimated from `.noise` to the measured DJ, because ngspice devices are silent in a transient. The one and zero levels are the means over the central 20 % of the eye, half a UI from the mean crossing, and the eye height is the opening at that centre. The laser current rings at about 4 GHz after each edge, and levels taken at the phase of widest opening sat on that ringing (design failures, Model edges against the transistors).
 
 ### Modulation at the eye centre
 
-The amplitude at the eye centre (the difference of the one and zero level means) is under the setting at every corner, while the settled currents are within 1 % of it. The table gives it in mA with its signed error against the setting in %, on four extracted blocks.
+The amplitude at the eye centre is the difference of the one and zero level means, and the own rows `amplitude_1ma` and `amplitude_6ma` hold it within 5 % of the setting. The table gives it in mA with its signed error against the setting in %, on four extracted blocks.
 
 | Setting, modulation on bias | tt | ss | ss_cold | ff | Run |
 |---|---|---|---|---|---|
-| 1 on 2 mA | 0.855 (-14.5) | 0.891 (-10.9) | 0.838 (-16.2) | 0.876 (-12.4) | `eye_1ma`, `signoff run signoff/saadrv.toml` |
-| 6 on 4 mA | 5.45 (-9.2) | 5.45 (-9.2) | 5.60 (-6.7) | 5.45 (-9.1) | `eye`, `signoff run signoff/saadrv.toml` |
-| 8 on 4 mA | 7.26 (-9.3) | 7.15 (-10.6) | 7.50 (-6.2) | 7.26 (-9.3) | `eye_8ma_4ma`, `make range` |
+| 1 on 2 mA | 1.020 (+2.0) | 1.008 (+0.8) | 0.998 (-0.2) | 0.966 (-3.4) | `eye_1ma`, `signoff run signoff/saadrv.toml` |
+| 6 on 4 mA | 5.89 (-1.8) | 6.00 (+0.0) | 5.93 (-1.2) | 5.56 (-7.3) | `eye`, `signoff run signoff/saadrv.toml` |
+| 8 on 4 mA | AMP8 | `eye_8ma_4ma`, `make range` |
 
-Settled, the modulation is 1.006, 6.005 and 7.985 mA at tt and 1.008, 6.010 and 7.961 mA at ss for the same three settings (`make transfer`), and the modulation bench's error is at most 0.63 % at 2 mA and 0.56 % at 8 mA over the four corners. Before the output stage and the DAC were drawn, the eye-centre amplitude was 5.6 % under the setting at 6 mA and 16 % under it at 1 mA at ss_cold, against 7.4 and 17.6 % now. The tail's charge at each crossing, recharged through the newly-on side and slowed by the cascode source filter, is what the architecture names as the cause, and a segmented pair as the cure (doc/design_review.rst, R22).
+The segmented pair took the mod DAC's capacitance off the on tails, which had cost 11 to 16 % at 1 mA, and the segment switches stopped the charge that off segments pumped at each bit. At 6 and 8 mA at ff the amplitude stays 7 % short, as in the architecture's limit case with no DAC on the tail at all (5.56 mA at 6 mA): the cathode loop (bond wires, OUT and the VCSEL) rings with its trough near the eye centre. A damper at OUT would cure it but put 0.61 to 0.65 pF on OUT, over the 0.6 pF of `out_capacitance`, so `amplitude_6ma` at ff and the 8 mA figure at ff are listed in `signoff/pending` (doc/failures.md, Laser loop ringing at the eye centre; doc/design_review.rst, section Output redesign).
+
+The switches slow the edges: at 6 mA the laser current rises and falls in 61.1 and 67.8 ps at tt and 91.9 and 103.3 ps at ss, against 49.3 and 54.7 ps and 56.6 and 66.2 ps for the segments alone, and the jitter at ss is 0.143 UI. Their sizes differ by side, which keeps the rise and fall 6.7 ps apart at tt.
 
 ### Transfer over all settings
 
-`make transfer`, `make range` and `make longeye` have not run with the equaliser in the path. Their figures in this section and the next, in the model section and in doc/datasheet.md come from the last runs on three extracted blocks without it, as the text says.
+The figures in this section and the next come from `make transfer` and `make range` on the redesigned output, run by `make datasheet` (and `make transfer CORNER=ss`) in the clean clone of the sign-off run.
 
-`make transfer CORNER=tt` holds the input at +100 mV and then at -100 mV DC at the pads for each of the 64 MOD and BIAS codes, on the whole channel with the three extracted blocks, and writes the settled laser currents to build/transfer/CORNER/transfer.csv. The modulation is the difference of the two currents and the bias is the current with the input low, and both errors are signed against the setting. The OUT cascode's margin is its Vds less its Vdsat with the input high, where the cascode carries bias plus modulation. Extraction renumbers the drawn fingers, so both are read from the BSIM4 operating point of a copy of the cascode that the deck sets to the drawn cascode's terminal voltages (on the schematic the copy agrees with the device to 3 uV). That Vds is the intrinsic device's, 1 to 5 mV below the terminal voltage at tt, and the strips' own drop (3.6 mV at 12 mA, worked from the drawn metal) is not in it. A run takes about three minutes a corner outside CI, and it fails at an operating point that did not converge or that came from ngspice's transient fallback.
+`make transfer CORNER=tt` holds the input at +100 mV and then at -100 mV DC at the pads for each of the 64 MOD and BIAS codes, on the whole channel with the four extracted blocks, and writes the settled laser currents to build/transfer/CORNER/transfer.csv. The modulation is the difference of the two currents and the bias is the current with the input low, and both errors are signed against the setting. The OUT cascode's margin is its Vds less its Vdsat with the input high, where the cascode carries bias plus modulation. Extraction renumbers the drawn fingers, so both are read from the BSIM4 operating point of a copy of the cascode that the deck sets to the drawn cascode's terminal voltages (on the schematic the copy agrees with the device to 3 uV). That Vds is the intrinsic device's, 1 to 5 mV below the terminal voltage at tt, and the strips' own drop (3.6 mV at 12 mA, worked from the drawn metal) is not in it. A run takes about three minutes a corner outside CI, and it fails at an operating point that did not converge or that came from ngspice's transient fallback.
 
 | Figure, `make transfer` | tt | ss |
 |---|---|---|
@@ -129,8 +131,8 @@ Four blocks are drawn, each by one Magic script in `layout/` that places the kit
 |---|---|---|---|---|
 | ctle | 191.2 x 87.3 | 16693 | 1393 | 256 |
 | la_core | 78.5 x 55.0 | 4318 | 471 | one a finger |
-| output_stage | 47.0 x 72.0 | 3384 | 426 | 90 |
-| current_dac | 110.6 x 163.0 | 18026 | 2054 | 94 |
+| output_stage | 62.3 x 58.7 | 3658 | 548 | 137 |
+| current_dac | 110.6 x 163.0 | 18026 | 2073 | 94 |
 
 ![Equaliser layout](doc/ctle_layout.png)
 
@@ -142,11 +144,11 @@ Four blocks are drawn, each by one Magic script in `layout/` that places the kit
 
 ![Output stage layout](doc/output_stage_layout.png)
 
-`layout/output_stage.tcl` stacks, from the bottom, the 1.27 pF filter MIM on ibias, the steering pair as one row of 48 fingers of 5 um (ABBA units around their drains, a dummy on its own diffusion at each end), both g5v0d10v5 cascodes in one ring, and the dummy load (two 5.73 x 3.15 um res_high_po segments in parallel) over the dummy cascode, with the hold mirror at the left. Every cascode strip has metal1 and metal2 over its whole 20 um and 55 mcon, and OUT leaves on 3 um of metal3. Worked from the drawn metal, the drain side drops 3.6 mV from the far finger to the OUT port at 12 mA (5.1 mV at 17 mA), which the cascode's margin loses.
+`layout/output_stage.tcl` puts the steering pair along the bottom as one row of four segments on their own diffusions (1, 1, 2 and 4 ABBA blocks of 5 um fingers, dummies on their own diffusion at the row ends), each with its own tail strap and a nested metal3 track to its pin, both g5v0d10v5 cascodes in one ring above it, and the dummy load (two 5.73 x 3.15 um res_high_po segments in parallel) over the dummy cascode, with the hold mirror at the left. The segment switches sit in their own ring at the left of the pair, the A side's transmission gates in a row above a channel of bit lines and the B side's below it, with one n-well for the p devices, and their outputs run to the segments on nested metal2 tracks. Every cascode strip has metal1 and metal2 over its whole 20 um and 55 mcon, and OUT leaves on 3 um of metal3. Worked from the drawn metal, the drain side drops 3.6 mV from the far finger to the OUT port at 12 mA (5.1 mV at 17 mA), which the cascode's margin loses, and each tail's far source strip sits 3.7 to 7.4 mV above its pin.
 
 ![Current DAC layout](doc/current_dac_layout.png)
 
-`layout/current_dac.tcl` puts the nine unit mirrors (6 fingers of 60 um each) in one row between end dummies, with every binary group on the row centre (the 4 on columns 0, 2, 6 and 8, the 2 on 1 and 7, the 1 on 4, the always-on and spare units on 3 and 5), each unit cascode (2 fingers of 84 um) above its mirror in the same order, and the switches at the left. A metal3 plate over the mirrors, fed at its centre, is the source bus: at 9 mA the worst unit sits 0.48 mV above the pin, against the 1 mV that keeps every unit within about 1.3 % (worked from the drawn metal beside the bus in the script).
+`layout/current_dac.tcl` puts the nine unit mirrors (6 fingers of 60 um each) in one row between end dummies, with every binary group on the row centre (the 4 on columns 0, 2, 6 and 8, the 2 on 1 and 7, the 1 on 4, the always-on and spare units on 3 and 5), each unit cascode (2 fingers of 84 um) above its mirror in the same order, and the switches at the left. A metal3 plate over the mirrors, fed at its centre, is the source bus: at 9 mA the worst unit sits 0.48 mV above the pin, against the 1 mV that keeps every unit within about 1.3 % (worked from the drawn metal beside the bus in the script). Each group has its own output: the single units' risers run straight to their pins, and the 2 and 4 mA groups' risers end on their own metal4 lines (2.0 and 2.5 um), whose drains sit within 2.1 mV of their pins.
 
 ## Model
 
@@ -167,9 +169,9 @@ Every parameter comes from block simulations at the corner being judged:
 
 `model/tb_saadrv_model.sv` drives bits from a file (or a small step) at the pads and writes the laser current, the pad voltage and the gate voltage. It stops with an error on a missing, unknown or unparsed parameter, and on any output that is not finite.
 
-The bench `model` in `signoff/saadrv.toml` (`python3 -m model.bench`) runs the `ac` deck and the two decks in `benches/model` through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so they simulate the three extracted blocks, fits the parameters, and runs the model on the eye deck's PRBS7. It then runs the eye deck itself on the transistors, and both records are measured by `eye.measure`. It runs at tt, where `model_rise` holds it. The bench `model_gain` (`python3 -m model.gain`) runs the same block simulations and fits and then only the model's response to a 10 mVpp differential step, at every corner, so the stage 2 half-load fault aimed at its row reruns no transistor eye. Where neither edge of the output stage step rings cleanly enough for a log-decrement guess of the cathode loop, the fit starts from the loop of the bench's own elements (3.9 GHz, damping 0.34).
+The bench `model` in `signoff/saadrv.toml` (`python3 -m model.bench`) runs the `ac` deck and the two decks in `benches/model` through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so they simulate the four extracted blocks, fits the parameters, and runs the model on the eye deck's PRBS7. It then runs the eye deck itself on the transistors, and both records are measured by `eye.measure`. It runs at tt, where `model_rise` holds it. The bench `model_gain` (`python3 -m model.gain`) runs the same block simulations and fits and then only the model's response to a 10 mVpp differential step, at every corner, so the stage 2 half-load fault aimed at its row reruns no transistor eye. Where neither edge of the output stage step rings cleanly enough for a log-decrement guess of the cathode loop, the fit starts from the loop of the bench's own elements (3.9 GHz, damping 0.34).
 
-`signoff run signoff/saadrv.toml` gives, at tt, a model rise of 63.9 ps against 57.4 ps on the transistors (11.3 %, `model_rise`), a fall of 73.1 against 65.5 ps (11.5 %), an eye of 99.8 against 89.3 %, and an amplitude at the eye centre of 5.99 against 5.43 mA. On the schematic output stage and DAC the rise was 4.7 % apart. The gap widened with the drawn blocks, and no run has isolated why. The model keeps the full amplitude at the eye centre, which the transistors lose at each crossing (doc/design_review.rst, R22). The model's gain from the 10 mVpp step is 22.97, 21.74, 24.20 and 25.20 dB at tt, ss, ss_cold and ff (`model_gain`), against 23.01, 21.77, 24.26 and 25.24 dB from `ac` on the extracted blocks.
+`signoff run signoff/saadrv.toml` gives, at tt, a model rise of 59.5 ps against 61.1 ps on the transistors (2.7 %, `model_rise`), a fall of 76.1 ps against 67.8 ps (12.2 %), an eye of 97.8 against 93.4 %, and an amplitude at the eye centre of 5.96 against 5.89 mA. The output stage step that the model fits runs on the extracted output stage with its segment switches. After the output stage and DAC were drawn with the cascode source filter the rise was 11.2 % apart, and with the filter gone and the segmented pair in place it is within 5 % again. The model's gain from the 10 mVpp step is 22.57, 20.55, 24.24 and 26.35 dB at tt, ss, ss_cold and ff (`model_gain`), against 22.61, 20.57, 24.30 and 26.42 dB from `ac` on the extracted blocks.
 
 The model holds the edges, the gain and the ringing, but its eye is more open than the transistors'. It has no pattern memory beyond its own filters, and the transistors have the tail dip at the gate crossings and slow bias nodes, the likely causes, though no run has isolated them. The model is meant for edges, gain and long records, not for eye closure.
 
@@ -201,7 +203,7 @@ Tools: ngspice, Magic, netgen, KLayout, Icarus Verilog, Python 3 with the packag
 | Path | Contents |
 |---|---|
 | `spice/` | One subcircuit a file: input_term, ctle, la_core, peaking_inductor, output_stage, current_dac, bias_gen, and the top level saadrv. `wire_loads.spice` holds the estimated loads of the runs between blocks and `supply_decap.spice` the damped decoupling, both included by the top level and by the block benches that need them |
-| `benches/` | ngspice decks: ac, boost, eye, eye_1ma, eye5g, eye_trace12, eye_zero, modulation, offset, power, noise, outcap, compliance, transfer |
+| `benches/` | ngspice decks: ac, boost, eye, eye_1ma, eye5g, eye_trace12, eye_zero, modulation, offset, power, noise, outcap, tailcap, compliance, transfer |
 | `benches/crossings/` | The configuration and the extra eye deck for `make crossings` |
 | `benches/range/` | The configuration and the eye decks for `make range` |
 | `benches/traces/` | The configuration, the 6 dB trace and code 3 eye decks, and the insertion loss deck for `make traces` |

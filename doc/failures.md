@@ -44,6 +44,7 @@ The tail's lowest point comes just after the output-pair gates cross. The fallin
 4. Tail capacitance, at the crossing itself. A 2 pF MIM from the tail to vss, on top of the cascode source filter of the next entry, raised the lowest tail at 6 mA from 0.319 to 0.339 V at ss_cold, still short, and dropped the 1 mA eye there to 68.6 % (scratch runs outside CI). Not kept.
 
 A shift of the gate common mode cannot close it within its own 1.15 to 1.30 V budget, because ff already sits at 1.266 V and ss_cold would need about 1.31 V. Still open. With the damped supplies and the cascode source filter the tail reaches 0.319 V at ss_cold and 0.332 V at ss (`signoff run signoff/saadrv.toml`), the best figure so far. The one level no longer spreads.
+5. The segmented pair, worked as a stack first (Design review, section Output redesign). At 20 um a side per mA every segment keeps the former 6 mA density, and the capacitance that left the tail had held it up, so the lowest tail against the on-chip vss read 0.368, 0.321, 0.316 and 0.422 V at tt, ss, ss_cold and ff with the segments drawn (`signoff sim`, each corner). The segment switches then took it to 0.329, 0.289, 0.283 and 0.386 V, because the slower gates spend longer near the crossing. A longer R_ref in bias_gen (6.8 instead of 6.5 um) raised the gate common mode by 8.6 mV at ss and 17 mV at ff (`ac`, scratch copy), so the common mode reaches its 1.30 V bound at ff long before ss gains the 30 mV it needs. The body effect that an isolated p-well would remove is 45 mV at ss_cold for a 0.27 V tail (an op of one segment at 1 mA), not the 0.11 V estimated, and each well's junctions would join a tail. Not taken. Still open, with its best figure. Against the DAC's own compliance (`compliance`, 0.292 V at ss and 0.238 V at ss_cold) the tail keeps 45 mV at ss_cold, and at ss it dips 3 mV under it for a moment at the crossings.
 
 ## Off-side drain and edge skew
 The off side's pair drain floated to 1.48 V at tt and 1.56 V at ss (`modulation`), above the 1.3 V the thin pair is given. A 50 uA mirror from ndac into the dummy side (`xhold` in output_stage) holds it at 1.141 V at ss. A 100 uA hold alone left the tt fall at 56.75 ps, so the hold current does not set the edge skew; the DAC change above moved the rise by +2.4 ps and the fall by -1.6 ps, and the skew is 7.0 ps at tt on the extracted core (`eye`).
@@ -77,6 +78,7 @@ Fix: the replica is now 3.6/0.18, at 4.7 times the unit cascode's current densit
 At 1 mA of modulation on 2 mA of bias the laser current overshot its rising step by about 70 %, and a lone one dipped through the mid level: 71.1 % with 0.499 UI of jitter at ss_cold, with the supplies already damped (`eye_1ma`). The tail follows the higher output-pair gate through each crossing and through the gate's overshoot (1.466 V settled, 1.560 V peak at ss_cold), and the on side charges the 0.75 pF of mod DAC cascode drains on the tail as it goes. A scratch run at ss_cold showed pulses of up to 1.2 mA, small against a 6 mA step and as large as a 1 mA one. The off DAC units take no part at this setting, because their internal nodes sit near 0.41 V, below the tail.
 Fix: a 1 pF MIM on the OUT cascode source. With the cascode's 1/gm it filters the pulse, and most at the lowest currents. It raised OUT by 22 fF at ss (0.591 to 0.613 pF, `outcap`), over the 0.6 pF budget, so the output cascodes went from 400 to 360 um. In the sign-off run, with the DAC's spare unit on the tail as well, OUT carries 0.569 pF at ss, the 1 mA eye is 84.8, 82.8, 73.5 and 91.4 % at tt, ss, ss_cold and ff, and the 6 mA eye 92.8, 91.9, 91.6 and 92.1 %. The price is slower edges: 54.1 and 62.4 ps at tt, against 45.5 and 53.1 ps before.
 Tried first: a 75 ohm and 2 pF snubber on the same node left the dip through the mid level (0.525 UI), and 0.7 pF of MIM with the 400 um cascodes reached only 72.5 % at ss_cold while OUT stayed at 0.611 pF at ss (scratch runs).
+The segmented pair has since taken the mod DAC's capacitance off the on tails and the filter is gone. The 1 mA eye now reads 92.8, 93.4, 94.7 and 92.8 % at tt, ss, ss_cold and ff (`signoff run signoff/saadrv.toml`).
 
 ## DAC spare unit tied to vss stalled a transient
 With the spare unit's mirror gate tied straight to vss in the mod DAC, the LA step deck of the model benches made no progress at ss_cold: `signoff sim signoff/saadrv.toml model_gain --corner ss_cold` ran into its 10 minute limit, and the same deck cut to 2 ns did not finish in 75 s. Without the spare unit it ran in 28 s, and on the DAC with its `base` parameter in 27 s. Switched-off bit units have the same topology and simulate normally, and the cause was not found.
@@ -97,6 +99,7 @@ The cascode source filter that opened the 1 mA eye at 2 mA of bias slows the ris
 2. 0.7 pF: rise 111.7 ps, 1 mA eye 71.0 %.
 3. 0.5 pF: rise 87.7 ps, 1 mA eye 68.2 %, under the 70 % of `eye_1ma_height`.
 Without the filter the rise is 62.8 ps, and the 1 mA eye at ss_cold had 0.50 UI of jitter. No size holds both with margin, so the filter stays at 1 pF, which holds the own rows of the sign-off run, and the slow rise at 1 + 9 mA is listed with its best figure. A cure would remove the charge at its source, the mod DAC's cascode drains on the tail and the gate overshoot that the tail follows, and none was tried. With the output stage and the DAC drawn and the filter at 1.27 pF, the rise reads 193.0 ps at ss and 138.5 ps at tt (`make range`, and Tail capacitance of the drawn DAC below).
+The filter is gone with the segmented pair. Its first cut read 327 ps at ss from a different charge (Off segments pumping charge at high bias), and the segment switches brought the rise to 80.5 ps at ss (`signoff sim benches/range/range.toml eye_1ma_9ma --corner ss`).
 
 ## Dummy fingers of the drawn output pair
 The pair is one row of 48 fingers with a dummy finger at each end. Dummies in the same diffusion with their gates on vss failed LVS, because a device whose gate is on vss and whose strips are both on the tail is not a shorted device, and LVS counts it. Dummies shorted on the tail passed LVS, but Magic then gave the tail's whole diffusion to a dummy once more, and the extracted tail carried 86.3 um2 of junction against the 44.35 um2 drawn (`signoff extract signoff/output_stage.toml output_stage`).
@@ -118,6 +121,7 @@ Attempts, each on the three extracted blocks at ss_cold:
 3. Kept: the filter MIM grew from 22 x 22 to 30 x 20.5 um (1.27 pF). The 1 mA eye reads 70.6 % at ss_cold, 78.7 % at tt, 77.8 % at ss and 86.8 % at ff, and the 6 mA eye 88.4 % at ss_cold and 87.7 % at ss, under the 88 % budget there.
 The cure that the architecture names for this charge is a segmented pair, whose tail capacitance follows the setting. It redraws the output stage and the mod DAC and is not part of this drawing.
 The other end of the range pays for it. `make range` on three extracted blocks gives, at 1 mA on 9 mA of bias, 64.8 % of eye at ss and 63.4 % at ff, 0.347 UI of jitter at tt, and a rise of 138.5 ps at tt and 193.0 ps at ss, all listed. The drawn bias DAC adds its own 0.43 pF to the filtered node, since its output is the OUT cascode source. No filter size held both ends on the schematic blocks either (Slow rise at 1 mA on 9 mA of bias), so these stay open for the segmented pair.
+The segmented pair has since replaced the filter (Off segments pumping charge at high bias, below), and `make range` figures are in Design review, section Output redesign.
 
 ## Cascode operating point on the extracted output stage
 `make transfer` read the OUT cascode's Vds and Vdsat from `@m.xrig.xdut.xout.xcascout...`, a name that extraction renumbers finger by finger. A copy of the cascode driven from the channel's nets by voltage-controlled sources at the top of the deck gave a singular matrix, because ngspice made new nodes of the hierarchical names instead of joining the channel's.
@@ -155,3 +159,10 @@ With the segmented pair, an off segment's tail floats. At 9 mA of bias the OUT c
 Fix: each segment's gates are reached through a CMOS transmission gate from the LA, and an off segment's gates are pulled to vss (the always-on segment has a transmission gate too, so every segment sees the same RC). With the schematic output stage, 1 + 9 mA at ss then gave 95.2 % and 54.5 ps, and 1 mA on 2 mA of bias 96.3 % with 0.976 mA at the eye centre at ff (83.3 % and 0.872 mA before), so most of what had looked like the laser loop's ringing at 1 mA was this charge.
 The switches load the LA through their channel charge. With 4 um n and 6 um p per mA the bandwidth at ss came down from 1.95 to 1.49 GHz (schematic output stage, `ac`), under the specification's 1.5 GHz, and with 2 um n and 3 um p per mA to 1.57 GHz. The stage 1 and stage 2 spirals then grew from 3.50 and 1.83 nH to 4.63 and 2.14 nH (3.5 turns of 18 um, 300 um across, and 2.5 turns of 25 um, 280 um across), which gives 1.70 GHz at ss with every block extracted and 1.41 dB of peaking at ff. A larger equaliser spiral gave more (2.12 GHz at 2.08 nH) but changes the boost of every code, and it was not taken.
 The switches cost edge speed. With every block extracted the 6 mA edges are 59.1 and 69.8 ps at tt and 90.4 and 104.6 ps at ss, against 49.3 and 54.7 ps and 56.6 and 66.2 ps without them, and the jitter at ss rose from 0.054 to 0.138 UI. Doubling the switches' p devices took the tt edges only from 51.7 and 61.6 to 48.3 and 58.1 ps (schematic output stage) for 0.11 GHz of the LA's bandwidth.
+
+## Laser loop ringing at the eye centre
+With the segmented pair and its switches the amplitude at the eye centre is within 5 % of the setting at 1 and 6 mA at tt, ss and ss_cold, but at ff it reads 5.56 mA at 6 mA (7.3 % under) and at 8 mA it misses too (Design review, section Output redesign). That is the limit case of the architecture's table at ff (5.56 mA with no DAC on the tail and no filter), the cathode loop ringing with its trough near the eye centre. Attempts at ff on the segmented pair without its switches, output stage and DAC as schematics (`signoff sim`, `eye` and `eye_1ma`, scratch copies):
+1. The segmented pair alone: 5.52 mA and 0.872 mA at the eye centre, eyes 91.3 and 83.3 %, edges 41.9 and 43.9 ps at 6 mA.
+2. A series RC from OUT to VDDA at the top level. 100 ohm with 0.3 pF gave 5.93 and 0.951 mA, eyes 97.1 and 94.9 %, edges 68.3 and 65.9 ps. 150 ohm with 0.2 pF gave 5.84 and 0.931 mA with 59.4 and 58.1 ps edges, and 200 ohm with 0.15 pF 0.919 mA at 1 mA. With the RC inside the output stage, `outcap` at ss read 0.650 pF for 150 ohm and 0.2 pF and 0.606 pF for 200 ohm and 0.15 pF, against 0.475 pF without it, so any damper that helps breaks the 0.6 pF of `out_capacitance` once the drawn stage's wiring is added (0.541 pF at ss drawn, with the switches).
+3. A 0.4 pF MIM on the OUT cascode source, a smaller cascode source filter: 5.56 and 0.877 mA, edges 45.4 and 47.0 ps. Not kept.
+A smaller stage 2 spiral (1.43 or 1.16 nH instead of 1.83) moved the 1 mA amplitude at ff from 0.845 to 0.855 mA on the drawn blocks, so the LA's gate overshoot is not the cause. The damper is the only lever that reached 5 %, and the OUT capacitance row rules it out, so `amplitude_6ma` stays listed at ff.
