@@ -645,7 +645,118 @@ The segments alone brought the 6 mA edges to 49.3 and 54.7 ps at tt, but ``make 
 
 The damper and filter trials at ff, on the segments without their switches, are in design failures (Laser loop ringing at the eye centre). ``tailcap`` prints the on tails' capacitance at 2 GHz (Im(Y)/w with every on tail driven, the gates held and OUT fixed): 0.100 pF at 1 mA and 2.28 pF at 8 mA at tt, 0.094 and 1.58 pF at ss_cold (``signoff sim signoff/saadrv.toml tailcap``). A 0.3 V dip then moves 7.6 % of the charge that 1 mA carries in a UI and 21.9 % of what 8 mA carries, against about 100 % at 1 mA for the landed single tail with its 1.2 to 1.4 pF. The segments without their switches read 0.252 pF at 1 mA. Per mA the 8 mA figure is about twice the 1 mA one, and no run separated why.
 
-RANGE_TEXT
+``make range`` on the redesigned output, every block extracted, in the clean clone of the sign-off run (``make datasheet``). The lowest tail is now read against the on-chip vss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 14 12 16 14 10 14
+
+   * - Setting, corner
+     - Eye (%)
+     - TJ (UI)
+     - Rise, fall (ps)
+     - Amplitude (mA)
+     - Lowest tail (V)
+     - VDD, VDDA ripple (mV)
+     - Missed
+   * - 8 + 4 mA, tt
+     - 95.0
+     - 0.074
+     - 67.0, 67.6
+     - 7.70
+     - 0.322
+     - 35.3, 47.4
+     - tail
+   * - 8 + 4 mA, ss
+     - 95.9
+     - 0.133
+     - 99.1, 102.2
+     - 7.77
+     - 0.283
+     - 30.3, 48.6
+     - tail
+   * - 8 + 4 mA, ss_cold
+     - 94.8
+     - 0.151
+     - 92.7, 96.1
+     - 7.78
+     - 0.276
+     - 32.0, 43.8
+     - tail
+   * - 8 + 4 mA, ff
+     - 90.1
+     - 0.042
+     - 47.4, 48.7
+     - 7.37
+     - 0.370
+     - 39.9, 47.7
+     - amplitude
+   * - 3 + 9 mA, tt
+     - 94.2
+     - 0.075
+     - 62.6, 61.9
+     - 2.87
+     - 0.336
+     - 14.2, 17.7
+     - tail
+   * - 3 + 9 mA, ss
+     - 95.5
+     - 0.118
+     - 93.8, 94.4
+     - 2.92
+     - 0.298
+     - 12.3, 17.8
+     - tail
+   * - 3 + 9 mA, ss_cold
+     - 94.5
+     - 0.128
+     - 81.9, 78.0
+     - 2.92
+     - 0.294
+     - 14.0, 16.4
+     - tail
+   * - 3 + 9 mA, ff
+     - 88.8
+     - 0.066
+     - 45.5, 45.6
+     - 2.69
+     - 0.375
+     - 16.1, 18.9
+     - 
+   * - 1 + 9 mA, tt
+     - 93.5
+     - 0.081
+     - 53.0, 60.8
+     - 0.97
+     - 0.345
+     - 8.1, 5.4
+     - tail
+   * - 1 + 9 mA, ss
+     - 93.2
+     - 0.108
+     - 80.5, 91.9
+     - 1.01
+     - 0.307
+     - 6.7, 5.2
+     - tail
+   * - 1 + 9 mA, ss_cold
+     - 93.6
+     - 0.109
+     - 65.0, 71.0
+     - 0.98
+     - 0.303
+     - 9.9, 5.2
+     - tail
+   * - 1 + 9 mA, ff
+     - 87.0
+     - 0.064
+     - 41.0, 43.4
+     - 0.90
+     - 0.386
+     - 10.7, 5.7
+     - 
+
+Every setting is open at every corner beyond the specification's 70 % and 0.25 UI, with edges of at most 102.2 ps against 120 ps, so the three range misses at 1 + 9 mA are off the list. Two own rows stay listed: the tail at every setting at tt, ss and ss_cold (the same dip as at 6 mA, R36), and the 8 mA amplitude at ff (7.37 mA, 7.9 % under the setting, the laser loop's ringing, R37). VDDA ripples by at most 48.6 mV at 8 + 4 mA, against 56 mV with the filter.
 
 Board traces
 ------------

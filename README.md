@@ -96,9 +96,9 @@ The amplitude at the eye centre is the difference of the one and zero level mean
 |---|---|---|---|---|---|
 | 1 on 2 mA | 1.020 (+2.0) | 1.008 (+0.8) | 0.998 (-0.2) | 0.966 (-3.4) | `eye_1ma`, `signoff run signoff/saadrv.toml` |
 | 6 on 4 mA | 5.89 (-1.8) | 6.00 (+0.0) | 5.93 (-1.2) | 5.56 (-7.3) | `eye`, `signoff run signoff/saadrv.toml` |
-| 8 on 4 mA | AMP8 | `eye_8ma_4ma`, `make range` |
+| 8 on 4 mA | 7.70 (-3.8) | 7.77 (-2.8) | 7.78 (-2.8) | 7.37 (-7.9) | `eye_8ma_4ma`, `make range` |
 
-The segmented pair took the mod DAC's capacitance off the on tails, which had cost 11 to 16 % at 1 mA, and the segment switches stopped the charge that off segments pumped at each bit. At 6 and 8 mA at ff the amplitude stays 7 % short, as in the architecture's limit case with no DAC on the tail at all (5.56 mA at 6 mA): the cathode loop (bond wires, OUT and the VCSEL) rings with its trough near the eye centre. A damper at OUT would cure it but put 0.61 to 0.65 pF on OUT, over the 0.6 pF of `out_capacitance`, so `amplitude_6ma` at ff and the 8 mA figure at ff are listed in `signoff/pending` (doc/failures.md, Laser loop ringing at the eye centre; doc/design_review.rst, section Output redesign).
+The segmented pair took the mod DAC's capacitance off the on tails, which had cost 11 to 16 % at 1 mA, and the segment switches stopped the charge that off segments pumped at each bit. At 6 and 8 mA at ff the amplitude stays 7 to 8 % short, as in the architecture's limit case with no DAC on the tail at all (5.56 mA at 6 mA): the cathode loop (bond wires, OUT and the VCSEL) rings with its trough near the eye centre. A damper at OUT would cure it but put 0.61 to 0.65 pF on OUT, over the 0.6 pF of `out_capacitance`, so `amplitude_6ma` at ff and the 8 mA figure at ff are listed in `signoff/pending` (doc/failures.md, Laser loop ringing at the eye centre; doc/design_review.rst, section Output redesign).
 
 The switches slow the edges: at 6 mA the laser current rises and falls in 61.1 and 67.8 ps at tt and 91.9 and 103.3 ps at ss, against 49.3 and 54.7 ps and 56.6 and 66.2 ps for the segments alone, and the jitter at ss is 0.143 UI. Their sizes differ by side, which keeps the rise and fall 6.7 ps apart at tt.
 
@@ -119,9 +119,9 @@ The margin depends almost only on the total current, and inside the range it is 
 
 ### The range of settings
 
-`make range` runs the eye at the other ends of the guaranteed range (8 + 4, 3 + 9 and 1 + 9 mA of modulation and bias) at the four corners, outside CI, and holds each to the specification's 70 % and 0.25 UI, to 120 ps edges and to the 0.35 V tail. On three extracted blocks the 8 + 4 and 3 + 9 mA eyes are open from 83.8 to 91.1 % with at most 0.161 UI of jitter, and the tail at 8 + 4 mA dips to 0.273 V at ss_cold. The 1 + 9 mA end misses: 64.8 % of eye at ss and 63.4 % at ff, 0.347 UI of jitter at tt, and a rise of 138.5 ps at tt and 193.0 ps at ss. The cascode source filter that holds the 1 mA eye at 2 mA of bias slows the laser current there, and the drawn bias DAC adds 0.43 pF to the same node. Each miss is listed in `signoff/pending`. VDDA ripples by up to 56 mV at 8 + 4 mA. The whole table is in doc/design_review.rst (section Supplies and range).
+`make range` runs the eye at the other ends of the guaranteed range (8 + 4, 3 + 9 and 1 + 9 mA of modulation and bias) at the four corners, outside CI, and holds each to the specification's 70 % and 0.25 UI, to 120 ps edges, to the 0.35 V tail and, at 8 + 4 mA, to the amplitude within 5 %. On the redesigned output every setting is open at every corner, from 87.0 to 95.9 % with at most 0.151 UI of jitter and edges of at most 102.2 ps (99.1 and 102.2 ps at 8 + 4 mA at ss). The tail dips under 0.35 V at every setting at tt, ss and ss_cold (0.276 V at 8 + 4 mA at ss_cold), and the 8 mA amplitude is 7.37 mA at ff, both listed in `signoff/pending`. VDDA ripples by at most 48.6 mV. The whole table is in doc/design_review.rst (section Output redesign).
 
-The tail of the output pair still dips below its own 0.35 V bar at the gate crossings at ss and ss_cold (doc/failures.md, Tail dip at the gate crossings). `signoff/pending` lists each open item. The crossings of the specification's ranges are recorded in doc/design_review.rst.
+The tail of the output pair still dips below its own 0.35 V bar at the gate crossings at tt, ss and ss_cold (doc/failures.md, Tail dip at the gate crossings). `signoff/pending` lists each open item. The crossings of the specification's ranges are recorded in doc/design_review.rst.
 
 ## Layout
 
