@@ -31,17 +31,20 @@ These are the project's own budgets. They are tighter than the specification's l
      - at most 1.3 V
      - ``off_side_drain``
    * - Laser current rise and fall
-     - within 10 ps of each other at tt, 100 ps worst
+     - within 10 ps of each other at tt, 100 ps worst. Missed at ss since the segment switches, 103.3 ps of fall (section Output redesign)
      - ``edge_skew``
    * - OUT capacitance at 2 GHz
      - 0.6 pF
      - ``out_capacitance``
    * - Eye height, share of the amplitude
-     - 88 % at every corner, at 6 mA modulation and 4 mA bias. It was 85 % at tt and 75 % worst until the supplies were damped (R20). Missed at ss on three extracted blocks, 87.7 % (design failures, Tail capacitance of the drawn DAC)
+     - 88 % at every corner, at 6 mA modulation and 4 mA bias. It was 85 % at tt and 75 % worst until the supplies were damped (R20). Missed at ss on three extracted blocks, 87.7 % (design failures, Tail capacitance of the drawn DAC), and met again with the segmented pair (89.6 % at ff the lowest)
      -
    * - Eye at 1 mA modulation and 2 mA bias
      - the specification's 70 % and 0.25 UI at every corner
      - ``eye_1ma_height``, ``eye_1ma_jitter``
+   * - Amplitude at the eye centre
+     - within 5 % of the setting at 1, 6 and 8 mA at every corner
+     - ``amplitude_1ma``, ``amplitude_6ma``, and ``amplitude_8ma_4ma`` in ``make range``
    * - On-chip supply ripple in the eye run, VDD - VSS and VDDA - VSS
      - 50 mV peak to peak at every corner
      - ``vdd_ripple``, ``vdda_ripple``

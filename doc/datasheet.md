@@ -2,7 +2,7 @@
 
 # saadrv datasheet
 
-saadrv is a single-channel 2.56 Gb/s VCSEL driver hard IP for SKY130. A 100 ohm terminated CML input feeds a two-stage NMOS limiting amplifier (LA) with shunt inductive peaking. The LA steers a thin-oxide NMOS pair under g5v0d10v5 cascodes, which switches the modulation current between the VCSEL cathode at OUT and an on-chip dummy load on the anode supply. Two cascoded mirror DACs set the modulation current (1 to 8 mA) and the laser bias current (2 to 9 mA) in 1 mA steps from 3-bit pin words, referenced to a 100 uA current at IREF. The driver is built for a VCSEL whose anode sits on the board's VDDA, modelled in the benches as a 1.6 V knee with 50 ohm in series and 0.3 pF of junction capacitance, bonded with 1.5 nH wires.
+saadrv is a single-channel 2.56 Gb/s VCSEL driver hard IP for SKY130. A 100 ohm terminated CML input feeds a continuous-time linear equaliser for lossy board traces, set by a 2-bit pin word, and then a two-stage NMOS limiting amplifier (LA) with shunt inductive peaking. The LA steers a thin-oxide NMOS pair under g5v0d10v5 cascodes, which switches the modulation current between the VCSEL cathode at OUT and an on-chip dummy load on the anode supply. Two cascoded mirror DACs set the modulation current (1 to 8 mA) and the laser bias current (2 to 9 mA) in 1 mA steps from 3-bit pin words, referenced to a 100 uA current at IREF. The driver is built for a VCSEL whose anode sits on the board's VDDA, modelled in the benches as a 1.6 V knee with 50 ohm in series and 0.3 pF of junction capacitance, bonded with 1.5 nH wires.
 
 ## Pins
 
@@ -17,6 +17,8 @@ saadrv is a single-channel 2.56 Gb/s VCSEL driver hard IP for SKY130. A 100 ohm 
 | BIAS0 | in | Bias word, LSB. The current is (code + 2) mA, static CMOS levels on VDD |
 | BIAS1 | in | Bias word, bit 1 |
 | BIAS2 | in | Bias word, MSB |
+| EQ0 | in | Equaliser word, LSB. Code 0 is flat and codes 1 to 3 add boost at 1.28 GHz for lossy input traces, static CMOS levels on VDD |
+| EQ1 | in | Equaliser word, MSB |
 | IREF | in | Reference current into the pin, 100 uA |
 | VDD | supply | LA, DACs and references |
 | VDDA | supply | VCSEL anode supply. It carries the dummy load and the VCASC replica |
@@ -43,47 +45,55 @@ The sign-off configurations of the channel and of the drawn blocks use the corne
 
 ## Results
 
-Each figure comes from the last `signoff run signoff/saadrv.toml` or from the last run of a drawn block's configuration (`signoff run signoff/la_core.toml`, `signoff run signoff/output_stage.toml` and `signoff run signoff/current_dac.toml`). A row that a block's configuration also holds is shown from that run, judged with the block extracted. The other rows run the channel with la_core, output_stage and current_dac extracted, or the blocks that their bench includes, and the model rows run the model. The limits are the specification's, and an own row holds one of the project's budgets (Design review, section Budgets). A stretch row is reported and gates nothing. A dash marks a corner where the row is not held.
+Each figure comes from the last `signoff run signoff/saadrv.toml` or from the last run of a drawn block's configuration (`signoff run signoff/ctle.toml`, `signoff run signoff/la_core.toml`, `signoff run signoff/output_stage.toml` and `signoff run signoff/current_dac.toml`). A row that a block's configuration also holds is shown from that run, judged with the block extracted. The other rows run the channel with ctle, la_core, output_stage and current_dac extracted, or the blocks that their bench includes, and the model rows run the model. The limits are the specification's, and an own row holds one of the project's budgets (Design review, section Budgets). A stretch row is reported and gates nothing. A dash marks a corner where the row is not held.
 
 | Figure | Unit | Limit | tt | ss | ss_cold | ff | Status | Run | View |
 |---|---|---|---|---|---|---|---|---|---|
-| LA differential gain with the output-stage load, on the extracted core | dB | >= 18 | 23.0 | 21.8 | 24.3 | 25.2 | met | `signoff run signoff/la_core.toml` | channel, extracted la_core |
-| LA -3 dB bandwidth with the output-stage load, on the extracted core | GHz | >= 1.5 | 4.37 | 2.25 | 2.44 | 5.19 | met | `signoff run signoff/la_core.toml` | channel, extracted la_core |
-| Eye vertical opening, share of the modulation amplitude, typical | % | >= 70 | 89.3 | - | - | - | met | `signoff run signoff/saadrv.toml` | channel, extracted la_core, output_stage and current_dac |
-| Total jitter peak to peak, typical | UI | 0 to 0.25 | 0.0327 | - | - | - | met | `signoff run signoff/saadrv.toml` | channel, extracted la_core, output_stage and current_dac |
-| Eye vertical opening, share of the modulation amplitude | % | >= 70 | 89.3 | 87.7 | 88.4 | 89.8 | met | `signoff run signoff/saadrv.toml` | channel, extracted la_core, output_stage and current_dac |
-| Total jitter peak to peak | UI | 0 to 0.25 | 0.0327 | 0.0418 | 0.0324 | 0.0293 | met | `signoff run signoff/saadrv.toml` | channel, extracted la_core, output_stage and current_dac |
-| Laser current rise time, 20 to 80 % | ps | 0 to 120 | 57.4 | 69.8 | 53.0 | 53.1 | met | `signoff run signoff/saadrv.toml` | channel, extracted la_core, output_stage and current_dac |
-| Laser current fall time, 20 to 80 % | ps | 0 to 120 | 65.5 | 79.9 | 63.3 | 55.8 | met | `signoff run signoff/saadrv.toml` | channel, extracted la_core, output_stage and current_dac |
-| Settled modulation current error at the 2 mA setting, 4 mA bias | % | 0 to 10 | 0.405 | 0.632 | 0.627 | 0.0615 | met | `signoff run signoff/saadrv.toml` | channel, extracted la_core, output_stage and current_dac |
-| Settled modulation current error at the 8 mA setting, 4 mA bias | % | 0 to 10 | 0.189 | 0.488 | 0.133 | 0.556 | met | `signoff run signoff/saadrv.toml` | channel, extracted la_core, output_stage and current_dac |
-| VDD power at 8 mA modulation, 4 mA bias | mW | 0 to 30 | 19.2 | - | - | - | met | `signoff run signoff/saadrv.toml` | channel, extracted la_core, output_stage and current_dac |
-| VCSEL anode supply power at 8 mA modulation, 4 mA bias (reported) | mW | none | 40.8 | - | - | - | reported | `signoff run signoff/saadrv.toml` | channel, extracted la_core, output_stage and current_dac |
-| Model 20-80 % rise time against the transistors | % | 0 to 15 | 11.3 | - | - | - | met | `signoff run signoff/saadrv.toml` | model |
-| Input-referred rms noise, 10 MHz to 3 GHz, estimated from .noise | mV | <= 0.5 | 0.0967 | 0.121 | 0.0899 | 0.0789 | reported (stretch, met) | `signoff run signoff/saadrv.toml` | channel, extracted la_core, output_stage and current_dac |
-| Eye vertical opening at 5.12 Gb/s, typical | % | >= 70 | 95.7 | - | - | - | reported (stretch, met) | `signoff run signoff/saadrv.toml` | channel, extracted la_core, output_stage and current_dac |
-| Total jitter at 5.12 Gb/s, typical | UI | 0 to 0.25 | 0.149 | - | - | - | reported (stretch, met) | `signoff run signoff/saadrv.toml` | channel, extracted la_core, output_stage and current_dac |
-| OUT capacitance at 2 GHz, on the extracted output stage (own row) | pF | <= 0.6 | 0.490 | 0.543 | 0.501 | 0.424 | met | `signoff run signoff/output_stage.toml` | extracted output_stage, schematic: current_dac, bias_gen, wire_loads |
-| Eye vertical opening at the lowest setting, 1 mA modulation on 2 mA bias (own row) | % | >= 70 | 78.7 | 77.8 | 70.6 | 86.8 | met | `signoff run signoff/saadrv.toml` | channel, extracted la_core, output_stage and current_dac |
-| Total jitter peak to peak at 1 mA modulation on 2 mA bias (own row) | UI | 0 to 0.25 | 0.0455 | 0.0554 | 0.0241 | 0.121 | met | `signoff run signoff/saadrv.toml` | channel, extracted la_core, output_stage and current_dac |
-| Output-pair gate common mode, which sets the mod DAC's headroom (own row) | V | 1.15 to 1.3 | 1.239 | 1.208 | 1.210 | 1.265 | met | `signoff run signoff/saadrv.toml` | channel, extracted la_core, output_stage and current_dac |
-| Lowest pair tail voltage in the eye run, 50 mV above the mod DAC compliance bar (own row) | V | >= 0.35 | 0.370 | 0.331 | 0.318 | 0.414 | missed | `signoff run signoff/saadrv.toml` | channel, extracted la_core, output_stage and current_dac |
-| On-chip VDD - VSS peak to peak while PRBS7 runs, with the damped decoupling (own row) | mV | 0 to 50 | 24.3 | 22.0 | 24.3 | 27.7 | met | `signoff run signoff/saadrv.toml` | channel, extracted la_core, output_stage and current_dac |
-| On-chip VDDA - VSS peak to peak while PRBS7 runs, with the damped decoupling (own row) | mV | 0 to 50 | 41.4 | 42.3 | 42.5 | 38.7 | met | `signoff run signoff/saadrv.toml` | channel, extracted la_core, output_stage and current_dac |
+| LA differential gain with the output-stage load, on the extracted core | dB | >= 18 | 22.6 | 20.6 | 24.4 | 26.4 | met | `signoff run signoff/la_core.toml` | channel, extracted la_core |
+| LA -3 dB bandwidth with the output-stage load, on the extracted core | GHz | >= 1.5 | 5.96 | 1.81 | 3.39 | 6.49 | met | `signoff run signoff/la_core.toml` | channel, extracted la_core |
+| Eye vertical opening, share of the modulation amplitude, typical | % | >= 70 | 93.4 | - | - | - | met | `signoff run signoff/saadrv.toml` | channel, extracted ctle, la_core, output_stage and current_dac |
+| Total jitter peak to peak, typical | UI | 0 to 0.25 | 0.0821 | - | - | - | met | `signoff run signoff/saadrv.toml` | channel, extracted ctle, la_core, output_stage and current_dac |
+| Eye vertical opening, share of the modulation amplitude | % | >= 70 | 93.4 | 93.9 | 94.1 | 89.6 | met | `signoff run signoff/saadrv.toml` | channel, extracted ctle, la_core, output_stage and current_dac |
+| Total jitter peak to peak | UI | 0 to 0.25 | 0.0821 | 0.143 | 0.147 | 0.0490 | met | `signoff run signoff/saadrv.toml` | channel, extracted ctle, la_core, output_stage and current_dac |
+| Laser current rise time, 20 to 80 % | ps | 0 to 120 | 61.1 | 91.9 | 83.9 | 44.7 | met | `signoff run signoff/saadrv.toml` | channel, extracted ctle, la_core, output_stage and current_dac |
+| Laser current fall time, 20 to 80 % | ps | 0 to 120 | 67.8 | 103 | 90.3 | 48.8 | met | `signoff run signoff/saadrv.toml` | channel, extracted ctle, la_core, output_stage and current_dac |
+| Settled modulation current error at the 2 mA setting, 4 mA bias | % | 0 to 10 | 0.232 | 0.317 | 0.380 | 0.189 | met | `signoff run signoff/saadrv.toml` | channel, extracted ctle, la_core, output_stage and current_dac |
+| Settled modulation current error at the 8 mA setting, 4 mA bias | % | 0 to 10 | 0.0611 | 0.0722 | 0.273 | 0.490 | met | `signoff run signoff/saadrv.toml` | channel, extracted ctle, la_core, output_stage and current_dac |
+| VDD power at 8 mA modulation, 4 mA bias | mW | 0 to 30 | 26.4 | - | - | - | met | `signoff run signoff/saadrv.toml` | channel, extracted ctle, la_core, output_stage and current_dac |
+| VCSEL anode supply power at 8 mA modulation, 4 mA bias (reported) | mW | none | 40.7 | - | - | - | reported | `signoff run signoff/saadrv.toml` | channel, extracted ctle, la_core, output_stage and current_dac |
+| Model 20-80 % rise time against the transistors | % | 0 to 15 | 2.66 | - | - | - | met | `signoff run signoff/saadrv.toml` | model |
+| Input-referred rms noise, 10 MHz to 3 GHz, estimated from .noise | mV | <= 0.5 | 0.148 | 0.194 | 0.138 | 0.111 | reported (stretch, met) | `signoff run signoff/saadrv.toml` | channel, extracted ctle, la_core, output_stage and current_dac |
+| Eye vertical opening at 5.12 Gb/s, typical | % | >= 70 | 91.6 | - | - | - | reported (stretch, met) | `signoff run signoff/saadrv.toml` | channel, extracted ctle, la_core, output_stage and current_dac |
+| Total jitter at 5.12 Gb/s, typical | UI | 0 to 0.25 | 0.219 | - | - | - | reported (stretch, met) | `signoff run signoff/saadrv.toml` | channel, extracted ctle, la_core, output_stage and current_dac |
+| Eye vertical opening through the 12 dB trace at EQ code 3 (own row) | % | >= 70 | 89.2 | 71.7 | - | - | met | `signoff run signoff/saadrv.toml` | channel, extracted ctle, la_core, output_stage and current_dac |
+| Total jitter peak to peak through the 12 dB trace at EQ code 3 (own row) | UI | 0 to 0.25 | 0.122 | 0.233 | - | - | met | `signoff run signoff/saadrv.toml` | channel, extracted ctle, la_core, output_stage and current_dac |
+| OUT capacitance at 2 GHz, on the extracted output stage (own row) | pF | <= 0.6 | 0.470 | 0.531 | 0.463 | 0.400 | met | `signoff run signoff/output_stage.toml` | extracted output_stage, schematic: current_dac, bias_gen, wire_loads |
+| Eye vertical opening at the lowest setting, 1 mA modulation on 2 mA bias (own row) | % | >= 70 | 92.8 | 93.4 | 94.7 | 92.8 | met | `signoff run signoff/saadrv.toml` | channel, extracted ctle, la_core, output_stage and current_dac |
+| Total jitter peak to peak at 1 mA modulation on 2 mA bias (own row) | UI | 0 to 0.25 | 0.0979 | 0.118 | 0.110 | 0.0522 | met | `signoff run signoff/saadrv.toml` | channel, extracted ctle, la_core, output_stage and current_dac |
+| Modulation at the eye centre, 6 mA setting on 4 mA bias, within 5 % of the setting (own row) | mA | 5.7 to 6.3 | 5.89 | 6.00 | 5.93 | 5.56 | missed | `signoff run signoff/saadrv.toml` | channel, extracted ctle, la_core, output_stage and current_dac |
+| Modulation at the eye centre, 1 mA setting on 2 mA bias, within 5 % of the setting (own row) | mA | 0.95 to 1.05 | 1.02 | 1.01 | 0.998 | 0.966 | met | `signoff run signoff/saadrv.toml` | channel, extracted ctle, la_core, output_stage and current_dac |
+| Output-pair gate common mode, which sets the mod DAC's headroom (own row) | V | 1.15 to 1.3 | 1.240 | 1.211 | 1.212 | 1.265 | met | `signoff run signoff/saadrv.toml` | channel, extracted ctle, la_core, output_stage and current_dac |
+| Lowest pair tail voltage in the eye run, 50 mV above the mod DAC compliance bar (own row) | V | >= 0.35 | 0.329 | 0.289 | 0.283 | 0.386 | missed | `signoff run signoff/saadrv.toml` | channel, extracted ctle, la_core, output_stage and current_dac |
+| On-chip VDD - VSS peak to peak while PRBS7 runs, with the damped decoupling (own row) | mV | 0 to 50 | 27.5 | 23.9 | 25.1 | 30.0 | met | `signoff run signoff/saadrv.toml` | channel, extracted ctle, la_core, output_stage and current_dac |
+| On-chip VDDA - VSS peak to peak while PRBS7 runs, with the damped decoupling (own row) | mV | 0 to 50 | 35.9 | 36.6 | 33.2 | 35.7 | met | `signoff run signoff/saadrv.toml` | channel, extracted ctle, la_core, output_stage and current_dac |
 | Mod DAC output voltage where its 6 mA falls 1 % below the saturated line, on the extracted DAC (own row) | V | <= 0.3 | 0.259 | 0.292 | 0.238 | 0.235 | met | `signoff run signoff/current_dac.toml` | extracted current_dac, schematic: bias_gen |
-| Off-side pair drain at the 2 mA setting, against the thin pair's 1.3 V (own row) | V | <= 1.3 | 0.998 | 1.136 | 0.996 | 0.889 | met | `signoff run signoff/saadrv.toml` | channel, extracted la_core, output_stage and current_dac |
-| Difference of the laser current rise and fall times (own row) | ps | 0 to 10 | 8.12 | - | - | - | met | `signoff run signoff/saadrv.toml` | channel, extracted la_core, output_stage and current_dac |
-| Model LA gain from its own response to a 10 mVpp differential step (own row) | dB | >= 18 | 23.0 | 21.7 | 24.2 | 25.2 | met | `signoff run signoff/saadrv.toml` | model |
+| Off-side pair drain at the 2 mA setting, against the thin pair's 1.3 V (own row) | V | <= 1.3 | 0.998 | 1.136 | 0.996 | 0.890 | met | `signoff run signoff/saadrv.toml` | channel, extracted ctle, la_core, output_stage and current_dac |
+| Difference of the laser current rise and fall times (own row) | ps | 0 to 10 | 6.71 | - | - | - | met | `signoff run signoff/saadrv.toml` | channel, extracted ctle, la_core, output_stage and current_dac |
+| Boost at 1.28 GHz that each EQ code adds over the one below, on the extracted equaliser (own row) | dB | >= 2 | 2.77 | 2.51 | 2.81 | 2.75 | met | `signoff run signoff/ctle.toml` | channel, extracted ctle |
+| Model LA gain from its own response to a 10 mVpp differential step (own row) | dB | >= 18 | 22.6 | 20.5 | 24.2 | 26.4 | met | `signoff run signoff/saadrv.toml` | model |
 
-The row tail_headroom is missed. It reads 0.370, 0.331, 0.318 and 0.414 V at tt, ss, ss_cold and ff, where the limit is at least 0.35 V. It stands on the list of open items (signoff/pending).
+The row amplitude_6ma is missed. It reads 5.89, 6.00, 5.93 and 5.56 mA at tt, ss, ss_cold and ff, where the limit is between 5.7 and 6.3 mA. It stands on the list of open items (signoff/pending).
+
+The row tail_headroom is missed. It reads 0.329, 0.289, 0.283 and 0.386 V at tt, ss, ss_cold and ff, where the limit is at least 0.35 V. It stands on the list of open items (signoff/pending).
 
 Rows over fixed-seed mismatch samples:
 
 | Figure | Unit | Limit | Samples | Value | Status | Run | View |
 |---|---|---|---|---|---|---|---|
-| Input-referred offset, one sigma, untrimmed, schematic mismatch at typical | mV | <= 5 | sigma of 50 at tt | 1.02 | met | `signoff run signoff/saadrv.toml` | channel, extracted la_core, output_stage and current_dac |
-| Settled modulation current error at 2 mA over DAC mismatch, every sample (own row) | % | 0 to 10 | each of 20 at tt, least to greatest | 0.00400 to 1.16 | met | `signoff run signoff/saadrv.toml` | channel, extracted la_core, output_stage and current_dac |
-| Settled modulation current error at 8 mA over DAC mismatch, every sample (own row) | % | 0 to 10 | each of 20 at tt, least to greatest | 0.0664 to 1.29 | met | `signoff run signoff/saadrv.toml` | channel, extracted la_core, output_stage and current_dac |
+| Input-referred offset, one sigma, untrimmed, schematic mismatch at typical | mV | <= 5 | sigma of 50 at tt | 2.05 | met | `signoff run signoff/saadrv.toml` | channel, extracted ctle, la_core, output_stage and current_dac |
+| Settled modulation current error at 2 mA over DAC mismatch, every sample (own row) | % | 0 to 10 | each of 20 at tt, least to greatest | 0.0165 to 1.15 | met | `signoff run signoff/saadrv.toml` | channel, extracted ctle, la_core, output_stage and current_dac |
+| Settled modulation current error at 8 mA over DAC mismatch, every sample (own row) | % | 0 to 10 | each of 20 at tt, least to greatest | 0.0813 to 1.10 | met | `signoff run signoff/saadrv.toml` | channel, extracted ctle, la_core, output_stage and current_dac |
+| Input-referred offset, one sigma, at EQ code 3, where the equaliser's DC gain is lowest (own row) | mV | <= 5 | sigma of 50 at tt | 4.04 | met | `signoff run signoff/saadrv.toml` | channel, extracted ctle, la_core, output_stage and current_dac |
 
 ## Modulation and bias transfer
 
@@ -93,14 +103,14 @@ Modulation current against the MOD code at 4 mA bias:
 
 | MOD code | Setting (mA) | Laser high (mA) | Laser low (mA) | Modulation (mA) | Error (%) | OUT cascode margin (V) | Guaranteed |
 |---|---|---|---|---|---|---|---|
-| 0 | 1 | 5.04 | 4.03 | 1.00 | 0.48 | 0.525 | yes |
-| 1 | 2 | 6.04 | 4.03 | 2.01 | 0.40 | 0.480 | yes |
-| 2 | 3 | 7.04 | 4.03 | 3.01 | 0.33 | 0.436 | yes |
-| 3 | 4 | 8.04 | 4.03 | 4.01 | 0.25 | 0.393 | yes |
-| 4 | 5 | 9.04 | 4.03 | 5.01 | 0.17 | 0.351 | yes |
+| 0 | 1 | 5.03 | 4.03 | 1.00 | 0.25 | 0.524 | yes |
+| 1 | 2 | 6.04 | 4.03 | 2.00 | 0.23 | 0.480 | yes |
+| 2 | 3 | 7.04 | 4.03 | 3.01 | 0.21 | 0.436 | yes |
+| 3 | 4 | 8.04 | 4.03 | 4.01 | 0.17 | 0.393 | yes |
+| 4 | 5 | 9.04 | 4.03 | 5.01 | 0.13 | 0.351 | yes |
 | 5 | 6 | 10.04 | 4.03 | 6.00 | 0.08 | 0.310 | yes |
-| 6 | 7 | 11.03 | 4.03 | 7.00 | -0.03 | 0.270 | yes |
-| 7 | 8 | 12.02 | 4.03 | 7.98 | -0.19 | 0.231 | yes |
+| 6 | 7 | 11.03 | 4.03 | 7.00 | 0.02 | 0.270 | yes |
+| 7 | 8 | 12.03 | 4.03 | 8.00 | -0.06 | 0.230 | yes |
 
 Bias current against the BIAS code at 1 mA modulation:
 
@@ -108,27 +118,27 @@ Bias current against the BIAS code at 1 mA modulation:
 |---|---|---|---|---|---|
 | 0 | 2 | 2.02 | 0.89 | 0.619 | yes |
 | 1 | 3 | 3.03 | 0.83 | 0.571 | yes |
-| 2 | 4 | 4.03 | 0.79 | 0.525 | yes |
+| 2 | 4 | 4.03 | 0.79 | 0.524 | yes |
 | 3 | 5 | 5.04 | 0.74 | 0.480 | yes |
 | 4 | 6 | 6.04 | 0.70 | 0.436 | yes |
 | 5 | 7 | 7.05 | 0.66 | 0.393 | yes |
 | 6 | 8 | 8.05 | 0.61 | 0.351 | yes |
-| 7 | 9 | 9.05 | 0.57 | 0.310 | yes |
+| 7 | 9 | 9.05 | 0.56 | 0.309 | yes |
 
 OUT cascode margin (V) at every setting. Values in brackets are settings outside the guaranteed range (bias plus modulation above 12 mA).
 
 | MOD code \ BIAS code | 0 (2 mA) | 1 (3 mA) | 2 (4 mA) | 3 (5 mA) | 4 (6 mA) | 5 (7 mA) | 6 (8 mA) | 7 (9 mA) |
 |---|---|---|---|---|---|---|---|---|
-| 0 (1 mA) | 0.619 | 0.571 | 0.525 | 0.480 | 0.436 | 0.393 | 0.351 | 0.310 |
+| 0 (1 mA) | 0.619 | 0.571 | 0.524 | 0.480 | 0.436 | 0.393 | 0.351 | 0.309 |
 | 1 (2 mA) | 0.571 | 0.525 | 0.480 | 0.436 | 0.393 | 0.351 | 0.310 | 0.269 |
 | 2 (3 mA) | 0.525 | 0.480 | 0.436 | 0.393 | 0.351 | 0.310 | 0.269 | 0.230 |
-| 3 (4 mA) | 0.480 | 0.436 | 0.393 | 0.351 | 0.310 | 0.270 | 0.230 | [0.191] |
-| 4 (5 mA) | 0.436 | 0.394 | 0.351 | 0.310 | 0.270 | 0.230 | [0.191] | [0.153] |
-| 5 (6 mA) | 0.394 | 0.352 | 0.310 | 0.270 | 0.230 | [0.191] | [0.153] | [0.117] |
-| 6 (7 mA) | 0.352 | 0.311 | 0.270 | 0.230 | [0.192] | [0.154] | [0.117] | [0.083] |
-| 7 (8 mA) | 0.311 | 0.270 | 0.231 | [0.192] | [0.154] | [0.118] | [0.084] | [0.052] |
+| 3 (4 mA) | 0.480 | 0.436 | 0.393 | 0.351 | 0.310 | 0.269 | 0.230 | [0.191] |
+| 4 (5 mA) | 0.436 | 0.393 | 0.351 | 0.310 | 0.269 | 0.230 | [0.191] | [0.153] |
+| 5 (6 mA) | 0.394 | 0.351 | 0.310 | 0.270 | 0.230 | [0.191] | [0.153] | [0.117] |
+| 6 (7 mA) | 0.351 | 0.310 | 0.270 | 0.230 | [0.191] | [0.153] | [0.117] | [0.082] |
+| 7 (8 mA) | 0.310 | 0.270 | 0.230 | [0.191] | [0.153] | [0.117] | [0.082] | [0.050] |
 
-The least margin inside the guaranteed range is 0.230 V (3 mA modulation, 9 mA bias), and outside it 0.052 V (8 mA modulation, 9 mA bias).
+The least margin inside the guaranteed range is 0.230 V (3 mA modulation, 9 mA bias), and outside it 0.050 V (8 mA modulation, 9 mA bias).
 
 ![Laser current against code](transfer_tt.png)
 
@@ -140,14 +150,14 @@ The amplitude at the eye centre is the difference of the one and zero level mean
 
 | Figure | Modulation on bias (mA) | tt | ss | ss_cold | ff | Run |
 |---|---|---|---|---|---|---|
-| Amplitude at the eye centre, mA (error, %) | 1 on 2 | 0.852 (-14.84) | 0.858 (-14.16) | 0.824 (-17.62) | 0.872 (-12.83) | eye_1ma bench of `signoff run signoff/saadrv.toml` |
-| Amplitude at the eye centre, mA (error, %) | 6 on 4 | 5.43 (-9.47) | 5.39 (-10.10) | 5.56 (-7.41) | 5.43 (-9.43) | eye bench of `signoff run signoff/saadrv.toml` |
-| Amplitude at the eye centre, mA (error, %) | 8 on 4 | 7.26 (-9.28) | 7.15 (-10.62) | 7.50 (-6.22) | 7.26 (-9.30) | eye_8ma_4ma bench of `make range` |
-| Settled modulation, mA (error, %) | 1 on 2 | 1.01 (+0.60) | - | - | - | `make transfer CORNER=tt` |
+| Amplitude at the eye centre, mA (error, %) | 1 on 2 | 1.02 (+2.02) | 1.01 (+0.84) | 0.998 (-0.18) | 0.966 (-3.39) | eye_1ma bench of `signoff run signoff/saadrv.toml` |
+| Amplitude at the eye centre, mA (error, %) | 6 on 4 | 5.89 (-1.82) | 6.00 (+0.04) | 5.93 (-1.18) | 5.56 (-7.27) | eye bench of `signoff run signoff/saadrv.toml` |
+| Amplitude at the eye centre, mA (error, %) | 8 on 4 | 7.70 (-3.76) | 7.77 (-2.84) | 7.78 (-2.76) | 7.37 (-7.86) | eye_8ma_4ma bench of `make range` |
+| Settled modulation, mA (error, %) | 1 on 2 | 1.00 (+0.36) | - | - | - | `make transfer CORNER=tt` |
 | Settled modulation, mA (error, %) | 6 on 4 | 6.00 (+0.08) | - | - | - | `make transfer CORNER=tt` |
-| Settled modulation, mA (error, %) | 8 on 4 | 7.98 (-0.19) | - | - | - | `make transfer CORNER=tt` |
-| Settled error, magnitude (%) | 2 on 4 | 0.405 | 0.632 | 0.627 | 0.0615 | modulation bench of `signoff run signoff/saadrv.toml` |
-| Settled error, magnitude (%) | 8 on 4 | 0.189 | 0.488 | 0.133 | 0.556 | modulation bench of `signoff run signoff/saadrv.toml` |
+| Settled modulation, mA (error, %) | 8 on 4 | 8.00 (-0.06) | - | - | - | `make transfer CORNER=tt` |
+| Settled error, magnitude (%) | 2 on 4 | 0.232 | 0.317 | 0.380 | 0.189 | modulation bench of `signoff run signoff/saadrv.toml` |
+| Settled error, magnitude (%) | 8 on 4 | 0.0611 | 0.0722 | 0.273 | 0.490 | modulation bench of `signoff run signoff/saadrv.toml` |
 
 ## Eye
 
@@ -167,9 +177,38 @@ Laser current eye at ss, from the eye bench of `signoff run signoff/saadrv.toml`
 
 Gain from the pads to the output-pair gates on the extracted core, from the ac bench of `signoff run signoff/la_core.toml` at tt, ss, ss_cold and ff.
 
+## Equaliser
+
+A CML pair with split tails sits between the termination and the LA. Its sources are joined by a resistor network and by switched MIM units, which EQ[1:0] sets. Code 0 shorts the sources and is flat, and codes 1 to 3 trade DC gain for boost. The boost is the gain at 1.28 GHz over the gain at 10 MHz, and the DC gain the gain at 10 MHz, both from the pads to the output-pair gates, on the boost bench of `signoff run signoff/saadrv.toml`.
+
+| EQ code | Boost, tt (dB) | Boost, ss (dB) | Boost, ss_cold (dB) | Boost, ff (dB) | DC gain, tt (dB) | DC gain, ss (dB) | DC gain, ss_cold (dB) | DC gain, ff (dB) |
+|---|---|---|---|---|---|---|---|---|
+| 0 | -1.27 | -2.28 | -1.97 | -0.271 | 22.6 | 20.6 | 24.3 | 26.4 |
+| 1 | 2.20 | 1.76 | 2.23 | 2.48 | 15.6 | 14.1 | 17.0 | 18.4 |
+| 2 | 5.00 | 4.30 | 5.09 | 5.40 | 14.5 | 13.1 | 15.9 | 17.2 |
+| 3 | 7.99 | 6.86 | 7.95 | 9.00 | 12.6 | 11.3 | 13.9 | 15.1 |
+
+![Equaliser codes](boost.png)
+
+Gain from the pads to the output-pair gates at each EQ code, from the boost bench of `signoff run signoff/saadrv.toml` at tt and ss.
+
+![Laser current eye through the 12 dB trace at tt](eye_trace12_tt.png)
+
+Laser current eye through the 12 dB board trace at EQ code 3, tt, from the eye_trace12 bench of `signoff run signoff/saadrv.toml`. The trace is a bench model of RLGC sections whose loss rises with frequency as a PCB trace's does, about 12 dB at 1.28 GHz (`make traces` prints it), with 200 mVpp from the source at its input.
+
 ## Layout
 
 Each drawn block has a sign-off configuration in signoff/, whose run checks DRC and LVS on the block's layout and judges its rows with the block extracted. The pictures show the conductors only and are drawn by `make plots`.
+
+### ctle
+
+![ctle layout](ctle_layout.png)
+
+The ctle block measures 191.2 x 87.3 um (16693 um2). DRC passes and LVS matches in `signoff run signoff/ctle.toml`.
+
+| Figure | Unit | Limit | tt | ss | ss_cold | ff | Status | Run | View |
+|---|---|---|---|---|---|---|---|---|---|
+| Boost at 1.28 GHz that each EQ code adds over the one below, on the extracted equaliser (own row) | dB | >= 2 | 2.77 | 2.51 | 2.81 | 2.75 | met | `signoff run signoff/ctle.toml` | channel, extracted ctle |
 
 ### la_core
 
@@ -179,18 +218,18 @@ The la_core block measures 78.5 x 55.0 um (4318 um2). DRC passes and LVS matches
 
 | Figure | Unit | Limit | tt | ss | ss_cold | ff | Status | Run | View |
 |---|---|---|---|---|---|---|---|---|---|
-| LA differential gain with the output-stage load, on the extracted core | dB | >= 18 | 23.0 | 21.8 | 24.3 | 25.2 | met | `signoff run signoff/la_core.toml` | channel, extracted la_core |
-| LA -3 dB bandwidth with the output-stage load, on the extracted core | GHz | >= 1.5 | 4.37 | 2.25 | 2.44 | 5.19 | met | `signoff run signoff/la_core.toml` | channel, extracted la_core |
+| LA differential gain with the output-stage load, on the extracted core | dB | >= 18 | 22.6 | 20.6 | 24.4 | 26.4 | met | `signoff run signoff/la_core.toml` | channel, extracted la_core |
+| LA -3 dB bandwidth with the output-stage load, on the extracted core | GHz | >= 1.5 | 5.96 | 1.81 | 3.39 | 6.49 | met | `signoff run signoff/la_core.toml` | channel, extracted la_core |
 
 ### output_stage
 
 ![output_stage layout](output_stage_layout.png)
 
-The output_stage block measures 47.0 x 72.0 um (3384 um2). DRC passes and LVS matches in `signoff run signoff/output_stage.toml`.
+The output_stage block measures 62.3 x 58.7 um (3658 um2). DRC passes and LVS matches in `signoff run signoff/output_stage.toml`.
 
 | Figure | Unit | Limit | tt | ss | ss_cold | ff | Status | Run | View |
 |---|---|---|---|---|---|---|---|---|---|
-| OUT capacitance at 2 GHz, on the extracted output stage (own row) | pF | <= 0.6 | 0.490 | 0.543 | 0.501 | 0.424 | met | `signoff run signoff/output_stage.toml` | extracted output_stage, schematic: current_dac, bias_gen, wire_loads |
+| OUT capacitance at 2 GHz, on the extracted output stage (own row) | pF | <= 0.6 | 0.470 | 0.531 | 0.463 | 0.400 | met | `signoff run signoff/output_stage.toml` | extracted output_stage, schematic: current_dac, bias_gen, wire_loads |
 
 ### current_dac
 
@@ -208,28 +247,28 @@ The real-number model is set against the transistors by the model bench of `sign
 
 | Figure | tt, model | tt, transistors |
 |---|---|---|
-| Laser current rise, 20-80 % (ps) | 63.9 | 57.4 |
-| Laser current fall, 20-80 % (ps) | 73.1 | 65.5 |
-| Eye height, share of the amplitude (%) | 99.8 | 89.3 |
-| Laser current amplitude (mA) | 5.99 | 5.43 |
-| Model rise against the transistors (%) | 11.3 | - |
+| Laser current rise, 20-80 % (ps) | 59.5 | 61.1 |
+| Laser current fall, 20-80 % (ps) | 76.1 | 67.8 |
+| Eye height, share of the amplitude (%) | 97.8 | 93.4 |
+| Laser current amplitude (mA) | 5.96 | 5.89 |
+| Model rise against the transistors (%) | 2.66 | - |
 
 The model's own LA gain comes from its response to a 10 mVpp differential step, on the model_gain bench of `signoff run signoff/saadrv.toml` at tt, ss, ss_cold and ff. The gain of the transistors is the extracted core's from `signoff run signoff/la_core.toml`.
 
 | LA gain (dB) | tt | ss | ss_cold | ff |
 |---|---|---|---|---|
-| Model, 10 mVpp differential step | 23.0 | 21.7 | 24.2 | 25.2 |
-| Transistors, extracted LA core | 23.0 | 21.8 | 24.3 | 25.2 |
+| Model, 10 mVpp differential step | 22.6 | 20.5 | 24.2 | 26.4 |
+| Transistors, extracted LA core | 22.6 | 20.6 | 24.4 | 26.4 |
 
 The long eye runs a PRBS15 record (32767 bits) on the model at tt and ss, with the parameters that the model bench fits at that corner, far longer than the transistor benches can run. Its figures come from `make longeye CORNER=tt` and `make longeye CORNER=ss`. The model's eye is more open than the transistors' (the table above), as it has no pattern memory beyond its own filters, so the long eye shows the edges and ringing rather than the closure.
 
 | Figure | tt | ss |
 |---|---|---|
-| Eye height, share of the amplitude (%) | 99.8 | 99.8 |
-| Deterministic jitter (ps) | 10.2 | 9.64 |
-| Laser current rise, 20-80 % (ps) | 64.0 | 79.3 |
-| Laser current fall, 20-80 % (ps) | 73.1 | 89.2 |
-| Laser current amplitude (mA) | 5.99 | 5.97 |
+| Eye height, share of the amplitude (%) | 97.8 | 98.7 |
+| Deterministic jitter (ps) | 20.5 | 40.1 |
+| Laser current rise, 20-80 % (ps) | 59.5 | 72.7 |
+| Laser current fall, 20-80 % (ps) | 76.1 | 107 |
+| Laser current amplitude (mA) | 5.96 | 6.03 |
 | Bits | 32767 | 32767 |
 
 ![Model long eye at tt](longeye_tt.png)
