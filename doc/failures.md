@@ -155,14 +155,14 @@ Fix: the DAC lines are 2.0 and 2.5 um (drains within 1.2 to 2.1 mV of their pins
 The eye decks wrote the tail against the board's ground, while the mod DAC sits on the on-chip vss, which the VSS wire moves by up to 52 mV at 8 + 4 mA at ss_cold (a scratch copy of `eye_8ma_4ma` with the schematic output stage and DAC, every tail and vss saved). In that run the lowest tail read 0.274 V against ground and 0.305 V against vss. The decks now write the tail against vss, so `tail_min_v` is what the DAC's output devices see. Figures recorded before this change are against ground.
 
 ## Off segments pumping charge at high bias
-With the segmented pair, an off segment's tail floats. At 9 mA of bias the OUT cascode carries 10 to 12 mA, so its source (ibias) sits near 0.58 V at ss, under the high gate less Vt. The off segment's p side then conducts between its tail and ibias whenever its gate is high, and its n side charges the tail from dummys whenever its gate is high. In a run with the nodes saved (1 + 9 mA at ss, every block extracted), the floating tails moved between 0.69 and 0.58 V each bit, ibias followed them down by 28 mV over 600 ps, and the laser current crept from 9.52 to 10.05 mA over the same time. `make range` read 42.5 % of eye, 0.974 UI of jitter and a 327 ps rise at 1 + 9 mA at ss, 65.8 % and 140 ps at tt, and a 131 ps rise at 3 + 9 mA at tt. The same charge took part of the amplitude at the low settings: with the gates of the off segments tied to vss in a scratch copy, 1 + 9 mA at ss gave 96.4 % and 51.5 ps.
+With the segmented pair, an off segment's tail floats. At 9 mA of bias the OUT cascode carries 10 to 12 mA, so its source (ibias) sits near 0.58 V at ss, under the high gate less Vt. The off segment's p side then conducts between its tail and ibias whenever the p side's gate is high, and its n side charges the tail from dummys whenever the n side's gate is high. In a run with the nodes saved (1 + 9 mA at ss, every block extracted), the floating tails moved between 0.69 and 0.58 V each bit, ibias followed them down by 28 mV over 600 ps, and the laser current crept from 9.52 to 10.05 mA over the same time. `make range` read 42.5 % of eye, 0.974 UI of jitter and a 327 ps rise at 1 + 9 mA at ss, 65.8 % and 140 ps at tt, and a 131 ps rise at 3 + 9 mA at tt. With the gates of the off segments tied to vss in a scratch copy (schematic output stage), 1 + 9 mA at ss gave 96.4 % and 51.5 ps.
 Fix: each segment's gates are reached through a CMOS transmission gate from the LA, and an off segment's gates are pulled to vss (the always-on segment has a transmission gate too, so every segment sees the same RC). With the schematic output stage, 1 + 9 mA at ss then gave 95.2 % and 54.5 ps, and 1 mA on 2 mA of bias 96.3 % with 0.976 mA at the eye centre at ff (83.3 % and 0.872 mA before), so most of what had looked like the laser loop's ringing at 1 mA was this charge.
-The switches load the LA through their channel charge. With 4 um n and 6 um p per mA the bandwidth at ss came down from 1.95 to 1.49 GHz (schematic output stage, `ac`), under the specification's 1.5 GHz, and with 2 um n and 3 um p per mA to 1.57 GHz. The stage 1 and stage 2 spirals then grew from 3.50 and 1.83 nH to 4.63 and 2.14 nH (3.5 turns of 18 um, 300 um across, and 2.5 turns of 25 um, 280 um across), which gives 1.70 GHz at ss with every block extracted and 1.41 dB of peaking at ff. A larger equaliser spiral gave more (2.12 GHz at 2.08 nH) but changes the boost of every code, and it was not taken.
-The switches cost edge speed. With every block extracted the 6 mA edges are 59.1 and 69.8 ps at tt and 90.4 and 104.6 ps at ss, against 49.3 and 54.7 ps and 56.6 and 66.2 ps without them, and the jitter at ss rose from 0.054 to 0.138 UI. Doubling the switches' p devices took the tt edges only from 51.7 and 61.6 to 48.3 and 58.1 ps (schematic output stage) for 0.11 GHz of the LA's bandwidth.
+The switches load the LA through their channel charge. With 4 um n and 6 um p per mA the bandwidth at ss came down from 1.95 to 1.49 GHz (schematic output stage, `ac`), under the specification's 1.5 GHz, and with 2 um n and 3 um p per mA to 1.57 GHz. The stage 1 and stage 2 spirals then grew from 3.50 and 1.83 nH to 4.63 and 2.14 nH (3.5 turns of 18 um, 300 um across, and 2.5 turns of 25 um, 280 um across), which gives 1.70 GHz at ss with every block extracted (`signoff run signoff/saadrv.toml`) and, with equal switches on both sides, 1.41 dB of peaking at ff. A larger equaliser spiral gave more (2.12 GHz at 2.08 nH) but changes the boost of every code, and it was not taken.
+The switches cost edge speed. With every block extracted and 2 um n and 3 um p per mA on both sides, the 6 mA edges were 59.1 and 69.8 ps at tt, 10.7 ps apart against the 10 ps of `edge_skew`, and 90.4 and 104.6 ps at ss. Doubling the p devices took the tt edges only from 51.7 and 61.6 to 48.3 and 58.1 ps (schematic output stage) for 0.11 GHz of the LA's bandwidth, and no size of the hold mirror (9 to 36 um) moved the skew. The A side's switches now have 3 um n per mA and the B side's 1 um, so the A gates fall faster and the B gates slower: the edges are 61.1 and 67.8 ps at tt, 6.7 ps apart, and 91.9 and 103.3 ps at ss, against 49.3 and 54.7 ps and 56.6 and 66.2 ps without the switches, and the jitter at ss rose from 0.054 to 0.143 UI (`signoff run signoff/saadrv.toml`). Cutting the A side's p devices to 2 um per mA as well took the skew to 1.0 ps but the ss fall to 117.6 ps, and the eye through the 12 dB trace at ss to 67.3 % with 0.258 UI, under its rows, so it was not kept.
 
 ## Laser loop ringing at the eye centre
 With the segmented pair and its switches the amplitude at the eye centre is within 5 % of the setting at 1 and 6 mA at tt, ss and ss_cold, but at ff it reads 5.56 mA at 6 mA (7.3 % under) and at 8 mA it misses too (Design review, section Output redesign). That is the limit case of the architecture's table at ff (5.56 mA with no DAC on the tail and no filter), the cathode loop ringing with its trough near the eye centre. Attempts at ff on the segmented pair without its switches, output stage and DAC as schematics (`signoff sim`, `eye` and `eye_1ma`, scratch copies):
 1. The segmented pair alone: 5.52 mA and 0.872 mA at the eye centre, eyes 91.3 and 83.3 %, edges 41.9 and 43.9 ps at 6 mA.
 2. A series RC from OUT to VDDA at the top level. 100 ohm with 0.3 pF gave 5.93 and 0.951 mA, eyes 97.1 and 94.9 %, edges 68.3 and 65.9 ps. 150 ohm with 0.2 pF gave 5.84 and 0.931 mA with 59.4 and 58.1 ps edges, and 200 ohm with 0.15 pF 0.919 mA at 1 mA. With the RC inside the output stage, `outcap` at ss read 0.650 pF for 150 ohm and 0.2 pF and 0.606 pF for 200 ohm and 0.15 pF, against 0.475 pF without it, so any damper that helps breaks the 0.6 pF of `out_capacitance` once the drawn stage's wiring is added (0.541 pF at ss drawn, with the switches).
 3. A 0.4 pF MIM on the OUT cascode source, a smaller cascode source filter: 5.56 and 0.877 mA, edges 45.4 and 47.0 ps. Not kept.
-A smaller stage 2 spiral (1.43 or 1.16 nH instead of 1.83) moved the 1 mA amplitude at ff from 0.845 to 0.855 mA on the drawn blocks, so the LA's gate overshoot is not the cause. The damper is the only lever that reached 5 %, and the OUT capacitance row rules it out, so `amplitude_6ma` stays listed at ff.
+A smaller stage 2 spiral (1.43 or 1.16 nH instead of 1.83) moved the 1 mA amplitude at ff only from 0.845 to 0.855 mA on the drawn segments without their switches, so the LA's gate overshoot was not what took it. The damper is the only lever that reached 5 %, and the OUT capacitance row rules it out, so `amplitude_6ma` stays listed at ff.
