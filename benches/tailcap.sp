@@ -1,25 +1,20 @@
 saadrv tailcap: capacitance on the on tails at 2 GHz, 1 mA and 8 mA modulation, 4 mA bias, inp high
-.param modcode=0
+.param modcode=0 biascode=2 eqcode=0
 .include ../spice/output_stage.spice
 .include ../spice/current_dac.spice
 .include ../spice/bias_gen.spice
 .include ../spice/wire_loads.spice
 .include load/bondpad.spice
 .include load/iref.spice
+.include load/settings.spice
 
 * SUPPLIES AND REFERENCE
 vdd vdd 0 {vdd}
 vdda vdda 0 {vdda}
 xiref vdd iref 0 iref_source
 
-* SETTINGS
-* Bias code 2 (4 mA), gates held with inp high, OUT held at VDDA minus the VCSEL drop at 10 mA
-vmod0 mod0 0 {vdd*(modcode - 2*floor(modcode/2))}
-vmod1 mod1 0 {vdd*(floor(modcode/2) - 2*floor(modcode/4))}
-vmod2 mod2 0 {vdd*floor(modcode/4)}
-vbias0 bias0 0 0
-vbias1 bias1 0 {vdd}
-vbias2 bias2 0 0
+* GATES AND OUT
+* Gates held with inp high, OUT held at VDDA minus the VCSEL drop at 10 mA
 vinp inp 0 1.45
 vinn inn 0 0.95
 vout out 0 {vdda-2.16}

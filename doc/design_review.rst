@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed five times, before the first transistor cut, after it landed, once the specification was built and the architecture went beyond it, after the supplies were damped and the range opened, and once more when the macro and the modes were planned, by readers who worked concrete cases through the specification and the architecture. The findings of the fifth round (R24 to R30) concern the macro, TX_DISABLE and the segmented pair, and a sixth round (R31 to R39) read the four drawn blocks and the plan for the output's cure. Findings enter the table with the work that builds them. The table gives each failing case, its severity, the fix, the test or run that covers it, and where it stands now. Figures name the bench and corner, and come from ``signoff sim signoff/saadrv.toml BENCH --corner C`` or from ``signoff run`` on a configuration, unless another command is named.
+The architecture was reviewed six times, before the first transistor cut, after it landed, once the specification was built and the architecture went beyond it, after the supplies were damped and the range opened, when the macro and the modes were planned, and once more after four blocks were drawn, by readers who worked concrete cases through the specification and the architecture. The findings of the fifth round (R24 to R30) concern the macro, TX_DISABLE and the segmented pair, and a sixth round (R31 to R39) read the four drawn blocks and the architecture's cure for the output. Findings enter the table with the work that builds them. The table gives each failing case, its severity, the fix, the test or run that covers it, and where it stands now. Figures name the bench and corner, and come from ``signoff sim signoff/saadrv.toml BENCH --corner C`` or from ``signoff run`` on a configuration, unless another command is named.
 
 Budgets
 -------
@@ -259,9 +259,9 @@ Findings
      - serious
      - A segmented pair, one segment and tail per mod DAC group, so an off group's units leave the on tails. The DAC's output devices are sized from the compliance row first.
      - ``compliance`` at ss, a tail ac bench at 1 and 8 mA, ``eye_1ma`` at ss_cold and ff without the filter, the 8 + 4 mA eye in ``make range``.
-     - Met. The DAC keeps its 168 um unit cascodes (0.292 V at ss, ``signoff/current_dac.toml``), and each group has its own output line. ``tailcap`` reads 0.100 pF on the tail at 1 mA and 2.28 pF on the four tails at 8 mA at tt (section Output redesign). The 1 mA eye reads 92.8, 93.4, 94.7 and 92.8 % at tt, ss, ss_cold and ff. Segmenting exposed a fault that the plan's check of floating tails missed: at 9 mA of bias an off segment pumps charge from the dummy side into the OUT cascode source every bit, because that source sits under the high gate less Vt (1 + 9 mA at ss: 42.5 % eye, 327 ps rise). Each segment's gates now come through a transmission gate, with an off segment's gates held at vss (design failures, Off segments pumping charge at high bias). The switches load the LA, so the stage 1 and stage 2 spirals grew to 4.63 and 2.14 nH, and ``ac`` reads 1.698 GHz at ss on every block extracted (1.885 GHz before the switches, 2.05 GHz landed). The spirals' sites grow with them: the six take about 0.43 mm2 against 0.36 mm2, which the macro's area (R34) must absorb.
+     - Met. The DAC keeps its 168 um unit cascodes (0.292 V at ss, ``signoff/current_dac.toml``), and each group has its own output line. ``tailcap`` reads 0.100 pF on the tail at 1 mA and 2.28 pF on the four tails at 8 mA at tt (section Output redesign). The 1 mA eye reads 92.8, 93.4, 94.7 and 92.8 % at tt, ss, ss_cold and ff. Segmenting exposed a fault that the fifth round's check of floating tails missed: at 9 mA of bias an off segment pumps charge from the dummy side into the OUT cascode source every bit, because that source sits under the high gate less Vt (1 + 9 mA at ss: 42.5 % eye, 327 ps rise). Each segment's gates now come through a transmission gate, with an off segment's gates held at vss (design failures, Off segments pumping charge at high bias). The switches load the LA, so the stage 1 and stage 2 spirals grew to 4.63 and 2.14 nH, and ``ac`` reads 1.698 GHz at ss on every block extracted (1.885 GHz before the switches, 2.05 GHz landed). The spirals' sites grow with them: the six take about 0.43 mm2 against 0.36 mm2, which the macro's area (R34) must absorb.
    * - R36
-     - The plan's rule for the lowest tail predicts 0.33 to 0.37 V where the transistors give about 0.24 V at 8 + 4 mA at ss_cold once the capacitance goes; the named levers sum to about 80 mV, short of 110 mV.
+     - The architecture's rule for the lowest tail (gate common mode less Vgs at half the current) predicts 0.33 to 0.37 V where the transistors give about 0.24 V at 8 + 4 mA at ss_cold once the capacitance goes; the named levers sum to about 80 mV, short of 110 mV.
      - serious
      - The stack is worked at the full current, calibrated to the landed tails, with the body effect named; the row stays listed rather than spend the OUT capacitance or the cascode margin.
      - The worked stack against the landed figures; ``eye`` and the 8 + 4 mA eye at ss and ss_cold; ``ac`` gate common mode at ff; ``outcap`` at ss; ``make transfer CORNER=ss``.
