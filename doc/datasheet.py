@@ -58,6 +58,17 @@ GUARANTEED_MA = 12.0
 TRANSFER_BIAS_MA = 4.0     # modulation sweep, the eye's bias
 TRANSFER_MOD_MA = 1.0      # bias sweep, inside the guaranteed range at every code
 GAIN_MATCH_DB = 0.01       # ac.dat against the run's la_gain
+# The conditions of the LA rows, which the ac benches take from the pads at MOD 5 and EQ code 0.
+LA_ROW_WORDS = (
+    "The LA rows are taken from the pads to the output-pair gates, so they include the termination and the "
+    "equaliser, at 6 mA modulation and EQ code 0. They are stricter than the specification's LA, which is stage 1 "
+    "and stage 2. Each segment that MOD turns on adds its switches to the LA's load. From the pads the bandwidth at "
+    "ss falls below 1.5 GHz at 8 mA, and the gain falls below 18 dB at 85 C and 1.71 V with low resistors and "
+    "capacitors, at ss and at ff.")
+POWER_UP_WORDS = (
+    "While VDD and IREF come up, the laser current can overshoot its setting, beyond the "
+    f"{GUARANTEED_MA:g} mA of the guaranteed range, for a few hundred nanoseconds, most when VDDA is already up. "
+    "To avoid it, bring IREF up slowly after VDD and VDDA have settled.")
 
 # the specification's operating range
 VDD_RANGE = (1.71, 1.89)
@@ -1132,6 +1143,8 @@ def document(channel, blocks, results, pending, corners, logs, model_gain, longe
         "",
         *condition_table(channel, iref),
         "",
+        POWER_UP_WORDS,
+        "",
         "The sign-off configurations of the channel and of the drawn blocks use the corners below.",
         "",
         *corner_table(channel, blocks),
@@ -1141,6 +1154,8 @@ def document(channel, blocks, results, pending, corners, logs, model_gain, longe
         results_words(channel, blocks),
         "",
         *results_table(results, corners),
+        "",
+        LA_ROW_WORDS,
         "",
         *missed_lines(results + block_only, pending, (channel.name, *(block.config.name for block in blocks))),
         "Rows over fixed-seed mismatch samples:",

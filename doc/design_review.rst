@@ -272,6 +272,12 @@ Findings
      - Damping the loop at OUT, weighed against the edges and the OUT capacitance row; the bias DAC keeps its capacitance on the OUT cascode source.
      - The limit-case table; ``eye`` at four corners and the 8 + 4 mA range eye with the amplitude at the eye centre.
      - Open at ff. A damper of 100 ohm and 0.3 pF from OUT to VDDA took the 6 mA amplitude at ff from 5.52 to 5.93 mA, but any damper that helps puts 0.606 to 0.650 pF on OUT at ss before the drawn wiring, over the 0.6 pF of ``out_capacitance`` (design failures, Laser loop ringing at the eye centre). With the segment switches the amplitude holds within 5 % at tt, ss and ss_cold, and at ff reads 5.564 mA, the limit case's 5.56 mA, listed as ``amplitude_6ma``.
+   * - R38
+     - The LA rows hid their MOD code; the crossings, their circuit.
+     - moderate
+     - Named in README, datasheet and Crossings.
+     - ``ac`` at ss, ``--at modcode=5,6,7``.
+     - Met: 1.70, 1.56, 1.46 GHz from the pads; 1.65 at MOD 7 from stage 1.
 
 
 Supplies and range
@@ -842,7 +848,7 @@ Every figure above comes from ``make traces`` (``signoff sim benches/traces/trac
 Crossings
 ---------
 
-``make crossings`` runs the shortest benches of each block at the crossings of the specification's ranges, outside CI, through ``benches/crossings/crossings.toml``. That configuration takes every bench and row of ``signoff/saadrv.toml``, with the extracted core, and adds three corners: ``ss_lowrc`` (ss, 85 C, 1.71 V, low resistors and capacitors), ``ff_hot`` (ff, 85 C, 1.71 V, high resistors and capacitors) and ``ss_cold_max`` (ss, -20 C, 1.71 V and 3.3 V, high resistors and capacitors), where ``eye_max`` runs the eye at 8 mA modulation and 9 mA bias, a setting outside the guaranteed range. The modulation rows run over their 20 mismatch samples at each crossing too.
+``make crossings`` runs the shortest benches of each block at the crossings of the specification's ranges, outside CI, through ``benches/crossings/crossings.toml``. That configuration takes every bench and row of ``signoff/saadrv.toml``, with the extracted core, and adds three corners: ``ss_lowrc`` (ss, 85 C, 1.71 V, low resistors and capacitors), ``ff_hot`` (ff, 85 C, 1.71 V, high resistors and capacitors) and ``ss_cold_max`` (ss, -20 C, 1.71 V and 3.3 V, high resistors and capacitors), where ``eye_max`` runs the eye at 8 mA modulation and 9 mA bias, a setting outside the guaranteed range. The modulation rows run over their 20 mismatch samples at each crossing too. These figures are from the circuit before the equaliser and the output redesign. On the current circuit the gain from the pads is below 18 dB at 85 C and 1.71 V with low resistors and capacitors: 17.08 dB at ss_lowrc, and 17.43 dB at ff, a crossing that this configuration does not run, as its ``ff_hot`` has high resistors and capacitors (20.64 dB and 1.73 GHz there). From stage 1's input to the output-pair gates the same two crossings give 19.39 and 19.85 dB. They come from the ``ac`` bench alone, run through ``signoff sim`` on four extracted blocks, and from a copy of its deck for the stage 1 figures. No other bench has run at the crossings on the current circuit.
 
 The figures below are from one run of ``make crossings`` on the damped supplies, the cascode source filter, the DAC with its spare unit and the ncasc replica on its triode foot. The eye is measured at the eye centre, as at the corners.
 
@@ -895,4 +901,4 @@ The figures below are from one run of ``make crossings`` on the damped supplies,
      - 1.173
      -
 
-Every binding row holds at the crossings, and so do ``mod_dac_compliance`` (0.292 V at ss_lowrc, 0.301 V before the ncasc replica moved onto its foot) and the supply ripple rows. The one own row missed is ``tail_headroom`` at ss_lowrc (0.312 V), as at the slow corners. The gate common mode reads 1.158 V at ff_hot in ``modulation``, where the held input tilts stage 2, inside its 1.15 to 1.30 V budget. At 8 + 9 mA, outside the guaranteed range, the eye is open with 96.3 %, its amplitude at the eye centre is 7.9 % short of 8 mA, the tail falls to 0.270 V, and VDDA ripples by 58.7 mV, over the 50 mV that the supply rows hold at 6 mA. Its first run stalled in the transient until the configuration's gmin was raised (design failures, Transient stall at the largest setting). The run took 5 minutes 16 seconds.
+On that circuit every binding row held at the crossings, and so did ``mod_dac_compliance`` (0.292 V at ss_lowrc, 0.301 V before the ncasc replica moved onto its foot) and the supply ripple rows. The one own row missed was ``tail_headroom`` at ss_lowrc (0.312 V), as at the slow corners. The gate common mode read 1.158 V at ff_hot in ``modulation``, where the held input tilts stage 2, inside its 1.15 to 1.30 V budget. At 8 + 9 mA, outside the guaranteed range, the eye was open with 96.3 %, its amplitude at the eye centre was 7.9 % short of 8 mA, the tail fell to 0.270 V, and VDDA rippled by 58.7 mV, over the 50 mV that the supply rows hold at 6 mA. Its first run stalled in the transient until the configuration's gmin was raised (design failures, Transient stall at the largest setting). The run took 5 minutes 16 seconds.

@@ -69,6 +69,8 @@ The equaliser, the LA core, the output stage and the current DAC are drawn and e
 | Model gain from a 10 mVpp step (dB), own row | >= 18 | 22.57 | 20.55 | 24.24 | 26.35 | model |
 | Model rise against the transistors (%) | <= 15 at tt | 2.7 | - | - | - | model and channel |
 
+The LA rows are taken from the pads to the output-pair gates, so they include the termination and the equaliser, at 6 mA modulation and EQ code 0. They are stricter than the specification's LA, which is stage 1 and stage 2. Each segment that MOD turns on adds its switches to the LA's load. From the pads the bandwidth at ss falls below 1.5 GHz at 8 mA, and the gain falls below 18 dB at 85 C and 1.71 V with low resistors and capacitors, at ss and at ff.
+
 The LA rows hold in `signoff/la_core.toml` too, with the equaliser and the output stage as their schematics: 22.6, 20.6, 24.4 and 26.4 dB and 5.96, 1.81, 3.39 and 6.49 GHz. The boost step on the extracted equaliser alone (`signoff/ctle.toml`) is at least 2.51 dB, at ss.
 
 At tt only: input-referred offset sigma 2.05 mV at code 0 and 4.04 mV at code 3 over 50 fixed-seed mismatch samples with every extracted finger drawn on its own (limit 5 mV at both, the code 3 row own), VDD power 26.4 mW at 8 mA modulation (limit 30 mW, the project's budget 27 mW with the equaliser), anode power 40.7 mW (reported), rise and fall 6.7 ps apart (own row, at most 10 ps), the modulation error at most 1.15 % at 2 mA and 1.10 % at 8 mA over 20 mismatch samples with every drawn DAC finger on its own (own rows, 10 % in every sample), and at 5.12 Gb/s an eye height of 91.6 % with 0.219 UI of total jitter (stretch). The model's rise is compared with the transistors at tt alone (`model_rise`), so the `model` bench runs at tt only.
@@ -121,7 +123,7 @@ The margin depends almost only on the total current, and inside the range it is 
 
 `make range` runs the eye at the other ends of the guaranteed range (8 + 4, 3 + 9 and 1 + 9 mA of modulation and bias) at the four corners, outside CI, and holds each to the specification's 70 % and 0.25 UI, to 120 ps edges, to the 0.35 V tail and, at 8 + 4 mA, to the amplitude within 5 %. On the redesigned output every setting is open at every corner, from 87.0 to 95.9 % with at most 0.151 UI of jitter and edges of at most 102.2 ps (99.1 and 102.2 ps at 8 + 4 mA at ss). The tail dips under 0.35 V at every setting at tt, ss and ss_cold (0.276 V at 8 + 4 mA at ss_cold), and the 8 mA amplitude is 7.37 mA at ff, both listed in `signoff/pending`. VDDA ripples by at most 48.6 mV. The whole table is in doc/design_review.rst (section Output redesign).
 
-The tail of the output pair still dips below its own 0.35 V bar at the gate crossings at tt, ss and ss_cold (doc/failures.md, Tail dip at the gate crossings). `signoff/pending` lists each open item. The crossings of the specification's ranges are recorded in doc/design_review.rst.
+The tail of the output pair still dips below its own 0.35 V bar at the gate crossings at tt, ss and ss_cold (doc/failures.md, Tail dip at the gate crossings). `signoff/pending` lists each open item. The crossings of the specification's ranges are recorded in the design review, section Crossings. These figures are from the circuit before the equaliser and the output redesign. On the current circuit the gain from the pads is below 18 dB at 85 C and 1.71 V with low resistors and capacitors, at ss and at ff, and the other benches have not been run at the crossings.
 
 ## Layout
 
