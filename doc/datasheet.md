@@ -34,6 +34,8 @@ saadrv is a single-channel 2.56 Gb/s VCSEL driver hard IP for SKY130. A 100 ohm 
 | Reference current into IREF |  | 100 |  | uA |
 | Bias plus modulation setting, guaranteed range |  |  | 12 | mA |
 
+While VDD and IREF come up, the laser current can overshoot its setting, beyond the 12 mA of the guaranteed range, for a few hundred nanoseconds, most when VDDA is already up. To avoid it, bring IREF up slowly after VDD and VDDA have settled.
+
 The sign-off configurations of the channel and of the drawn blocks use the corners below.
 
 | Corner | Process | VDD (V) | VDDA (V) | Temperature (C) | Resistors | Capacitors |
@@ -81,6 +83,8 @@ Each figure comes from the last `signoff run signoff/saadrv.toml` or from the la
 | Difference of the laser current rise and fall times (own row) | ps | 0 to 10 | 6.71 | - | - | - | met | `signoff run signoff/saadrv.toml` | channel, extracted ctle, la_core, output_stage and current_dac |
 | Boost at 1.28 GHz that each EQ code adds over the one below, on the extracted equaliser (own row) | dB | >= 2 | 2.77 | 2.51 | 2.81 | 2.75 | met | `signoff run signoff/ctle.toml` | channel, extracted ctle |
 | Model LA gain from its own response to a 10 mVpp differential step (own row) | dB | >= 18 | 22.6 | 20.5 | 24.2 | 26.4 | met | `signoff run signoff/saadrv.toml` | model |
+
+The LA rows are taken from the pads to the output-pair gates, so they include the termination and the equaliser, at 6 mA modulation and EQ code 0. They are stricter than the specification's LA, which is stage 1 and stage 2. Each segment that MOD turns on adds its switches to the LA's load. From the pads the bandwidth at ss falls below 1.5 GHz at 8 mA, and the gain falls below 18 dB at 85 C and 1.71 V with low resistors and capacitors, at ss and at ff.
 
 The row amplitude_6ma is missed. It reads 5.89, 6.00, 5.93 and 5.56 mA at tt, ss, ss_cold and ff, where the limit is between 5.7 and 6.3 mA. It stands on the list of open items (signoff/pending).
 
