@@ -253,7 +253,7 @@ Findings
      - moderate
      - CI time is measured on a clean clone with nothing else running, and the row holds that figure or goes.
      - The final commit's clean-clone ``.ci/run``, timed.
-     - Met, and ``ci_wall_time`` is off the list. The clean-clone ``.ci/run`` of the output redesign (``git clone`` of the final commit, an empty HOME, nothing else running on 8 cores) took 16 minutes 46 seconds and 103 CPU-minutes (user and system time of the whole run). In it the channel's spec check took 722 s and its faults check 264 s, pytest 122 s, and the four drawn blocks' own configurations ran beside them. A second clean-clone run, once the records were written, took 16 minutes 20 seconds and 102 CPU-minutes (spec check 712 s, faults 247 s). A clean-clone run on a slower host on 2026-12-22, with nothing else running and every figure the same, took 48 minutes 42 seconds and 317 CPU-minutes (spec check 2273 s, faults 600 s), over the budget, so ``ci_wall_time`` is listed again.
+     - Met on that host, and ``ci_wall_time`` went off the list, but it is listed again (below). The clean-clone ``.ci/run`` of the output redesign (``git clone`` of the final commit, an empty HOME, nothing else running on 8 cores) took 16 minutes 46 seconds and 103 CPU-minutes (user and system time of the whole run). In it the channel's spec check took 722 s and its faults check 264 s, pytest 122 s, and the four drawn blocks' own configurations ran beside them. A second clean-clone run, once the records were written, took 16 minutes 20 seconds and 102 CPU-minutes (spec check 712 s, faults 247 s). A clean-clone run on a slower host on 2026-12-22, with nothing else running and every figure the same, took 48 minutes 42 seconds and 317 CPU-minutes (spec check 2273 s, faults 600 s), over the budget, so ``ci_wall_time`` is listed again.
    * - R35
      - A fixed 0.4 pF budget on the tail cannot hold with the 0.30 V compliance row, which needs about 130 um of unit cascode per mA (0.65 to 1.0 pF drawn at 8 mA).
      - serious
